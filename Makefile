@@ -1,0 +1,39 @@
+# ============================================================================
+# Makefile    build, run and test the converter
+# ============================================================================
+
+CONFIG  := signoff/tdc.toml
+TYPICAL := tt_027C_1v80
+RTL     := rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
+VVP     := build/tdc_encoder.vvp
+
+.PHONY: all run test rtl signoff clean
+
+# ----------------------------------------------------------------------------
+# Main job: whole converter at the typical corner
+# ----------------------------------------------------------------------------
+all: run
+
+run: rtl
+	signoff sim $(CONFIG) convert --corner $(TYPICAL) --samples 0
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: rtl
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Encoder for ngspice's d_cosim
+# ----------------------------------------------------------------------------
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p build
+	iverilog -g2012 -o $@ $(RTL)
+
+clean:
+	rm -rf build

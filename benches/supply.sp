@@ -1,0 +1,68 @@
+supply sensitivity of the LSB, both ranges
+* ============================================================================
+* supply.sp    LSB at 1.7, 1.8 and 1.9 V, both ranges
+* ============================================================================
+* The code edges are taken from the tap crossings alone. At the nominal
+* corner every flip-flop has the same time offset, so it cancels in
+* T15 - T1, and the LSB is exact to the clock skew of the bank.
+
+.include $ROOT/cells/tdc_core.sp
+.include $ROOT/cells/tdc_reference.sp
+.include $ROOT/cells/tdc_line.sp
+.include $ROOT/cells/tdc_bank.sp
+
+* ----------------------------------------------------------------------------
+* Supply and inputs
+* ----------------------------------------------------------------------------
+VDD   vdd     0 {vdd}
+VRNG  range_s 0 0
+RRNG  range_s range 50
+* a first STOP pulse clears the arm latch, which powers up in either state
+VSTP  stop_s  0 PWL(0 0 0.5n 0 0.55n {vdd} 1.5n {vdd} 1.55n 0)
+RSTP  stop_s  stop 50
+VSTA  start_s 0 PULSE(0 {vdd} 3n 50p 50p 20n 100n)
+RSTA  start_s start 50
+
+* ----------------------------------------------------------------------------
+* Converter, code outputs loaded as by the encoder
+* ----------------------------------------------------------------------------
+xcore vdd 0 start stop range
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ tdc_core
+cq1  q1  0 2f
+cq2  q2  0 2f
+cq3  q3  0 2f
+cq4  q4  0 2f
+cq5  q5  0 2f
+cq6  q6  0 2f
+cq7  q7  0 2f
+cq8  q8  0 2f
+cq9  q9  0 2f
+cq10 q10 0 2f
+cq11 q11 0 2f
+cq12 q12 0 2f
+cq13 q13 0 2f
+cq14 q14 0 2f
+cq15 q15 0 2f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xcore.tap1) v(xcore.mid1) v(xcore.tap2) v(xcore.mid2) v(xcore.tap3) v(xcore.mid3) v(xcore.tap4) v(xcore.mid4) v(xcore.tap5) v(xcore.mid5) v(xcore.tap6) v(xcore.mid6) v(xcore.tap7) v(xcore.mid7) v(xcore.tap8) v(xcore.mid8) v(xcore.tap9) v(xcore.mid9) v(xcore.tap10) v(xcore.mid10) v(xcore.tap11) v(xcore.mid11) v(xcore.tap12) v(xcore.mid12) v(xcore.tap13) v(xcore.mid13) v(xcore.tap14) v(xcore.mid14) v(xcore.tap15) v(xcore.mid15)
+
+* one transient for each supply and range
+foreach supply 1.7 1.8 1.9
+  foreach level 0 1
+    alter vdd dc = $supply
+    let high = $level * $supply
+    alter vrng dc = $&high
+    alter @vstp[pwl] = [ 0 0 0.5n 0 0.55n $supply 1.5n $supply 1.55n 0 ]
+    alter @vsta[pulse] = [ 0 $supply 3n 50p 50p 20n 100n ]
+    tran 1p 8n
+    wrdata supply-{$supply}-{$level}.txt v(xcore.tap1) v(xcore.mid1) v(xcore.tap2) v(xcore.mid2) v(xcore.tap3) v(xcore.mid3) v(xcore.tap4) v(xcore.mid4) v(xcore.tap5) v(xcore.mid5) v(xcore.tap6) v(xcore.mid6) v(xcore.tap7) v(xcore.mid7) v(xcore.tap8) v(xcore.mid8) v(xcore.tap9) v(xcore.mid9) v(xcore.tap10) v(xcore.mid10) v(xcore.tap11) v(xcore.mid11) v(xcore.tap12) v(xcore.mid12) v(xcore.tap13) v(xcore.mid13) v(xcore.tap14) v(xcore.mid14) v(xcore.tap15) v(xcore.mid15)
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,7 @@
+* ============================================================================
+* tdc_reference.sp    threshold-referenced bias current
+* ============================================================================
+
+.subckt tdc_reference VDD VSS RANGE IREF
+Xcore VDD VSS RANGE IREF pgate pgate ngate ngate tdc_reference_core
+.ends tdc_reference

@@ -1,0 +1,112 @@
+# ============================================================================
+# tdc/linearity.py    code edges, LSB, DNL and sampler time offsets
+# ============================================================================
+
+import numpy as np
+
+from tdc.waves import difference_crossing
+
+TAPS = 15
+DNL_LIMIT = 0.8
+
+
+class LinearityError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Crossings of the line
+# ----------------------------------------------------------------------------
+
+def tap_crossings(waves, mid, tap, after=None, count=TAPS):
+    """Time at which TAP_k rises through MID_k, for k = 1 .. count. mid and
+    tap are name patterns with one '{}' for k."""
+    time = waves["time"]
+    times = []
+    for k in range(1, count + 1):
+        names = (mid.format(k).lower(), tap.format(k).lower())
+        for name in names:
+            if name not in waves:
+                raise LinearityError(f"no column '{name}'")
+        times.append(difference_crossing(time, waves[names[1]], waves[names[0]], "rise", after=after))
+    return np.array(times)
+
+
+# ----------------------------------------------------------------------------
+# Sampler time offset
+# ----------------------------------------------------------------------------
+
+def flip_offset(delays, decisions):
+    """Time offset of one flip-flop from a stepped-clock sweep. delays[i] is
+    the clock edge minus the input crossing in period i, decisions[i] the
+    bit that it captured (1 once the clock comes after the crossing). The
+    offset is the midpoint of the single 0 to 1 step."""
+    delays = np.asarray(delays, dtype=float)
+    decisions = np.asarray(decisions)
+    if delays.ndim != 1 or delays.shape != decisions.shape or delays.size < 2:
+        raise LinearityError("delays and decisions must be equal lists of two or more")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise LinearityError("decisions must be 0 or 1")
+    order = np.argsort(delays)
+    delays, decisions = delays[order], decisions[order]
+    if np.any(np.diff(delays) <= 0):
+        raise LinearityError("clock delays repeat")
+    steps = np.diff(decisions.astype(int))
+    if np.any(steps < 0) or np.count_nonzero(steps) != 1:
+        raise LinearityError(f"no single 0 to 1 step in {decisions.tolist()}")
+    index = int(np.nonzero(steps)[0][0])
+    return 0.5 * (delays[index] + delays[index + 1])
+
+
+def decisions_at(time, q, times, level):
+    """Flip-flop output sampled at the given times, as 0 or 1."""
+    values = np.interp(times, time, q)
+    return (values > level).astype(int)
+
+
+# ----------------------------------------------------------------------------
+# Code edges and figures
+# ----------------------------------------------------------------------------
+
+def code_edges(crossings, offsets):
+    crossings = np.asarray(crossings, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if crossings.shape != (TAPS,) or offsets.shape != (TAPS,):
+        raise LinearityError(f"need {TAPS} crossings and {TAPS} offsets")
+    if not np.all(np.isfinite(crossings)) or not np.all(np.isfinite(offsets)):
+        raise LinearityError("crossing or offset not finite")
+    return crossings + offsets
+
+
+def lsb(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.shape != (TAPS,):
+        raise LinearityError(f"need {TAPS} code edges")
+    return (edges[-1] - edges[0]) / (TAPS - 1)
+
+
+def dnl(edges):
+    """DNL of the 14 inner codes in LSB."""
+    width = lsb(edges)
+    if width <= 0:
+        raise LinearityError("last code edge is not after the first")
+    return np.diff(np.asarray(edges, dtype=float)) / width - 1
+
+
+def worst_dnl(edges):
+    return float(np.max(np.abs(dnl(edges))))
+
+
+def monotonic(edges):
+    return bool(np.all(np.diff(np.asarray(edges, dtype=float)) > 0))
+
+
+def good(edge_sets, limit=DNL_LIMIT):
+    """1 if every set of code edges is monotonic with every |DNL| within
+    limit, else 0."""
+    if not edge_sets:
+        raise LinearityError("no code edges")
+    for edges in edge_sets:
+        if lsb(edges) <= 0 or not monotonic(edges) or worst_dnl(edges) > limit:
+            return 0
+    return 1

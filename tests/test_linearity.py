@@ -1,0 +1,163 @@
+# ============================================================================
+# tests/test_linearity.py    code edges, DNL and sampler offsets
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tdc import linearity
+from tdc.linearity import LinearityError
+from tdc.waves import WaveError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def uniform(step=100e-12, start=1e-9):
+    return start + step * np.arange(15)
+
+
+# ----------------------------------------------------------------------------
+# LSB and DNL
+# ----------------------------------------------------------------------------
+
+def test_lsb_of_uniform_edges():
+    assert linearity.lsb(uniform()) == pytest.approx(100e-12)
+    assert linearity.lsb(uniform(200e-12)) == pytest.approx(200e-12)
+    assert linearity.worst_dnl(uniform()) == pytest.approx(0, abs=1e-9)
+
+
+def test_one_wide_code():
+    edges = uniform()
+    edges[8:] += 50e-12
+    width = (edges[-1] - edges[0]) / 14
+    dnl = linearity.dnl(edges)
+    assert dnl.size == 14
+    assert dnl[7] == pytest.approx(150e-12 / width - 1)
+    assert dnl[0] == pytest.approx(100e-12 / width - 1)
+    assert dnl[7] > 0.4
+
+
+def test_worst_dnl_picks_either_sign_in_both_orders():
+    wide = uniform()
+    wide[3:] += 30e-12
+    wide[10:] -= 60e-12
+    narrow = uniform()
+    narrow[3:] -= 60e-12
+    narrow[10:] += 30e-12
+    # each set has one code 0.3 LSB wide of nominal and one 0.6 narrow
+    for edges in (wide, narrow):
+        assert linearity.worst_dnl(edges) == pytest.approx(0.6, abs=0.02)
+    assert linearity.worst_dnl(wide[::-1] * -1) == pytest.approx(linearity.worst_dnl(wide))
+
+
+def test_monotonic_and_good():
+    assert linearity.monotonic(uniform())
+    assert linearity.good([uniform(), uniform(200e-12)]) == 1
+
+    swapped = uniform()
+    swapped[[5, 6]] = swapped[[6, 5]]
+    assert not linearity.monotonic(swapped)
+    assert linearity.good([uniform(), swapped]) == 0
+    assert linearity.good([swapped, uniform()]) == 0
+
+    # one code 0.87 LSB wide of nominal fails, 0.70 passes
+    rough = uniform()
+    rough[7:] += 100e-12
+    assert linearity.monotonic(rough)
+    assert linearity.good([rough]) == 0
+    fair = uniform()
+    fair[7:] += 80e-12
+    assert linearity.good([fair]) == 1
+
+
+def test_reversed_line_fails():
+    with pytest.raises(LinearityError):
+        linearity.dnl(uniform()[::-1])
+
+
+def test_code_edges_add_offsets():
+    offsets = np.full(15, -70e-12)
+    offsets[4] = -60e-12
+    edges = linearity.code_edges(uniform(), offsets)
+    assert edges[0] == pytest.approx(1e-9 - 70e-12)
+    assert edges[4] - edges[3] == pytest.approx(110e-12)
+
+
+@pytest.mark.parametrize("crossings, offsets", [
+    (np.zeros(14), np.zeros(15)),
+    (np.zeros(15), np.zeros(16)),
+    (np.full(15, np.nan), np.zeros(15)),
+])
+def test_code_edges_reject_bad_input(crossings, offsets):
+    with pytest.raises(LinearityError):
+        linearity.code_edges(crossings, offsets)
+
+
+def test_good_needs_edges():
+    with pytest.raises(LinearityError):
+        linearity.good([])
+
+
+# ----------------------------------------------------------------------------
+# Sampler offset
+# ----------------------------------------------------------------------------
+
+def test_flip_offset_midpoint():
+    delays = np.arange(-15, 16) * 1e-12 - 70e-12
+    decisions = (delays > -72.5e-12).astype(int)
+    assert linearity.flip_offset(delays, decisions) == pytest.approx(-72.5e-12)
+
+
+def test_flip_offset_sign_and_order():
+    delays = np.arange(-15, 16) * 1e-12
+    late = (delays > 4e-12).astype(int)
+    early = (delays > -6e-12).astype(int)
+    assert linearity.flip_offset(delays, late) == pytest.approx(4.5e-12)
+    assert linearity.flip_offset(delays, early) == pytest.approx(-5.5e-12)
+    assert linearity.flip_offset(delays[::-1], late[::-1]) == pytest.approx(4.5e-12)
+
+
+@pytest.mark.parametrize("decisions", [
+    [0, 0, 0, 0, 0],
+    [1, 1, 1, 1, 1],
+    [1, 1, 0, 0, 0],
+    [0, 1, 0, 1, 1],
+    [0, 0, 2, 1, 1],
+])
+def test_flip_offset_rejects_no_single_step(decisions):
+    with pytest.raises(LinearityError):
+        linearity.flip_offset(np.arange(5) * 1e-12, decisions)
+
+
+def test_flip_offset_rejects_unequal_lists():
+    with pytest.raises(LinearityError):
+        linearity.flip_offset([0, 1e-12, 2e-12], [0, 1])
+
+
+def test_decisions_at_samples_levels():
+    time = np.array([0, 1, 2, 3]) * 1e-9
+    q = np.array([0, 0, 1.8, 1.8])
+    assert linearity.decisions_at(time, q, [0.5e-9, 2.5e-9], 0.9).tolist() == [0, 1]
+
+
+# ----------------------------------------------------------------------------
+# Tap crossings from a written file
+# ----------------------------------------------------------------------------
+
+def test_tap_crossings_from_file():
+    waves = read_wrdata(CASES / "line_ramps.dat")
+    times = linearity.tap_crossings(waves, "mid{}", "tap{}", count=3)
+    assert times * 1e12 == pytest.approx([150, 250, 350], abs=0.01)
+
+
+def test_tap_crossings_missing_column():
+    waves = read_wrdata(CASES / "line_ramps.dat")
+    with pytest.raises(LinearityError):
+        linearity.tap_crossings(waves, "mid{}", "tap{}", count=4)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(WaveError):
+        read_wrdata(CASES / "line_garbled.dat")
