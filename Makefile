@@ -33,7 +33,7 @@ rtl: $(VVP)
 
 $(VVP): $(RTL)
 	mkdir -p build
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -Wall -s tdc_encoder_cosim -o $@ $(RTL)
 
 clean:
 	rm -rf build

@@ -20,8 +20,7 @@ whole converter with its encoder, codes on both ranges
 * ----------------------------------------------------------------------------
 * Slots are 100 ns apart (10 MS/s) and START rises 1 ns into each. Slots 1
 * to 14 run with RANGE low, 15 to 33 with RANGE high after 2 us to settle.
-* STOP follows START by d_cal until the control section moves it, which
-* repeats these times.
+* The control section repeats these times.
 .param t_low   = 2u
 .param t_range = 3.4u
 .param t_high  = 5.4u
@@ -77,42 +76,45 @@ RSTA  start_s start 50
 * ----------------------------------------------------------------------------
 * STOP, 5 ns high
 * ----------------------------------------------------------------------------
-* STOP rises at eN in slot N. The sources are PWL because a PWL source sets
-* its first corner as a breakpoint again after it is moved, and a PULSE
-* source does not. Slot 0 clears the arm latch, which powers up in either
-* state. Slot 29 has STOP 1 ns before START and slot 30 has no STOP.
+* STOP rises at eN in slot N. Slots 1 and 15 have it d_cal after START. In
+* the slots that the control section moves, eN only holds a place 0.5 ns
+* before START: a source books its next corner as a breakpoint and reads
+* its new corners only once that time is reached, so a moved STOP must lie
+* after the corner it replaces. Slot 0 clears the arm latch, which powers
+* up in either state. Slot 29 has STOP 1 ns before START and slot 30 has
+* no STOP.
 .param e1  = {t_low + 0*slot + 1n + d_cal}
-.param e2  = {t_low + 1*slot + 1n + d_cal}
-.param e3  = {t_low + 2*slot + 1n + d_cal}
-.param e4  = {t_low + 3*slot + 1n + d_cal}
-.param e5  = {t_low + 4*slot + 1n + d_cal}
-.param e6  = {t_low + 5*slot + 1n + d_cal}
-.param e7  = {t_low + 6*slot + 1n + d_cal}
-.param e8  = {t_low + 7*slot + 1n + d_cal}
-.param e9  = {t_low + 8*slot + 1n + d_cal}
-.param e10 = {t_low + 9*slot + 1n + d_cal}
-.param e11 = {t_low + 10*slot + 1n + d_cal}
-.param e12 = {t_low + 11*slot + 1n + d_cal}
-.param e13 = {t_low + 12*slot + 1n + d_cal}
-.param e14 = {t_low + 13*slot + 1n + d_cal}
+.param e2  = {t_low + 1*slot + 0.5n}
+.param e3  = {t_low + 2*slot + 0.5n}
+.param e4  = {t_low + 3*slot + 0.5n}
+.param e5  = {t_low + 4*slot + 0.5n}
+.param e6  = {t_low + 5*slot + 0.5n}
+.param e7  = {t_low + 6*slot + 0.5n}
+.param e8  = {t_low + 7*slot + 0.5n}
+.param e9  = {t_low + 8*slot + 0.5n}
+.param e10 = {t_low + 9*slot + 0.5n}
+.param e11 = {t_low + 10*slot + 0.5n}
+.param e12 = {t_low + 11*slot + 0.5n}
+.param e13 = {t_low + 12*slot + 0.5n}
+.param e14 = {t_low + 13*slot + 0.5n}
 .param e15 = {t_high + 0*slot + 1n + d_cal}
-.param e16 = {t_high + 1*slot + 1n + d_cal}
-.param e17 = {t_high + 2*slot + 1n + d_cal}
-.param e18 = {t_high + 3*slot + 1n + d_cal}
-.param e19 = {t_high + 4*slot + 1n + d_cal}
-.param e20 = {t_high + 5*slot + 1n + d_cal}
-.param e21 = {t_high + 6*slot + 1n + d_cal}
-.param e22 = {t_high + 7*slot + 1n + d_cal}
-.param e23 = {t_high + 8*slot + 1n + d_cal}
-.param e24 = {t_high + 9*slot + 1n + d_cal}
-.param e25 = {t_high + 10*slot + 1n + d_cal}
-.param e26 = {t_high + 11*slot + 1n + d_cal}
-.param e27 = {t_high + 12*slot + 1n + d_cal}
-.param e28 = {t_high + 13*slot + 1n + d_cal}
+.param e16 = {t_high + 1*slot + 0.5n}
+.param e17 = {t_high + 2*slot + 0.5n}
+.param e18 = {t_high + 3*slot + 0.5n}
+.param e19 = {t_high + 4*slot + 0.5n}
+.param e20 = {t_high + 5*slot + 0.5n}
+.param e21 = {t_high + 6*slot + 0.5n}
+.param e22 = {t_high + 7*slot + 0.5n}
+.param e23 = {t_high + 8*slot + 0.5n}
+.param e24 = {t_high + 9*slot + 0.5n}
+.param e25 = {t_high + 10*slot + 0.5n}
+.param e26 = {t_high + 11*slot + 0.5n}
+.param e27 = {t_high + 12*slot + 0.5n}
+.param e28 = {t_high + 13*slot + 0.5n}
 .param e29 = {t_high + 14*slot}
 .param e31 = {t_high + 16*slot + 4n}
-.param e32 = {t_high + 17*slot + 1n + d_cal}
-.param e33 = {t_high + 18*slot + 1n + d_cal}
+.param e32 = {t_high + 17*slot + 0.5n}
+.param e33 = {t_high + 18*slot + 0.5n}
 
 VSO0  so0     0       PWL(0.5n 0 0.55n {vdd} 5.55n {vdd} 5.6n 0)
 VSO1  so1     so0     PWL({e1} 0 {e1 + 50p} {vdd} {e1 + 5.05n} {vdd} {e1 + 5.1n} 0)
@@ -323,6 +325,7 @@ while pause lt 14
       end
     end
     if placing eq 1
+      let failed = failed + (interval + 0.5n le 0)
       let corner = slot_start[n] + 1n + interval
       let points = vector(8) * 0
       let points[0] = corner

@@ -1,7 +1,6 @@
 # ============================================================================
 # benches/convert_post.py    output codes against the expected ones
 # ============================================================================
-# Also serves the rate bench: the argument names the deck's files.
 
 import os
 import sys
@@ -32,8 +31,7 @@ def check_codes(folder, stem, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    stem = sys.argv[1] if len(sys.argv) > 1 else "convert"
-    errors, _ = check_codes(folder, stem, vdd)
+    errors, _ = check_codes(folder, "convert", vdd)
     print(f"code_errors = {errors}")
 
 

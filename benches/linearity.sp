@@ -8,13 +8,12 @@ tdc linearity, code edges from tap crossings and sampler offsets
 * ============================================================================
 * Parameters
 * ============================================================================
-.param range  = 0
-.param replay = 0
-.param tper   = 1.5n
-.param thigh  = 0.75n
-.param tramp  = 0.5n
-.param tclk   = 0.54n
-.param tstep  = 16p
+.param range = 0
+.param tper  = 1.2n
+.param thigh = 0.6n
+.param tramp = 0.5n
+.param tclk  = 0.28n
+.param tstep = 20p
 
 * ============================================================================
 * Converter
@@ -33,7 +32,7 @@ XCORE vdd vss start stop range
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc_core
 
 * The arm latch has two stable states at power-up. Start it cleared.
-.ic v(xcore.arm)=0
+.ic v(xcore.xarm.armed)=0 v(xcore.xarm.clear)=1
 
 * ============================================================================
 * Sampler offset replica
@@ -42,13 +41,17 @@ XCORE vdd vss start stop range
 * loaded pre-element and loaded by a next element as in the line. The clock
 * period is tstep longer than the ramp period, so the clock walks through
 * the crossing by tstep a period.
-XRREF vdd vss range irefr tdc_reference
+*
+* The replica stays at RANGE low. Sampler offsets are a few ps against a
+* 100 ps LSB, and the slower ramps of RANGE high scale only their small
+* static part, so one set serves both ranges.
+XRREF vdd vss vss irefr tdc_reference
 XRMIR vdd vss irefr vbnr vbpr tdc_mirror
 XRLB  vdd vss vbnr vbpr vbnlr vbplr tdc_linebias
 
-VRAMP ramp_s 0 PULSE(0 {replay*vdd} {tramp} 50p 50p {thigh} {tper})
+VRAMP ramp_s 0 PULSE(0 {vdd} {tramp} 50p 50p {thigh} {tper})
 RRAMP ramp_s ramp 50
-VCLK  clk_s  0 PULSE(0 {replay*vdd} {tclk} 50p 50p {thigh} {tper+tstep})
+VCLK  clk_s  0 PULSE(0 {vdd} {tclk} 50p 50p {thigh} {tper+tstep})
 RCLK  clk_s  clk  50
 
 XRP1  vdd vss vbnlr vbplr ramp      rpmid1  rptap1  tdc_delay
@@ -134,35 +137,26 @@ XRB vdd vss clk
 * ============================================================================
 * Runs
 * ============================================================================
+* The line runs at RANGE low while the replica clock walks 20 ps a period
+* from 220 ps before the ramp edge, to find where the bank flips. The line
+* then runs at RANGE high while the clock walks 1 ps a period over 31
+* periods around that point.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15 clk ramp rmid1 rtap1 rq1 rmid2 rtap2 rq2 rmid3 rtap3 rq3 rmid4 rtap4 rq4 rmid5 rtap5 rq5 rmid6 rtap6 rq6 rmid7 rtap7 rq7 rmid8 rtap8 rq8 rmid9 rtap9 rq9 rmid10 rtap10 rq10 rmid11 rtap11 rq11 rmid12 rtap12 rq12 rmid13 rtap13 rq13 rmid14 rtap14 rq14 rmid15 rtap15 rq15
 
-* line crossings, RANGE low then high
-tran 5p 3.5n
+* coarse walk, RANGE low
+tran 5p 15.5n
 wrdata line_low.dat xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
-alterparam range=1
-reset
-tran 5p 6.5n
-wrdata line_high.dat xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
 
-* Sampler offsets are taken at RANGE low only. They are a few ps against a
-* 100 ps LSB, and the slower ramps of RANGE high scale only their small
-* static part.
-alterparam range=0
-alterparam replay=1
-reset
-
-* coarse walk, 16 ps a period from 40 ps after the ramp edge
-tran 5p 15.6n
 let qsum = v(rq1)+v(rq2)+v(rq3)+v(rq4)+v(rq5)+v(rq6)+v(rq7)+v(rq8)+v(rq9)+v(rq10)+v(rq11)+v(rq12)+v(rq13)+v(rq14)+v(rq15)
 let half = 7.5*v(vdd)[0]
 let period = 0
 let flip = -1
-while period < 10
-  let sample = 0.54n + period*(1.5n + 16p) + 0.7n
+while period < 12
+  let sample = 0.28n + period*(1.2n + 20p) + 0.55n
   meas tran qcount find qsum at=$&sample
   if flip < 0
     if qcount > half
@@ -175,14 +169,16 @@ if flip < 1
   echo "linearity: coarse walk found no flip (period $&flip)"
   quit 1
 end
-let fine = 0.54n + (flip - 0.5)*16p - 15p
+let fine = 0.28n + (flip - 0.5)*20p - 15p
 echo "fine walk starts at $&fine s"
 
-* fine walk, 1 ps a period over 31 periods
+* fine walk, RANGE high
+alterparam range=1
 alterparam tclk=$&fine
 alterparam tstep=1p
 reset
-tran 5p 47.5n
+tran 5p 38n
+wrdata line_high.dat xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
 wrdata replica.dat clk ramp rmid1 rtap1 rq1 rmid2 rtap2 rq2 rmid3 rtap3 rq3 rmid4 rtap4 rq4 rmid5 rtap5 rq5 rmid6 rtap6 rq6 rmid7 rtap7 rq7 rmid8 rtap8 rq8 rmid9 rtap9 rq9 rmid10 rtap10 rq10 rmid11 rtap11 rq11 rmid12 rtap12 rq12 rmid13 rtap13 rq13 rmid14 rtap14 rq14 rmid15 rtap15 rq15
 .endc
 .end

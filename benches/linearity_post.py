@@ -15,7 +15,8 @@ from tdc.waves import WaveError, crossings, read_wrdata  # noqa: E402
 
 TAPS = linearity.TAPS
 START = 0.2e-9
-PERIOD = 1.5e-9
+PERIOD = 1.2e-9
+WALK = 31
 
 
 def bias_check(waves, vdd):
@@ -37,12 +38,14 @@ def sampler_offsets(folder, vdd):
     waves = read_wrdata(folder / "replica.dat", names=["clk"])
     time = waves["time"]
     clocks = crossings(time, waves["clk"], vdd / 2, "rise")
-    if clocks.size < 3:
-        raise linearity.LinearityError(f"only {clocks.size} replica clock edges")
-    # Q is read just before the next clock edge, the last one a period on
+    if clocks.size == 0:
+        raise linearity.LinearityError("replica clock never rises")
+    # Q is read just before the next clock edge
     samples = np.append(clocks[1:], clocks[-1] + PERIOD) - 0.1e-9
-    if samples[-1] > time[-1]:
-        raise linearity.LinearityError("replica run ends before the last decision")
+    kept = samples < time[-1]
+    clocks, samples = clocks[kept], samples[kept]
+    if clocks.size < WALK:
+        raise linearity.LinearityError(f"only {clocks.size} replica periods, {WALK} needed")
 
     offsets = []
     for k in range(1, TAPS + 1):

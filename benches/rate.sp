@@ -2,10 +2,11 @@ twenty conversions at 10 MS/s, codes and supply power
 * ============================================================================
 * rate.sp    conversion rate and supply power, RANGE low
 * ============================================================================
-* As in the convert bench, the first slot has a late STOP and gives the code
-* edges, and the transient then pauses while every later STOP is moved to the
-* middle of its code. Power is averaged over the twenty conversions only,
-* after the reference has settled.
+* The STOPs are placed as in the convert bench: slot 1 gives the tap
+* crossings, slots 2 to 7 bisect the code edge of flip-flop 8, and the
+* twenty conversions of slots 8 to 27 each have STOP at the middle of their
+* code. Power is averaged over those twenty slots only, long after the
+* reference has settled.
 
 .include $ROOT/cells/tdc_core.sp
 .include $ROOT/cells/tdc_reference.sp
@@ -15,9 +16,8 @@ twenty conversions at 10 MS/s, codes and supply power
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-* Slot N starts at t_first + (N - 1) * slot. START rises 1 ns into its slot
-* and STOP d_cal after START until the control section moves it. The control
-* section repeats these times.
+* Slot N starts at t_first + (N - 1) * slot and START rises 1 ns into it.
+* The control section repeats these times.
 .param t_first = 2u
 .param slot    = 100n
 .param d_cal   = 10n
@@ -32,28 +32,70 @@ RRNG  range_s range 50
 VSTA  start_s 0 PULSE(0 {vdd} {t_first + 1n} 50p 50p 10n {slot})
 RSTA  start_s start 50
 
-* the first pulse clears the arm latch, which powers up in either state
-VSO0  so0     0    PULSE(0 {vdd} 0.5n 50p 50p 5n 1)
-VSO1  so1     so0  PULSE(0 {vdd} {t_first + 0*slot + 1n + d_cal}  50p 50p 5n 1)
-VSO2  so2     so1  PULSE(0 {vdd} {t_first + 1*slot + 1n + d_cal}  50p 50p 5n 1)
-VSO3  so3     so2  PULSE(0 {vdd} {t_first + 2*slot + 1n + d_cal}  50p 50p 5n 1)
-VSO4  so4     so3  PULSE(0 {vdd} {t_first + 3*slot + 1n + d_cal}  50p 50p 5n 1)
-VSO5  so5     so4  PULSE(0 {vdd} {t_first + 4*slot + 1n + d_cal}  50p 50p 5n 1)
-VSO6  so6     so5  PULSE(0 {vdd} {t_first + 5*slot + 1n + d_cal}  50p 50p 5n 1)
-VSO7  so7     so6  PULSE(0 {vdd} {t_first + 6*slot + 1n + d_cal}  50p 50p 5n 1)
-VSO8  so8     so7  PULSE(0 {vdd} {t_first + 7*slot + 1n + d_cal}  50p 50p 5n 1)
-VSO9  so9     so8  PULSE(0 {vdd} {t_first + 8*slot + 1n + d_cal}  50p 50p 5n 1)
-VSO10 so10    so9  PULSE(0 {vdd} {t_first + 9*slot + 1n + d_cal} 50p 50p 5n 1)
-VSO11 so11    so10 PULSE(0 {vdd} {t_first + 10*slot + 1n + d_cal} 50p 50p 5n 1)
-VSO12 so12    so11 PULSE(0 {vdd} {t_first + 11*slot + 1n + d_cal} 50p 50p 5n 1)
-VSO13 so13    so12 PULSE(0 {vdd} {t_first + 12*slot + 1n + d_cal} 50p 50p 5n 1)
-VSO14 so14    so13 PULSE(0 {vdd} {t_first + 13*slot + 1n + d_cal} 50p 50p 5n 1)
-VSO15 so15    so14 PULSE(0 {vdd} {t_first + 14*slot + 1n + d_cal} 50p 50p 5n 1)
-VSO16 so16    so15 PULSE(0 {vdd} {t_first + 15*slot + 1n + d_cal} 50p 50p 5n 1)
-VSO17 so17    so16 PULSE(0 {vdd} {t_first + 16*slot + 1n + d_cal} 50p 50p 5n 1)
-VSO18 so18    so17 PULSE(0 {vdd} {t_first + 17*slot + 1n + d_cal} 50p 50p 5n 1)
-VSO19 so19    so18 PULSE(0 {vdd} {t_first + 18*slot + 1n + d_cal} 50p 50p 5n 1)
-VSO20 stop_s  so19 PULSE(0 {vdd} {t_first + 19*slot + 1n + d_cal} 50p 50p 5n 1)
+* ----------------------------------------------------------------------------
+* STOP, 5 ns high
+* ----------------------------------------------------------------------------
+* STOP rises at eN in slot N, d_cal after START in slot 1. In the later
+* slots eN only holds a place 0.5 ns before START: a source books its next
+* corner as a breakpoint and reads its new corners only once that time is
+* reached, so a moved STOP must lie after the corner it replaces. Slot 0
+* clears the arm latch, which powers up in either state.
+.param e1  = {t_first + 0*slot + 1n + d_cal}
+.param e2  = {t_first + 1*slot + 0.5n}
+.param e3  = {t_first + 2*slot + 0.5n}
+.param e4  = {t_first + 3*slot + 0.5n}
+.param e5  = {t_first + 4*slot + 0.5n}
+.param e6  = {t_first + 5*slot + 0.5n}
+.param e7  = {t_first + 6*slot + 0.5n}
+.param e8  = {t_first + 7*slot + 0.5n}
+.param e9  = {t_first + 8*slot + 0.5n}
+.param e10 = {t_first + 9*slot + 0.5n}
+.param e11 = {t_first + 10*slot + 0.5n}
+.param e12 = {t_first + 11*slot + 0.5n}
+.param e13 = {t_first + 12*slot + 0.5n}
+.param e14 = {t_first + 13*slot + 0.5n}
+.param e15 = {t_first + 14*slot + 0.5n}
+.param e16 = {t_first + 15*slot + 0.5n}
+.param e17 = {t_first + 16*slot + 0.5n}
+.param e18 = {t_first + 17*slot + 0.5n}
+.param e19 = {t_first + 18*slot + 0.5n}
+.param e20 = {t_first + 19*slot + 0.5n}
+.param e21 = {t_first + 20*slot + 0.5n}
+.param e22 = {t_first + 21*slot + 0.5n}
+.param e23 = {t_first + 22*slot + 0.5n}
+.param e24 = {t_first + 23*slot + 0.5n}
+.param e25 = {t_first + 24*slot + 0.5n}
+.param e26 = {t_first + 25*slot + 0.5n}
+.param e27 = {t_first + 26*slot + 0.5n}
+
+VSO0  so0     0       PWL(0.5n 0 0.55n {vdd} 5.55n {vdd} 5.6n 0)
+VSO1  so1     so0     PWL({e1} 0 {e1 + 50p} {vdd} {e1 + 5.05n} {vdd} {e1 + 5.1n} 0)
+VSO2  so2     so1     PWL({e2} 0 {e2 + 50p} {vdd} {e2 + 5.05n} {vdd} {e2 + 5.1n} 0)
+VSO3  so3     so2     PWL({e3} 0 {e3 + 50p} {vdd} {e3 + 5.05n} {vdd} {e3 + 5.1n} 0)
+VSO4  so4     so3     PWL({e4} 0 {e4 + 50p} {vdd} {e4 + 5.05n} {vdd} {e4 + 5.1n} 0)
+VSO5  so5     so4     PWL({e5} 0 {e5 + 50p} {vdd} {e5 + 5.05n} {vdd} {e5 + 5.1n} 0)
+VSO6  so6     so5     PWL({e6} 0 {e6 + 50p} {vdd} {e6 + 5.05n} {vdd} {e6 + 5.1n} 0)
+VSO7  so7     so6     PWL({e7} 0 {e7 + 50p} {vdd} {e7 + 5.05n} {vdd} {e7 + 5.1n} 0)
+VSO8  so8     so7     PWL({e8} 0 {e8 + 50p} {vdd} {e8 + 5.05n} {vdd} {e8 + 5.1n} 0)
+VSO9  so9     so8     PWL({e9} 0 {e9 + 50p} {vdd} {e9 + 5.05n} {vdd} {e9 + 5.1n} 0)
+VSO10 so10    so9     PWL({e10} 0 {e10 + 50p} {vdd} {e10 + 5.05n} {vdd} {e10 + 5.1n} 0)
+VSO11 so11    so10    PWL({e11} 0 {e11 + 50p} {vdd} {e11 + 5.05n} {vdd} {e11 + 5.1n} 0)
+VSO12 so12    so11    PWL({e12} 0 {e12 + 50p} {vdd} {e12 + 5.05n} {vdd} {e12 + 5.1n} 0)
+VSO13 so13    so12    PWL({e13} 0 {e13 + 50p} {vdd} {e13 + 5.05n} {vdd} {e13 + 5.1n} 0)
+VSO14 so14    so13    PWL({e14} 0 {e14 + 50p} {vdd} {e14 + 5.05n} {vdd} {e14 + 5.1n} 0)
+VSO15 so15    so14    PWL({e15} 0 {e15 + 50p} {vdd} {e15 + 5.05n} {vdd} {e15 + 5.1n} 0)
+VSO16 so16    so15    PWL({e16} 0 {e16 + 50p} {vdd} {e16 + 5.05n} {vdd} {e16 + 5.1n} 0)
+VSO17 so17    so16    PWL({e17} 0 {e17 + 50p} {vdd} {e17 + 5.05n} {vdd} {e17 + 5.1n} 0)
+VSO18 so18    so17    PWL({e18} 0 {e18 + 50p} {vdd} {e18 + 5.05n} {vdd} {e18 + 5.1n} 0)
+VSO19 so19    so18    PWL({e19} 0 {e19 + 50p} {vdd} {e19 + 5.05n} {vdd} {e19 + 5.1n} 0)
+VSO20 so20    so19    PWL({e20} 0 {e20 + 50p} {vdd} {e20 + 5.05n} {vdd} {e20 + 5.1n} 0)
+VSO21 so21    so20    PWL({e21} 0 {e21 + 50p} {vdd} {e21 + 5.05n} {vdd} {e21 + 5.1n} 0)
+VSO22 so22    so21    PWL({e22} 0 {e22 + 50p} {vdd} {e22 + 5.05n} {vdd} {e22 + 5.1n} 0)
+VSO23 so23    so22    PWL({e23} 0 {e23 + 50p} {vdd} {e23 + 5.05n} {vdd} {e23 + 5.1n} 0)
+VSO24 so24    so23    PWL({e24} 0 {e24 + 50p} {vdd} {e24 + 5.05n} {vdd} {e24 + 5.1n} 0)
+VSO25 so25    so24    PWL({e25} 0 {e25 + 50p} {vdd} {e25 + 5.05n} {vdd} {e25 + 5.1n} 0)
+VSO26 so26    so25    PWL({e26} 0 {e26 + 50p} {vdd} {e26 + 5.05n} {vdd} {e26 + 5.1n} 0)
+VSO27 stop_s  so26    PWL({e27} 0 {e27 + 50p} {vdd} {e27 + 5.05n} {vdd} {e27 + 5.1n} 0)
 RSTO  stop_s  stop 50
 
 * ----------------------------------------------------------------------------
@@ -102,11 +144,12 @@ cc1 c1 0 20f
 cc2 c2 0 20f
 cc3 c3 0 20f
 
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vdd) v(start) v(stop) v(c0) v(c1) v(c2) v(c3) v(xcore.vbn) v(xcore.xbank.ck1)
+save v(vdd) i(vdd) v(start) v(stop) v(q8) v(c0) v(c1) v(c2) v(c3) v(xcore.vbn) v(xcore.xbank.ck1)
 + v(xcore.tap1) v(xcore.mid1) v(xcore.tap2) v(xcore.mid2) v(xcore.tap3) v(xcore.mid3)
 + v(xcore.tap4) v(xcore.mid4) v(xcore.tap5) v(xcore.mid5) v(xcore.tap6) v(xcore.mid6)
 + v(xcore.tap7) v(xcore.mid7) v(xcore.tap8) v(xcore.mid8) v(xcore.tap9) v(xcore.mid9)
@@ -116,15 +159,23 @@ save v(vdd) i(vdd) v(start) v(stop) v(c0) v(c1) v(c2) v(c3) v(xcore.vbn) v(xcore
 * ----------------------------------------------------------------------------
 * Cases
 * ----------------------------------------------------------------------------
-* code read 60 ns into each slot, slot 1 over range and the rest mid-code
-compose expect values 15 7 0 14 3 11 1 13 5 9 2 12 6 10 4 8 15 0 14 7
+* expect: code read 60 ns into the slot (99 for none)
+compose expect values 15 99 99 99 99 99 99 7 0 15 3 11 1 13 5 9 2 14 6 10 4 12 8 15 0 14 7
 let d_cal = 10n
 
+let slot_start = vector(28) * 0
+let n = 1
+while n le 27
+  let slot_start[n] = 2u + (n - 1) * 100n
+  let n = n + 1
+end
+
 * ----------------------------------------------------------------------------
-* Run, pausing after slot 1
+* Run, pausing 90 ns into slots 1 to 7
 * ----------------------------------------------------------------------------
-stop when time > 2.06u
-tran 1n 4u
+let stop_at = slot_start[1] + 90n
+stop when time > $&stop_at
+tran 1n 4.7u
 let level = v(vdd)[0]
 let half = level / 2
 let failed = 0
@@ -143,7 +194,7 @@ meas tran t_start when v(start)=$&half rise=1 from=2u
 meas tran t_stop when v(stop)=$&half rise=1 from=2u
 meas tran t_clock when v(xcore.xbank.ck1)=$&half rise=1 from=2u
 let failed = failed + (t_start lt 0) + (t_stop lt 0) + (t_clock lt 0)
-let edge = vector(16)
+let edge = vector(16) * 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let t_tap = -1
   let cross = v(xcore.tap$k) - v(xcore.mid$k)
@@ -152,53 +203,101 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let failed = failed + (t_tap lt 0) + (edge[$k] le 0) + (edge[$k] ge d_cal)
 end
 let lsb = (edge[15] - edge[1]) / 14
-echo "code edges (ps):"
-print edge * 1e12
+let edge_ps = edge * 1e12
+echo "tap crossings less clock delay (ps): $&edge_ps"
 
-* STOP to the middle of each code
-let slot = 2
-while slot le 20
-  let code = expect[slot - 1]
-  if code eq 0
-    let interval = edge[1] - lsb / 2
-  else
-    if code eq 15
-      let interval = edge[15] + lsb / 2
+* bracket of the code edge of flip-flop 8
+let low_end = edge[8] - 2 * lsb
+let high_end = edge[8] + 2 * lsb
+let low = low_end
+let high = high_end
+
+let slot = 1
+while slot le 7
+  if slot gt 1
+    * flip-flop 8 still holds the decision of the slot that just ran
+    let decision = v(q8)[length(v(q8)) - 1]
+    if decision gt half
+      let high = probe
     else
-      let interval = (edge[code] + edge[code + 1]) / 2
+      let low = probe
     end
   end
-  let pulse = vector(7)
-  let pulse[1] = level
-  let pulse[2] = 2u + (slot - 1) * 100n + 1n + interval
-  let pulse[3] = 50p
-  let pulse[4] = 50p
-  let pulse[5] = 5n
-  let pulse[6] = 1
-  set source = vso$&slot
-  alter $source pulse = pulse
-  let slot = slot + 1
+  let probe = (low + high) / 2
+  let shift = probe - edge[8]
+
+  * move the STOPs that this pause decides
+  let first = slot + 1
+  if slot lt 7
+    let last = first
+  else
+    let failed = failed + (low eq low_end) + (high eq high_end)
+    let shift_ps = shift * 1e12
+    echo "sampling shift (ps): $&shift_ps"
+    let last = 27
+  end
+  let n = first
+  while n le last
+    if n le 7
+      let interval = probe
+    else
+      let code = expect[n - 1]
+      if code eq 0
+        let interval = edge[1] + shift - lsb / 2
+      else
+        if code eq 15
+          let interval = edge[15] + shift + lsb / 2
+        else
+          let interval = (edge[code] + edge[code + 1]) / 2 + shift
+        end
+      end
+    end
+    let failed = failed + (interval + 0.5n le 0)
+    let corner = slot_start[n] + 1n + interval
+    let points = vector(8) * 0
+    let points[0] = corner
+    let points[2] = corner + 50p
+    let points[3] = level
+    let points[4] = corner + 5.05n
+    let points[5] = level
+    let points[6] = corner + 5.1n
+    set source = vso$&n
+    alter $source pwl = points
+    let n = n + 1
+  end
+
+  delete all
+  if slot lt 7
+    let stop_at = slot_start[slot + 1] + 90n
+    stop when time > $&stop_at
+  end
+  if failed eq 0
+    resume
+    let slot = slot + 1
+  else
+    echo "calibration failed in $&failed checks at slot $&slot"
+    let slot = 8
+  end
 end
 
-delete all
-if failed gt 0
-  echo "code edges not found or out of range in $&failed measurements"
-else
-  resume
-
-  * ----------------------------------------------------------------------------
-  * Codes, supply current and cases for the post script
-  * ----------------------------------------------------------------------------
+* ----------------------------------------------------------------------------
+* Codes, supply current and cases for the post script
+* ----------------------------------------------------------------------------
+if failed eq 0
   wrdata rate_codes.txt v(stop) v(c0) v(c1) v(c2) v(c3) i(vdd)
   echo "slot read_ns expected" > rate_cases.txt
-  let slot = 1
-  while slot le 20
-    let read_ns = 2000 + (slot - 1) * 100 + 60
-    let code = expect[slot - 1]
-    echo "$&slot $&read_ns $&code" >> rate_cases.txt
-    let slot = slot + 1
+  let cases = 0
+  let n = 1
+  while n le 27
+    let code = expect[n - 1]
+    if code le 15
+      let read_ns = slot_start[n] * 1e9 + 60
+      echo "$&n $&read_ns $&code" >> rate_cases.txt
+      let cases = cases + 1
+    end
+    let n = n + 1
   end
-  echo "end 20" >> rate_cases.txt
+  echo "end $&cases" >> rate_cases.txt
 end
 .endc
 .end

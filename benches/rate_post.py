@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from convert_post import check_codes  # noqa: E402
 from tdc.power import average_power  # noqa: E402
 
-# twenty conversions, one slot of 100 ns each
-WINDOW = (2.0e-6, 4.0e-6)
+# slots 8 to 27, the twenty placed conversions
+WINDOW = (2.7e-6, 4.7e-6)
 
 
 def main():
