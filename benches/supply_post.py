@@ -4,35 +4,31 @@
 
 import os
 import sys
+from pathlib import Path
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from tdc import linearity  # noqa: E402
 from tdc.supply import lsb_shift_pct  # noqa: E402
-from tdc.waves import difference_crossing, read_wrdata  # noqa: E402
+from tdc.waves import read_wrdata  # noqa: E402
 
 SUPPLIES = ("1.7", "1.8", "1.9")
-START_NS = 3.0
+START = 3.0e-9
 
 
-def line_lsb_ps(path):
-    names = [f"v(xcore.{node}{k})" for k in (1, 15) for node in ("tap", "mid")]
-    waves = read_wrdata(path, names)
-    edges = [
-        difference_crossing(waves["time"], waves[f"v(xcore.tap{k})"],
-                            waves[f"v(xcore.mid{k})"], "rise", after=START_NS * 1e-9)
-        for k in (1, 15)
-    ]
-    return (edges[1] - edges[0]) / 14 * 1e12
+def line_lsb(path):
+    waves = read_wrdata(path)
+    edges = linearity.tap_crossings(waves, "v(xcore.mid{})", "v(xcore.tap{})", after=START)
+    return linearity.lsb(edges)
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     for level, name in ((0, "lsb_100"), (1, "lsb_200")):
-        lsb = [line_lsb_ps(os.path.join(folder, f"supply-{supply}-{level}.txt"))
-               for supply in SUPPLIES]
-        for supply, value in zip(SUPPLIES, lsb):
-            print(f"{name}_ps_{supply.replace('.', 'v')} = {value:.3f}")
-        print(f"{name}_shift_pct = {lsb_shift_pct(*lsb):.3f}")
+        values = [line_lsb(folder / f"supply-{supply}-{level}.txt") for supply in SUPPLIES]
+        for supply, value in zip(SUPPLIES, values):
+            print(f"{name}_ps_{supply.replace('.', 'v')} = {value * 1e12:.3f}")
+        print(f"{name}_shift_pct = {lsb_shift_pct(*values):.3f}")
 
 
 if __name__ == "__main__":
