@@ -21,6 +21,7 @@ run: rtl
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: rtl
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
 	python3 -m pytest -q tests
 
 signoff: rtl

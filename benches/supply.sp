@@ -17,7 +17,7 @@ supply sensitivity of the LSB, both ranges
 VDD   vdd     0 {vdd}
 VRNG  range_s 0 0
 RRNG  range_s range 50
-* a first STOP pulse clears the arm latch, which powers up in either state
+* one STOP pulse before START, as after power-up
 VSTP  stop_s  0 PWL(0 0 0.5n 0 0.55n {vdd} 1.5n {vdd} 1.55n 0)
 RSTP  stop_s  stop 50
 VSTA  start_s 0 PULSE(0 {vdd} 3n 50p 50p 20n 100n)
@@ -44,6 +44,11 @@ cq12 q12 0 2f
 cq13 q13 0 2f
 cq14 q14 0 2f
 cq15 q15 0 2f
+
+* Every transient starts from a fresh operating point at its own supply,
+* where the arm latch can settle either way. An armed line would still be
+* resetting when START comes, so the latch starts cleared.
+.ic v(xcore.xarm.armed)=0 v(xcore.xarm.clear)=1
 
 .control
 set num_threads=1

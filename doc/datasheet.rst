@@ -1,0 +1,118 @@
+.. ===========================================================================
+.. datasheet.rst    tdc converter datasheet
+.. ===========================================================================
+
+==========================================
+tdc, 4-bit delay-line time-to-digital converter
+==========================================
+
+1. Description
+==============
+
+tdc measures the interval from a START edge to a STOP edge with a 100 ps LSB
+over 15 codes, or a 200 ps LSB when RANGE is high. It is built for SKY130 at
+1.7 to 1.9 V and 0 to 70 C, and serves the optical channel of a wrist-worn
+health monitor, where START is the laser pulse and STOP the photodiode
+comparator's output.
+
+The rising edge of START sets an arm latch, whose output runs down a line of
+fifteen delay elements. Each element is a non-inverting pair of
+current-starved inverters. Their starving currents are copies of a
+threshold-referenced current, I_REF = V_GS(MN1)/R, so the element delay
+follows R·C. RANGE high puts a second res_high_po unit in series with R and
+halves the current. On the rising edge of STOP, fifteen sense-amplifier
+flip-flops each compare element k's output TAP_k with its inner node MID_k,
+which cross once at the same common mode for every element. The encoder
+counts the ones of the thermometer code, so a single bubble moves the code by
+one LSB at most, and registers the count on the falling edge of STOP. The
+falling edge of STOP also clears the arm latch and lets the line reset.
+
+A pre-element drives element 1 with a starved ramp, and a dummy element
+follows element 15, so every element sees the same drive and load.
+
+The block diagram is shown below.
+
+::
+
+   START --> arm latch --> pre-element --> element 1 ... element 15 --> dummy
+   STOP  --^ (clear)                          | MID_k, TAP_k
+                                              v
+   STOP  --> STOP buffer --> 15 flip-flops (TAP_k against MID_k) --> Q1..Q15
+                                                                       |
+   STOP, RST_N -------------------------------------> encoder --> CODE[3:0]
+
+   RANGE --> reference (I_REF = V_GS/R) --> bias mirror --> VBN, VBP --> line
+
+2. Ports
+========
+
+The analog macro (tdc_core) and the encoder (tdc_encoder) have the ports
+below.
+
+=========  =========  =====  ==============================================
+Port       Block      Dir    Function
+=========  =========  =====  ==============================================
+VDD        core       in     supply, 1.7 to 1.9 V
+VSS        core       in     ground
+START      core       in     rising edge starts an interval
+STOP       core, enc  in     rising edge samples the line, falling edge
+                             registers the code and clears the arm latch
+RANGE      core       in     low: 100 ps LSB, high: 200 ps LSB (static)
+Q1..Q15    core       out    thermometer code, to the encoder's q[15:1]
+rst_n      encoder    in     asynchronous reset, active low
+code[3:0]  encoder    out    number of flip-flops that saw their element
+                             switched before STOP rose
+=========  =========  =====  ==============================================
+
+3. Operation
+============
+
+One conversion runs as listed below. The times are those of the convert and
+rate benches at 10 MS/s.
+
+=====================  ====================================================
+Time                   Event
+=====================  ====================================================
+0                      START rises, the arm latch sets, the edge enters
+                       the line
+0 to 1.5 ns (RANGE     STOP rises, code k for an interval of k LSB plus
+low), 3 ns (high)      the sampling delay
+STOP + 0.4 ns          flip-flops resolved, Q1..Q15 valid
+STOP + 5 ns            STOP falls, the code is registered, the arm latch
+                       clears and the line resets
+100 ns                 next START
+=====================  ====================================================
+
+The timing rules below must hold for a valid code.
+
+=================================  ========  ==============================
+Parameter                          Value     Reason
+=================================  ========  ==============================
+STOP high time                     5 ns min  the encoder's ones count must
+                                             settle before STOP falls
+START high time                    any       the arm latch turns START's
+                                             edge into a pulse
+STOP after STOP falling edge       10 ns min the line resets in up to 9 ns
+                                             at RANGE high
+Conversion rate                    10 MS/s   rate bench
+Settling after power-up or RANGE   2 us      startup bench
+=================================  ========  ==============================
+
+A STOP that finds the line unarmed gives code 0, so a STOP before START reads
+0. A START with no STOP leaves the line armed, and the next STOP reads code
+15 and clears it. The arm latch powers up in either state, so the first STOP
+pulse after power-up only clears it and its code is to be discarded.
+
+The code edge k lies at the time at which TAP_k crosses MID_k, plus the time
+that flip-flop k takes to sample. The sampling delay from START to the first
+code edge is part of every code and is not trimmed.
+
+4. Characteristics
+==================
+
+The figures below are from the schematic with estimated wire loads. Each
+names the run that made it. The locked limits are those of the
+specification. Rows marked open are not met yet and stand in the project's
+pending list.
+
+RESULTS_TABLE

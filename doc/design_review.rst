@@ -1,0 +1,135 @@
+.. ===========================================================================
+.. design_review.rst    findings against the plan and their cover
+.. ===========================================================================
+
+=====================
+tdc design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was broken down into failing cases before design work started. The
+table below keeps each finding with its severity, the fix that went into the
+circuit, logic or benches, and the run that covers it. Figures come from the
+schematic with estimated wire loads, run through ``signoff sim`` or
+``signoff run`` as named, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its result
+   * - R1
+     - Halving MN1's current on RANGE high lowers V_GS(MN1), which puts the
+       200/100 ratio near 2.12 to 2.22 at ff, 70 C.
+     - high
+     - MN1 is sixteen unit instances, and RANGE high switches 3 of them out,
+       so MN1 runs at nearly the same current density on both ranges.
+     - ``signoff sim signoff/tdc.toml reference``: I_REF(low)/I_REF(high) is
+       2.042 at tt_027C_1v80, 2.049 at ff_070C_1v90 and 2.042 at
+       ss_000C_1v70. The line does not double its delay for half the
+       current, so linearity.lsb_ratio still fails (section 3).
+   * - R2
+     - Single-inverter taps cross at two common modes, so alternate
+       flip-flops decide late and code widths alternate.
+     - high
+     - Each element is a non-inverting pair. Flip-flop k compares TAP_k with
+       MID_k, which cross at one common mode for every element.
+     - Linearity bench, second bank: FLIP_FLOP_OFFSETS
+   * - R3
+     - The replica bank saw static input offsets only.
+     - medium
+     - The replica bank gets complementary ramps at the real slope and
+       common mode, with the clock stepped 1 ps a period over 31 periods.
+     - Built into the linearity bench. The ``make edges`` comparison against
+       bisected code edges is not built yet and is run with the corners.
+   * - R4
+     - The reference has no headroom at ss, 0 C, 1.7 V with pfet_01v8.
+     - high
+     - pfet_01v8_lvt mirror, VBP diode and starving PMOS. MN2 at W=40 near
+       weak inversion, PMOS units W=16 L=2.
+     - ``signoff sim signoff/tdc.toml reference --corner ss_000C_1v70``:
+       V_DS minus V_DSsat is 232 mV for MN2, 579 mV for MP1, 140 mV for
+       MP2, 758 mV for MP3 and 507 mV for the VBP diode. I_REF moves
+       -0.88 % (low) and -1.06 % (high) against its value at 1.8 V.
+   * - R5
+     - The loop bench broke the reference at a node that sits in both
+       loops, so it read a gain near 100 and never showed the local loop.
+     - high
+     - The positive loop is broken between the PMOS mirror gates with the
+       gate load copied, and the local loop at MN2's gate.
+     - ``signoff sim signoff/tdc.toml loop``, rows bias_loop and
+       bias_margin: LOOP_FIGURES
+   * - R6
+     - A STOP during the line's reset, or a short START pulse, gives a false
+       code.
+     - medium
+     - Arm latch (tdc_arm) set by the rising edge of START and cleared by the
+       falling edge of STOP.
+     - Convert bench slots 29 (STOP 1 ns before START, reads 0), 30 and 31
+       (START with no STOP, the next STOP reads 15) and 32 (2 ns START):
+       convert.code_errors is 0 at tt_027C_1v80, ss_000C_1v70 and
+       ff_070C_1v90.
+   * - R7
+     - The LSB's temperature drift and the crossings were not budgeted.
+     - medium
+     - The element's V_x is set by the next stage's thresholds, so the LSB
+       follows R·C.
+     - Not run yet. The linearity bench at the two crossings is run before
+       the corners close.
+   * - R8
+     - CI time was not budgeted.
+     - medium
+     - One ngspice session per bench and corner, a 1 ps offset walk over
+       31 periods, and no kit reload between the two ranges.
+     - CPU_FIGURES
+
+2. Findings from a second reading
+=================================
+
+A second reading of the plan found the three cases below. Each is entered as
+it applies to the current design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Fix or rule
+     - Status
+   * - 1
+     - The model comparison leaves out the arm latch delay, so both bisected
+       edges can sit at the top of their brackets and the error reads near
+       0 % whatever the transistors do. A bracket of 0.3 LSB also limits
+       the error that can be reported to about 2.1 %.
+     - The model carries the arm latch delay. Both ends of each bracket are
+       simulated first, and the bench fails unless the code edge lies
+       between them. The bracket is narrow enough to resolve a 3 % error in
+       the LSB.
+     - The model and its bench are not built. The rule stands in the pending
+       rows model_100 and model_200.
+   * - 2
+     - The supply figure taken as two deviations from 1.8 V reports about
+       half the specified change (110, 100 and 92 ps read 10 % against 18 %).
+     - Each supply figure is 100·|LSB(1.7 V) - LSB(1.9 V)|/LSB(1.8 V).
+     - Fixed in the supply post script. tests/test_supply.py checks the
+       values 110, 100 and 92 ps against 18 %.
+   * - 3
+     - The encoder must settle within STOP's high time, but no minimum STOP
+       width or flow clock waveform ties the two.
+     - The datasheet gives a minimum STOP high time of 5 ns. The flow is to
+       be constrained with that high phase, q launched by STOP's rising
+       edge plus the slow flip-flop delay and captured by the falling edge.
+     - The minimum is in the datasheet. The flow is not built, and the rule
+       stands in the pending row flow_setup.
+
+3. Open rows
+============
+
+OPEN_ROWS
