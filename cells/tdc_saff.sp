@@ -34,6 +34,13 @@ XMPP  AP   AN   XP   VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.5
 XMNN  AN   AP   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 XMNP  AP   AN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
+* Weak bypass pair from the tail. Once the clock edge has passed, the tap
+* keeps rising and turns its own input device off, which cuts the only
+* pull-up of the side that is winning a 0 decision; without this pair that
+* output stalled near mid-rail and the SR latch kept its previous state.
+XMLN  AN   AP   TAIL VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about a fifth of the input W/L, the input still decides
+XMLP  AP   AN   TAIL VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror of XMLN
+
 * reset while CLK low
 XMRAN AN   RST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRAP AP   RST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
