@@ -42,6 +42,7 @@ XMLN  AN   AP   TAIL VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1
 XMLP  AP   AN   TAIL VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror of XMLN
 
 * reset while CLK low
+XMRT  TAIL CLKB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ empties the tail, so each decision starts alike
 XMRAN AN   RST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRAP AP   RST  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRXN XN   CLKB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
