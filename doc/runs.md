@@ -10,3 +10,5 @@ from here.
 | 29b2cac | convert | tt_027C_1v80 | code_errors 0 |
 | 29b2cac | rate | tt_027C_1v80 | code_errors 0, power_uw 184.77 |
 | 29b2cac | supply | tt_027C_1v80 | lsb_100_ps 111.17 / 102.78 / 95.786 at 1.7 / 1.8 / 1.9 V, lsb_100_shift_pct 14.965; lsb_200_ps 176.66 / 162.53 / 150.8, lsb_200_shift_pct 15.908 |
+| 6c4a583 | convert | tt_027C_1v80 | code_errors 0 |
+| 6c4a583 | rate | tt_027C_1v80 | code_errors 0, power_uw 186.35 |
