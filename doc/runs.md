@@ -12,3 +12,4 @@ from here.
 | 29b2cac | supply | tt_027C_1v80 | lsb_100_ps 111.17 / 102.78 / 95.786 at 1.7 / 1.8 / 1.9 V, lsb_100_shift_pct 14.965; lsb_200_ps 176.66 / 162.53 / 150.8, lsb_200_shift_pct 15.908 |
 | 6c4a583 | convert | tt_027C_1v80 | code_errors 0 |
 | 6c4a583 | rate | tt_027C_1v80 | code_errors 0, power_uw 186.35 |
+| 7e83fa0 | linearity | tt_027C_1v80 | lsb_100_ps 102.46, lsb_200_ps 162.13, lsb_ratio 1.5824, dnl_100_lsb 0.0003, dnl_200_lsb 0.0009, good 1; second-bank flip-flop offsets -254.87 ps for each of the 15 (replica clock at the bank's STOP input minus the TAP/MID crossing); 373 s CPU |
