@@ -77,7 +77,11 @@ Time                   Event
                        the line
 0 to 1.5 ns (RANGE     STOP rises, code k for an interval of k LSB plus
 low), 3 ns (high)      the sampling delay
-STOP + 0.4 ns          flip-flops resolved, Q1..Q15 valid
+STOP + 1.6 ns          flip-flops resolved, Q1..Q15 valid; a flip-flop
+                       whose crossing lies within a few ps of its
+                       sampling point takes longest (scratch deck of the
+                       design note on the stalled flip-flop decision,
+                       tt_027C_1v80, schematic)
 STOP + 5 ns            STOP falls, the code is registered, the arm latch
                        clears and the line resets
 100 ns                 next START
@@ -88,8 +92,9 @@ The timing rules below must hold for a valid code.
 =================================  ========  ==============================
 Parameter                          Value     Reason
 =================================  ========  ==============================
-STOP high time                     5 ns min  the encoder's ones count must
-                                             settle before STOP falls
+STOP high time                     5 ns min  the flip-flops resolve and the
+                                             encoder's ones count settles
+                                             before STOP falls
 START high time                    any       the arm latch turns START's
                                              edge into a pulse
 STOP after STOP falling edge       10 ns min the line resets in up to 9 ns

@@ -40,12 +40,20 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - high
      - Each element is a non-inverting pair. Flip-flop k compares TAP_k with
        MID_k, which cross at one common mode for every element.
-     - Linearity bench, second bank: FLIP_FLOP_OFFSETS
+     - ``signoff sim signoff/tdc.toml linearity`` at tt_027C_1v80, second
+       bank, schematic, commit 6c4a583: each of the 15 flip-flops flips at
+       -254.87 ps (clock at the bank's STOP input minus the TAP_k/MID_k
+       crossing), equal to 0.01 ps, and DNL is 0.0003 LSB on RANGE low and
+       0.0009 LSB on RANGE high. That run has no mismatch. With mismatch at
+       ss_000C_1v70 (samples 1 to 5, commit b92ceb6) the offsets of one
+       sample spread over up to 74 ps and DNL reached 0.62 LSB.
    * - R3
      - The replica bank saw static input offsets only.
      - medium
      - The replica bank gets complementary ramps at the real slope and
-       common mode, with the clock stepped 1 ps a period over 31 periods.
+       common mode. The clock is stepped 2 ps a period over 41 periods, 40
+       ps either side of the coarse flip point, since 1 ps over 31 periods
+       missed most flip-flops' steps under mismatch at the slow corner.
      - Built into the linearity bench. The ``make edges`` comparison against
        bisected code edges is not built yet and is run with the corners.
    * - R4
@@ -85,8 +93,8 @@ schematic with estimated wire loads, run through ``signoff sim`` or
    * - R8
      - CI time was not budgeted.
      - medium
-     - One ngspice session per bench and corner, a 1 ps offset walk over
-       31 periods, and no kit reload between the two ranges.
+     - One ngspice session per bench and corner, a 2 ps offset walk over
+       41 periods, and no kit reload between the two ranges.
      - CPU_FIGURES
 
 2. Findings from a second reading
