@@ -139,9 +139,9 @@ XRB vdd vss clk
 * ============================================================================
 * The line runs at RANGE low while the replica clock walks 20 ps a period
 * from 220 ps before the ramp edge, to find where the bank flips. The line
-* then runs at RANGE high while the clock walks 2 ps a period over 41
-* periods, 40 ps either side of that point: with mismatch at the slow corner
-* the flip-flops' offsets spread over more than 25 ps.
+* then runs at RANGE high while the clock walks 3 ps a period over 51
+* periods, 75 ps either side of that point: with mismatch at the slow corner
+* a flip-flop's offset can lie more than 40 ps from the bank's median.
 .control
 set num_threads=1
 set wr_singlescale
@@ -170,15 +170,15 @@ if flip < 1
   echo "linearity: coarse walk found no flip (period $&flip)"
   quit 1
 end
-let fine = 0.28n + (flip - 0.5)*20p - 40p
+let fine = 0.28n + (flip - 0.5)*20p - 75p
 echo "fine walk starts at $&fine s"
 
 * fine walk, RANGE high
 alterparam range=1
 alterparam tclk=$&fine
-alterparam tstep=2p
+alterparam tstep=3p
 reset
-tran 5p 50.5n
+tran 5p 63n
 wrdata line_high.dat xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
 wrdata replica.dat clk ramp rmid1 rtap1 rq1 rmid2 rtap2 rq2 rmid3 rtap3 rq3 rmid4 rtap4 rq4 rmid5 rtap5 rq5 rmid6 rtap6 rq6 rmid7 rtap7 rq7 rmid8 rtap8 rq8 rmid9 rtap9 rq9 rmid10 rtap10 rq10 rmid11 rtap11 rq11 rmid12 rtap12 rq12 rmid13 rtap13 rq13 rmid14 rtap14 rq14 rmid15 rtap15 rq15
 .endc

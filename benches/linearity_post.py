@@ -16,7 +16,7 @@ from tdc.waves import WaveError, crossings, read_wrdata  # noqa: E402
 TAPS = linearity.TAPS
 START = 0.2e-9
 PERIOD = 1.2e-9
-WALK = 41
+WALK = 51
 
 
 def bias_check(waves, vdd):
