@@ -30,9 +30,10 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - high
      - MN1 is sixteen unit instances, and RANGE high switches 3 of them out,
        so MN1 runs at nearly the same current density on both ranges.
-     - ``signoff sim signoff/tdc.toml reference``: I_REF(low)/I_REF(high) is
-       2.042 at tt_027C_1v80, 2.049 at ff_070C_1v90 and 2.042 at
-       ss_000C_1v70. The line does not double its delay for half the
+     - ``signoff sim signoff/tdc.toml reference`` at commit 68d1add,
+       schematic: I_REF(low)/I_REF(high) is 10.049/4.9203 uA = 2.042 at
+       tt_027C_1v80, 10.449/5.0994 uA = 2.049 at ff_070C_1v90 and
+       9.6437/4.7229 uA = 2.042 at ss_000C_1v70. The line does not double its delay for half the
        current, so linearity.lsb_ratio still fails (section 3).
    * - R2
      - Single-inverter taps cross at two common modes, so alternate
@@ -51,9 +52,10 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - The replica bank saw static input offsets only.
      - medium
      - The replica bank gets complementary ramps at the real slope and
-       common mode. The clock is stepped 2 ps a period over 41 periods, 40
-       ps either side of the coarse flip point, since 1 ps over 31 periods
-       missed most flip-flops' steps under mismatch at the slow corner.
+       common mode. The clock is stepped 3 ps a period over 51 periods, 75
+       ps either side of the coarse flip point: 1 ps over 31 periods, and
+       then 2 ps over 41 periods, missed some flip-flops' steps under
+       mismatch at the slow corner.
      - Built into the linearity bench. The ``make edges`` comparison against
        bisected code edges is not built yet and is run with the corners.
    * - R4
@@ -61,9 +63,10 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - high
      - pfet_01v8_lvt mirror, VBP diode and starving PMOS. MN2 at W=40 near
        weak inversion, PMOS units W=16 L=2.
-     - ``signoff sim signoff/tdc.toml reference --corner ss_000C_1v70``:
-       V_DS minus V_DSsat is 232 mV for MN2, 579 mV for MP1, 140 mV for
-       MP2, 758 mV for MP3 and 507 mV for the VBP diode. I_REF moves
+     - ``signoff sim signoff/tdc.toml reference --corner ss_000C_1v70`` at
+       commit 68d1add, schematic: the least V_DS minus V_DSsat over both
+       ranges is 232 mV for MN2, 579 mV for MP1, 140 mV for MP2, 758 mV for
+       MP3 and 507 mV for the VBP diode. I_REF moves
        -0.88 % (low) and -1.06 % (high) against its value at 1.8 V.
    * - R5
      - The loop bench broke the reference at a node that sits in both
@@ -71,8 +74,12 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - high
      - The positive loop is broken between the PMOS mirror gates with the
        gate load copied, and the local loop at MN2's gate.
-     - ``signoff sim signoff/tdc.toml loop``, rows bias_loop and
-       bias_margin: LOOP_FIGURES
+     - Loop bench in the whole ``signoff run`` at commit b92ceb6,
+       schematic, RANGE low / high: gain_peak 0.0792 / 0.0783 at
+       tt_027C_1v80, 0.0704 / 0.0699 at ss_000C_1v70 and 0.0930 / 0.0930
+       at ff_070C_1v90 (bias_loop, at most 0.5); phase_margin_deg 90.72 /
+       90.40, 90.85 / 90.06 and 91.28 / 91.19 (bias_margin, at least 45).
+       Both rows pass.
    * - R6
      - A STOP during the line's reset, or a short START pulse, gives a false
        code.
@@ -80,7 +87,8 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - Arm latch (tdc_arm) set by the rising edge of START and cleared by the
        falling edge of STOP.
      - Convert bench slots 29 (STOP 1 ns before START, reads 0), 30 and 31
-       (START with no STOP, the next STOP reads 15) and 32 (2 ns START):
+       (START with no STOP, the next STOP reads 15) and 32 (2 ns START),
+       in the whole ``signoff run`` at commit b92ceb6, schematic:
        convert.code_errors is 0 at tt_027C_1v80, ss_000C_1v70 and
        ff_070C_1v90.
    * - R7
@@ -93,8 +101,8 @@ schematic with estimated wire loads, run through ``signoff sim`` or
    * - R8
      - CI time was not budgeted.
      - medium
-     - One ngspice session per bench and corner, a 2 ps offset walk over
-       41 periods, and no kit reload between the two ranges.
+     - One ngspice session per bench and corner, a 3 ps offset walk over
+       51 periods, and no kit reload between the two ranges.
      - CPU_FIGURES
 
 2. Findings from a second reading
