@@ -10,4 +10,6 @@ The fine walk stepped the clock 1 ps a period over 31 periods, 15 ps either side
 
 ## 3. Fix
 
-The fine walk steps 2 ps a period over 41 periods, 40 ps either side of the coarse point. The offset is the midpoint of the step, so it is found to within 1 ps, 0.01 LSB. `signoff sim signoff/tdc.toml linearity --corner ss_000C_1v70 --samples 5` then measured every sample; the widest spread was sample 5, from -396 to -322 ps, with DNL 0.62 LSB on RANGE low. The fine walk takes about 30 % longer.
+First the fine walk stepped 2 ps a period over 41 periods, 40 ps either side of the coarse point. `signoff sim signoff/tdc.toml linearity --corner ss_000C_1v70 --samples 5` then measured every sample, but in the next whole `signoff run` (commit b92ceb6) seeds 16, 20, 21, 25 and 29 of 30 still had a flip-flop whose step lay outside the walk. The walk now steps 3 ps a period over 51 periods, 75 ps either side; the offset is the midpoint of the step, so it is found to within 1.5 ps, 0.015 LSB. The fine walk takes about half as long again as the first one.
+
+The wider walk also showed that under mismatch some flip-flops' offsets depend on the walk itself; that is a fault of the flip-flop, kept in the design note on flip-flop offsets under mismatch.
