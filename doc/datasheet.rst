@@ -120,4 +120,118 @@ names the run that made it. The locked limits are those of the
 specification. Rows marked open are not met yet and stand in the project's
 pending list.
 
-RESULTS_TABLE
+Run A is the whole ``signoff run signoff/tdc.toml`` at commit b92ceb6.
+Run B is ``signoff sim signoff/tdc.toml linearity --samples 30`` at commit
+68d1add, whose linearity bench has the wider offset walk. Both are on the
+schematic. The stretch rows lsb_100_tight (85 to 115 ps) and lsb_200_tight
+(170 to 230 ps) read the same figures as lsb_100 and lsb_200. The model,
+logic and flow rows are not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt_027C_1v80
+     - ss_000C_1v70
+     - ff_070C_1v90
+     - Status
+     - Run
+   * - lsb_100
+     - 70 to 130 ps
+     - 102.46 ps
+     - 132.74 ps
+     - 82.61 ps
+     - open
+     - B
+   * - lsb_200
+     - 140 to 260 ps
+     - 162.13 ps
+     - 215.03 ps
+     - 128.48 ps
+     - open
+     - B
+   * - lsb_ratio
+     - 1.9 to 2.1
+     - 1.5824
+     - 1.6200
+     - 1.5553
+     - open
+     - B
+   * - dnl_100
+     - at most 0.5 LSB, typical
+     - 0.0003 LSB
+     -
+     -
+     - pass
+     - B
+   * - dnl_200
+     - at most 0.5 LSB, typical
+     - 0.0009 LSB
+     -
+     -
+     - pass
+     - B
+   * - mismatch
+     - share good at least 0.966, 30 seeds, slow
+     -
+     - 0.9 (27 of 30)
+     -
+     - open
+     - B
+   * - supply_100
+     - at most 15 %, typical
+     - 14.95 %
+     -
+     -
+     - pass
+     - A
+   * - supply_200
+     - at most 15 %, typical
+     - 15.86 %
+     -
+     -
+     - open
+     - A
+   * - startup
+     - at most 2 us
+     - 0.0049 us
+     - 0 us
+     - 0.0049 us
+     - pass
+     - A
+   * - bias_loop
+     - at most 0.5, low / high
+     - 0.0792 / 0.0783
+     - 0.0704 / 0.0699
+     - 0.0930 / 0.0930
+     - pass
+     - A
+   * - bias_margin
+     - at least 45 deg, low / high
+     - 90.72 / 90.40
+     - 90.85 / 90.06
+     - 91.28 / 91.19
+     - pass
+     - A
+   * - conversion
+     - 0 wrong codes
+     - 0
+     - 0
+     - 0
+     - pass
+     - A
+   * - conversion_rate
+     - 0 wrong codes at 10 MS/s, typical
+     - 0
+     -
+     -
+     - pass
+     - A
+   * - power
+     - at most 300 uW at 10 MS/s, typical
+     - 186.35 uW
+     -
+     -
+     - pass
+     - A

@@ -46,8 +46,11 @@ schematic with estimated wire loads, run through ``signoff sim`` or
        -254.87 ps (clock at the bank's STOP input minus the TAP_k/MID_k
        crossing), equal to 0.01 ps, and DNL is 0.0003 LSB on RANGE low and
        0.0009 LSB on RANGE high. That run has no mismatch. With mismatch at
-       ss_000C_1v70 (samples 1 to 5, commit b92ceb6) the offsets of one
-       sample spread over up to 74 ps and DNL reached 0.62 LSB.
+       ss_000C_1v70 (30 seeds, commit 68d1add) the offsets of one seed fall
+       into two groups about 90 ps apart and move with the offset walk, and
+       3 of 30 seeds exceed 0.8 LSB of DNL: the flip-flop's decision is
+       slow and its offset is not yet a property of the flip-flop alone
+       (section 3, row mismatch).
    * - R3
      - The replica bank saw static input offsets only.
      - medium
@@ -103,7 +106,14 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - medium
      - One ngspice session per bench and corner, a 3 ps offset walk over
        51 periods, and no kit reload between the two ranges.
-     - CPU_FIGURES
+     - The whole ``signoff run signoff/tdc.toml`` at commit b92ceb6 took
+       18509 s of CPU (5.1 CPU hours) and 43 min 25 s on 8 cores, against
+       the 30 minute aim; its 33 linearity runs took most of it. With the
+       wider offset walk of commit 68d1add the 33 linearity runs alone took
+       22510 s of CPU and 54 min 42 s on 8 cores, about 680 s of CPU a run;
+       one slow seed took about 460 s with the 2 ps walk of commit
+       b92ceb6 (six runs, 2763 s). Not met: the linearity bench's cost is
+       to come down when the model takes over the long records.
 
 2. Findings from a second reading
 =================================
@@ -148,4 +158,19 @@ it applies to the current design.
 3. Open rows
 ============
 
-OPEN_ROWS
+Rows still open stand in the project's pending list with their figures.
+All are from the schematic; the runs are named in the README's results.
+
+- lsb_100: 132.74 ps at ss_000C_1v70 (limit at most 130).
+- lsb_200: 128.48 ps at ff_070C_1v90 (limit at least 140).
+- lsb_ratio: 1.5824 at tt_027C_1v80, 1.6200 at ss_000C_1v70, 1.5553 at
+  ff_070C_1v90 (limit 1.9 to 2.1). About 45 ps of the element delay does
+  not scale with I_REF; one attempt is recorded, and the fix is an
+  architecture decision.
+- mismatch: 0.9 at ss_000C_1v70 (27 of 30 seeds; limit 0.966). The
+  flip-flop needs a latch that regenerates on its own.
+- supply_200: 15.86 % at tt_027C_1v80 (limit 15 %).
+- model_100, model_200, logic_bench, logic_reset, flow_setup, flow_hold
+  and flow_route: not built.
+- The undrawn cells tdc_line and tdc_mirror, and the four planned faults,
+  are not built.

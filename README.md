@@ -36,7 +36,39 @@ the plan are kept in doc/design_review.rst.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure comes from the schematic with estimated wire loads, not from a
+layout: no block is drawn yet. Run A is the whole `signoff run
+signoff/tdc.toml` at commit b92ceb6; run B is `signoff sim signoff/tdc.toml
+linearity --samples 30` at commit 68d1add, the linearity bench as it now
+stands (its offset walk was widened after run A; see the design note on the
+offset walk). Cells and every other bench are the same in both commits. Rows
+marked open stand in signoff/pending with their reason; a stretch row is
+printed and gates nothing.
+
+| Row | Limit | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 | Status | Run |
+|---|---|---|---|---|---|---|
+| lsb_100 | 70 to 130 ps | 102.46 ps | 132.74 ps | 82.61 ps | open | B |
+| lsb_200 | 140 to 260 ps | 162.13 ps | 215.03 ps | 128.48 ps | open | B |
+| lsb_ratio | 1.9 to 2.1 | 1.5824 | 1.6200 | 1.5553 | open | B |
+| lsb_100_tight (stretch) | 85 to 115 ps | 102.46 ps | 132.74 ps | 82.61 ps | stretch | B |
+| lsb_200_tight (stretch) | 170 to 230 ps | 162.13 ps | 215.03 ps | 128.48 ps | stretch | B |
+| dnl_100 | at most 0.5 LSB, typical | 0.0003 LSB | | | pass | B |
+| dnl_200 | at most 0.5 LSB, typical | 0.0009 LSB | | | pass | B |
+| mismatch | share good at least 0.966 of 30 seeds, slow | | 0.9 (27 of 30; worst DNL 1.11 LSB) | | open | B |
+| supply_100 | at most 15 %, typical | 14.95 % (110.80, 102.45, 95.48 ps at 1.7, 1.8, 1.9 V) | | | pass | A |
+| supply_200 | at most 15 %, typical | 15.86 % (175.94, 161.88, 150.27 ps) | | | open | A |
+| startup | at most 2 us, ramps of 1 and 100 us, both ranges | 0.0049 us (worst of four) | 0 us | 0.0049 us | pass | A |
+| bias_loop | peak loop gain at most 0.5, RANGE low / high | 0.0792 / 0.0783 | 0.0704 / 0.0699 | 0.0930 / 0.0930 | pass | A |
+| bias_margin | at least 45 deg, RANGE low / high | 90.72 / 90.40 | 90.85 / 90.06 | 91.28 / 91.19 | pass | A |
+| conversion | 0 wrong codes, both ranges | 0 | 0 | 0 | pass | A |
+| conversion_rate | 0 wrong codes at 10 MS/s, typical | 0 | | | pass | A |
+| power | at most 300 uW at 10 MS/s, typical | 186.35 uW | | | pass | A |
+| model_100, model_200 | model LSB within 3 % | not built | | | open | |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | open | |
+| flow_setup, flow_hold, flow_route | slack at least 0, 0 violations | not built | | | open | |
+
+Only a `signoff run` that ends in SIGNOFF PASS is signed off. The converter
+stands at SIGNOFF OPEN: every failing item is in signoff/pending.
 
 ## 3. Use
 

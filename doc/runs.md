@@ -25,3 +25,4 @@ from here.
 | b92ceb6 | convert (in the whole run) | tt, ss, ff | code_errors 0 at each, 20 slots including STOP before START (slot 29), START with no STOP (30, 31) and a 2 ns START (32) |
 | b92ceb6 | rate (in the whole run) | tt_027C_1v80 | code_errors 0, power_uw 186.35 |
 | 68d1add | reference | tt, ss, ff | I_REF low / high / ratio: tt 10.049 / 4.9203 / 2.0423, ss 9.6437 / 4.7229 / 2.0419, ff 10.449 / 5.0994 / 2.049; at ss headroom (V_DS minus V_DSsat, least over both ranges) MN2 231.56, MP1 578.94, MP2 139.58, MP3 757.79, VBP diode 506.87 mV; iref_shift_pct ss -1.0587 to -0.88268, ff 0.65358 to 0.83055 |
+| 68d1add | `signoff sim signoff/tdc.toml linearity --samples 30 -j 8` | tt, ss, ff and 30 seeds at ss | nominal as in the whole run at b92ceb6 (tt 102.46 / 162.13 ps, ratio 1.5824; ss 132.74 / 215.03, 1.62; ff 82.609 / 128.48, 1.5553; DNL at most 0.001); mismatch share good 0.9 (27 of 30), DNL_100 0.1243 to 1.1057, DNL_200 0.1157 to 0.7911, lsb_100_ps 98.755 to 220.5; 22510 s user CPU for the 33 runs, 54 min 42 s wall on 8 cores |
