@@ -20,12 +20,12 @@ RRNG  range_s range 50
 * ----------------------------------------------------------------------------
 * Positive loop, open between the PMOS diode and mirror gates
 * ----------------------------------------------------------------------------
-xpos  vdd 0 range iref_p diode_p mirror_p gate_p gate_p tdc_reference_core
-xmirp vdd 0 iref_p vbn_p vbp_p tdc_mirror
+xpos  vdd 0 range iref_p diode_p mirror_p gate_p gate_p run_p tdc_reference_core
+xmirp vdd 0 range iref_p vbn_p vbp_p tdc_mirror
 RARMP arm_p 0 50
 xlinep vdd 0 vbn_p vbp_p arm_p
-+ mid_p1 mid_p2 mid_p3 mid_p4 mid_p5 mid_p6 mid_p7 mid_p8 mid_p9 mid_p10 mid_p11 mid_p12 mid_p13 mid_p14 mid_p15
-+ tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8 tap_p9 tap_p10 tap_p11 tap_p12 tap_p13 tap_p14 tap_p15
++ mid_p0 mid_p1 mid_p2 mid_p3 mid_p4 mid_p5 mid_p6 mid_p7 mid_p8 mid_p9 mid_p10 mid_p11 mid_p12 mid_p13 mid_p14 mid_p15 mid_p16
++ tap_p0 tap_p1 tap_p2 tap_p3 tap_p4 tap_p5 tap_p6 tap_p7 tap_p8 tap_p9 tap_p10 tap_p11 tap_p12 tap_p13 tap_p14 tap_p15 tap_p16
 + tdc_line
 
 LBP   diode_p mirror_p 1G
@@ -43,12 +43,12 @@ VDP3  drain3_p 0 1
 * ----------------------------------------------------------------------------
 * Local loop, open at the MN2 gate
 * ----------------------------------------------------------------------------
-xneg  vdd 0 range iref_n pgate_n pgate_n drive_n gate_n tdc_reference_core
-xmirn vdd 0 iref_n vbn_n vbp_n tdc_mirror
+xneg  vdd 0 range iref_n pgate_n pgate_n drive_n gate_n run_n tdc_reference_core
+xmirn vdd 0 range iref_n vbn_n vbp_n tdc_mirror
 RARMN arm_n 0 50
 xlinen vdd 0 vbn_n vbp_n arm_n
-+ mid_n1 mid_n2 mid_n3 mid_n4 mid_n5 mid_n6 mid_n7 mid_n8 mid_n9 mid_n10 mid_n11 mid_n12 mid_n13 mid_n14 mid_n15
-+ tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11 tap_n12 tap_n13 tap_n14 tap_n15
++ mid_n0 mid_n1 mid_n2 mid_n3 mid_n4 mid_n5 mid_n6 mid_n7 mid_n8 mid_n9 mid_n10 mid_n11 mid_n12 mid_n13 mid_n14 mid_n15 mid_n16
++ tap_n0 tap_n1 tap_n2 tap_n3 tap_n4 tap_n5 tap_n6 tap_n7 tap_n8 tap_n9 tap_n10 tap_n11 tap_n12 tap_n13 tap_n14 tap_n15 tap_n16
 + tdc_line
 
 LBN   drive_n gate_n 1G

@@ -16,17 +16,17 @@ RRNG  range_s range 50
 * ----------------------------------------------------------------------------
 * Reference and mirror
 * ----------------------------------------------------------------------------
-xref  vdd 0 range iref_out tdc_reference
+xref  vdd 0 range iref_out run tdc_reference
 VIREF iref_out iref 0
-xmir  vdd 0 iref vbn vbp tdc_mirror
+xmir  vdd 0 range iref vbn vbp tdc_mirror
 
 * ----------------------------------------------------------------------------
 * Delay line as the load, held idle
 * ----------------------------------------------------------------------------
 RARM  arm 0 50
 xline vdd 0 vbn vbp arm
-+ mid_1 mid_2 mid_3 mid_4 mid_5 mid_6 mid_7 mid_8 mid_9 mid_10 mid_11 mid_12 mid_13 mid_14 mid_15
-+ tap_1 tap_2 tap_3 tap_4 tap_5 tap_6 tap_7 tap_8 tap_9 tap_10 tap_11 tap_12 tap_13 tap_14 tap_15
++ mid_0 mid_1 mid_2 mid_3 mid_4 mid_5 mid_6 mid_7 mid_8 mid_9 mid_10 mid_11 mid_12 mid_13 mid_14 mid_15 mid_16
++ tap_0 tap_1 tap_2 tap_3 tap_4 tap_5 tap_6 tap_7 tap_8 tap_9 tap_10 tap_11 tap_12 tap_13 tap_14 tap_15 tap_16
 + tdc_line
 
 .control

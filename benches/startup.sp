@@ -20,26 +20,26 @@ RTR   tramp   0 1meg
 * RANGE low
 * ----------------------------------------------------------------------------
 RRL   range_l 0 50
-xrefl vdd_l 0 range_l iout_l tdc_reference
+xrefl vdd_l 0 range_l iout_l run_l tdc_reference
 VIL   iout_l  iref_l 0
-xmirl vdd_l 0 iref_l vbn_l vbp_l tdc_mirror
+xmirl vdd_l 0 range_l iref_l vbn_l vbp_l tdc_mirror
 RARML arm_l 0 50
 xlinel vdd_l 0 vbn_l vbp_l arm_l
-+ mid_l1 mid_l2 mid_l3 mid_l4 mid_l5 mid_l6 mid_l7 mid_l8 mid_l9 mid_l10 mid_l11 mid_l12 mid_l13 mid_l14 mid_l15
-+ tap_l1 tap_l2 tap_l3 tap_l4 tap_l5 tap_l6 tap_l7 tap_l8 tap_l9 tap_l10 tap_l11 tap_l12 tap_l13 tap_l14 tap_l15
++ mid_l0 mid_l1 mid_l2 mid_l3 mid_l4 mid_l5 mid_l6 mid_l7 mid_l8 mid_l9 mid_l10 mid_l11 mid_l12 mid_l13 mid_l14 mid_l15 mid_l16
++ tap_l0 tap_l1 tap_l2 tap_l3 tap_l4 tap_l5 tap_l6 tap_l7 tap_l8 tap_l9 tap_l10 tap_l11 tap_l12 tap_l13 tap_l14 tap_l15 tap_l16
 + tdc_line
 
 * ----------------------------------------------------------------------------
 * RANGE high, tied to the ramping supply
 * ----------------------------------------------------------------------------
 RRH   range_h vdd_h 50
-xrefh vdd_h 0 range_h iout_h tdc_reference
+xrefh vdd_h 0 range_h iout_h run_h tdc_reference
 VIH   iout_h  iref_h 0
-xmirh vdd_h 0 iref_h vbn_h vbp_h tdc_mirror
+xmirh vdd_h 0 range_h iref_h vbn_h vbp_h tdc_mirror
 RARMH arm_h 0 50
 xlineh vdd_h 0 vbn_h vbp_h arm_h
-+ mid_h1 mid_h2 mid_h3 mid_h4 mid_h5 mid_h6 mid_h7 mid_h8 mid_h9 mid_h10 mid_h11 mid_h12 mid_h13 mid_h14 mid_h15
-+ tap_h1 tap_h2 tap_h3 tap_h4 tap_h5 tap_h6 tap_h7 tap_h8 tap_h9 tap_h10 tap_h11 tap_h12 tap_h13 tap_h14 tap_h15
++ mid_h0 mid_h1 mid_h2 mid_h3 mid_h4 mid_h5 mid_h6 mid_h7 mid_h8 mid_h9 mid_h10 mid_h11 mid_h12 mid_h13 mid_h14 mid_h15 mid_h16
++ tap_h0 tap_h1 tap_h2 tap_h3 tap_h4 tap_h5 tap_h6 tap_h7 tap_h8 tap_h9 tap_h10 tap_h11 tap_h12 tap_h13 tap_h14 tap_h15 tap_h16
 + tdc_line
 
 .control

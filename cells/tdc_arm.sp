@@ -4,9 +4,9 @@
 * ARM rises on the rising edge of START and falls on the falling edge of STOP.
 * Both edges are turned into short pulses, so a START held high never holds
 * the line armed against a clear, and a START pulse of any width launches one
-* full edge.
+* full edge. RUN low holds the latch cleared and blocks the set pulse.
 
-.subckt tdc_arm VDD VSS START STOP ARM
+.subckt tdc_arm VDD VSS START STOP RUN ARM
 
 * ----------------------------------------------------------------------------
 * START edge to set pulse (SETB low for three slow inverter delays)
@@ -19,11 +19,13 @@ XMN2  sd2  sd1   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 p
 XMP3  sd3  sd2   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN3  sd3  sd2   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* SETB = NAND(START, sd3)
+* SETB = NAND(START, sd3, RUN)
 XMP4  setb START VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP5  setb sd3   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN4  setb START sn1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN5  sn1  sd3   VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP5R setb RUN   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN4  setb START sn1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ three in series
+XMN5  sn1  sd3   sn2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+XMN5R sn2  RUN   VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
 
 * ----------------------------------------------------------------------------
 * STOP falling edge to clear pulse (RSTB low)
@@ -52,11 +54,13 @@ XMP13 armed clear VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 XMN12 armed setb  ln1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMN13 ln1   clear VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* clear side: clear = NAND(armed, rstb)
+* clear side: clear = NAND(armed, rstb, RUN)
 XMP14 clear armed VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP15 clear rstb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN14 clear armed ln2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN15 ln2   rstb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP15R clear RUN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN14 clear armed ln2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ three in series
+XMN15 ln2   rstb  ln3 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+XMN15R ln3  RUN   VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
 
 * ----------------------------------------------------------------------------
 * Output buffer

@@ -8,39 +8,41 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-xref    VDD VSS RANGE iref tdc_reference
-xmirror VDD VSS iref vbn vbp tdc_mirror
+xref    VDD VSS RANGE iref run tdc_reference
+xmirror VDD VSS RANGE iref vbn vbp tdc_mirror
 
 * ----------------------------------------------------------------------------
 * Arm latch, line and bank
 * ----------------------------------------------------------------------------
-xarm  VDD VSS START STOP arm tdc_arm
+xarm  VDD VSS START STOP run arm tdc_arm
 
 xline VDD VSS vbn vbp arm
-+ mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15
-+ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tdc_line
 
 xbank VDD VSS STOP
-+ mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15
-+ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + tdc_bank
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Metal 1 and 2 at about 0.1 fF/um. Every tap and mid runs the same 15 um
-* from the line to its flip-flop, so the loads are equal by construction.
-* These go once the line and bank are drawn and extracted.
+* Metal 1 and 2 at about 0.1 fF/um. Every tap and mid, the dummies' too, runs
+* the same 15 um from the line to its flip-flop, so the loads are equal by
+* construction. These go once the line and bank are drawn and extracted.
 cw_iref  iref  VSS 1f
 cw_vbn   vbn   VSS 25f
 cw_vbp   vbp   VSS 25f
 cw_arm   arm   VSS 3f
+cw_run   run   VSS 3f
 cw_start START VSS 5f
 cw_stop  STOP  VSS 5f
 cw_range RANGE VSS 3f
 
+cw_mid0  mid0  VSS 1.5f
 cw_mid1  mid1  VSS 1.5f
 cw_mid2  mid2  VSS 1.5f
 cw_mid3  mid3  VSS 1.5f
@@ -56,7 +58,9 @@ cw_mid12 mid12 VSS 1.5f
 cw_mid13 mid13 VSS 1.5f
 cw_mid14 mid14 VSS 1.5f
 cw_mid15 mid15 VSS 1.5f
+cw_mid16 mid16 VSS 1.5f
 
+cw_tap0  tap0  VSS 1.5f
 cw_tap1  tap1  VSS 1.5f
 cw_tap2  tap2  VSS 1.5f
 cw_tap3  tap3  VSS 1.5f
@@ -72,6 +76,7 @@ cw_tap12 tap12 VSS 1.5f
 cw_tap13 tap13 VSS 1.5f
 cw_tap14 tap14 VSS 1.5f
 cw_tap15 tap15 VSS 1.5f
+cw_tap16 tap16 VSS 1.5f
 
 cw_q1    Q1    VSS 2f
 cw_q2    Q2    VSS 2f

@@ -6,8 +6,8 @@
 * Line
 * ----------------------------------------------------------------------------
 .subckt tdc_line VDD VSS VBN VBP ARM
-+ MID1 MID2 MID3 MID4 MID5 MID6 MID7 MID8 MID9 MID10 MID11 MID12 MID13 MID14 MID15
-+ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
++ MID0 MID1 MID2 MID3 MID4 MID5 MID6 MID7 MID8 MID9 MID10 MID11 MID12 MID13 MID14 MID15 MID16
++ TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16
 
 * ----------------------------------------------------------------------------
 * Local bias
@@ -18,10 +18,9 @@ XB   VDD VSS VBN VBP VBNL VBPL tdc_linebias
 * Element 0, drive balancing
 * ----------------------------------------------------------------------------
 * Element 0 turns the arm latch's sharp edge into a starved ramp, so element 1
-* is driven like every other element. Its nodes carry a sampler held in
-* precharge, the load that the bank puts on every other tap.
+* is driven like every other element. The bank's dummy flip-flop loads its
+* nodes as every other tap is loaded.
 X0   VDD VSS VBNL VBPL ARM   MID0  TAP0  tdc_delay
-XS0  VDD VSS VSS TAP0 MID0 QS0 QBS0 tdc_saff
 
 * ----------------------------------------------------------------------------
 * Elements 1 to 15
@@ -46,9 +45,9 @@ X15  VDD VSS VBNL VBPL TAP14 MID15 TAP15 tdc_delay
 * Dummy element 16 and its load
 * ----------------------------------------------------------------------------
 * Element 17 stands in for the next element's input, so element 16 and
-* through it TAP15 see the same load as every inner element.
+* through it TAP15 see the same load as every inner element. The bank's
+* second dummy flip-flop sits on element 16's nodes.
 X16  VDD VSS VBNL VBPL TAP15 MID16 TAP16 tdc_delay
-XS16 VDD VSS VSS TAP16 MID16 QS16 QBS16 tdc_saff
 X17  VDD VSS VBNL VBPL TAP16 MID17 TAP17 tdc_delay
 
 .ends tdc_line

@@ -2,7 +2,7 @@
 * tdc_mirror.sp    NMOS and PMOS bias mirror for the delay line
 * ============================================================================
 
-.subckt tdc_mirror VDD VSS IREF VBN VBP
+.subckt tdc_mirror VDD VSS RANGE IREF VBN VBP
 
 * ----------------------------------------------------------------------------
 * NMOS diode and VBN

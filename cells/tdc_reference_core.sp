@@ -5,7 +5,7 @@
 * out as two ports each, so that the loop bench can open either loop at a
 * gate. tdc_reference joins each pair.
 
-.subckt tdc_reference_core VDD VSS RANGE IREF DIODE MIRROR DRIVE GATE
+.subckt tdc_reference_core VDD VSS RANGE IREF DIODE MIRROR DRIVE GATE RUN
 
 * ----------------------------------------------------------------------------
 * RANGE inverter
@@ -71,5 +71,15 @@ XCC   DRIVE  VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                          
 XMS1  kick   VSS    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ weak pull-up, under 1 uA
 XMS2  kick   DRIVE  VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58   $ overrides MS1 once DRIVE rises
 XMS3  DIODE  kick   VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ start-up current into the loop
+
+* ----------------------------------------------------------------------------
+* Power-on clear
+* ----------------------------------------------------------------------------
+* RUN rises once kick has fallen, so the arm latch stays cleared until the
+* loop has left its zero-current state. Two stages square kick's slow fall.
+XMR1  runb   kick   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ logic only
+XMR2  runb   kick   VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ logic only
+XMR3  RUN    runb   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ logic only
+XMR4  RUN    runb   VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ logic only
 
 .ends tdc_reference_core
