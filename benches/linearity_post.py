@@ -11,12 +11,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tdc import linearity  # noqa: E402
-from tdc.waves import WaveError, crossings, read_wrdata  # noqa: E402
+from tdc.waves import WaveError, read_wrdata  # noqa: E402
 
-TAPS = linearity.TAPS
 START = 0.2e-9
-PERIOD = 1.2e-9
-WALK = 51
+RANGES = {"low": "100", "high": "200"}
 
 
 def bias_check(waves, vdd):
@@ -28,51 +26,26 @@ def bias_check(waves, vdd):
             "the operating point probably failed")
 
 
-def line_crossings(folder, name, vdd):
-    waves = read_wrdata(folder / f"{name}.dat")
-    bias_check(waves, vdd)
-    return linearity.tap_crossings(waves, "xcore.mid{}", "xcore.tap{}", after=START)
-
-
-def sampler_offsets(folder, vdd):
-    waves = read_wrdata(folder / "replica.dat", names=["clk"])
-    time = waves["time"]
-    clocks = crossings(time, waves["clk"], vdd / 2, "rise")
-    if clocks.size == 0:
-        raise linearity.LinearityError("replica clock never rises")
-    # Q is read just before the next clock edge
-    samples = np.append(clocks[1:], clocks[-1] + PERIOD) - 0.1e-9
-    kept = samples < time[-1]
-    clocks, samples = clocks[kept], samples[kept]
-    if clocks.size < WALK:
-        raise linearity.LinearityError(f"only {clocks.size} replica periods, {WALK} needed")
-
-    offsets = []
-    for k in range(1, TAPS + 1):
-        pair = crossings(time, waves[f"rtap{k}"] - waves[f"rmid{k}"], 0.0, "rise")
-        if pair.size == 0:
-            raise linearity.LinearityError(f"replica pair {k} never crosses")
-        nearest = pair[np.argmin(np.abs(pair[None, :] - clocks[:, None]), axis=1)]
-        delays = clocks - nearest
-        if np.any(np.abs(delays) > PERIOD / 2):
-            raise linearity.LinearityError(f"replica pair {k} missed a period")
-        decisions = linearity.decisions_at(time, waves[f"rq{k}"], samples, vdd / 2)
-        offsets.append(linearity.flip_offset(delays, decisions))
-    return np.array(offsets)
+def range_edges(folder, name, vdd):
+    line = read_wrdata(folder / f"line_{name}.dat")
+    bias_check(line, vdd)
+    crossings = linearity.tap_crossings(line, "xcore.mid{}", "xcore.tap{}", after=START)
+    offsets = linearity.search_offsets(read_wrdata(folder / f"replica_{name}.dat"), vdd)
+    return crossings + offsets, offsets
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    offsets = sampler_offsets(folder, vdd)
     edges = {}
-    for name in ("low", "high"):
-        edges[name] = linearity.code_edges(line_crossings(folder, f"line_{name}", vdd), offsets)
+    for name, label in RANGES.items():
+        edges[name], offsets = range_edges(folder, name, vdd)
+        print(f"flip-flop offsets {label} (ps):", " ".join(f"{value * 1e12:.1f}" for value in offsets))
+        print(f"offset spread {label} (ps): {np.std(offsets) * 1e12:.2f}")
 
     lsb_100 = linearity.lsb(edges["low"])
     lsb_200 = linearity.lsb(edges["high"])
-    print("sampler offsets (ps):", " ".join(f"{value * 1e12:.2f}" for value in offsets))
     print(f"lsb_100_ps = {lsb_100 * 1e12:.3f}")
     print(f"lsb_200_ps = {lsb_200 * 1e12:.3f}")
     print(f"lsb_ratio = {lsb_200 / lsb_100:.4f}")

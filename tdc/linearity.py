@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from tdc.waves import difference_crossing
+from tdc.waves import crossings, difference_crossing
 
 TAPS = 15
 DNL_LIMIT = 0.8
@@ -62,6 +62,40 @@ def decisions_at(time, q, times, level):
     """Flip-flop output sampled at the given times, as 0 or 1."""
     values = np.interp(times, time, q)
     return (values > level).astype(int)
+
+
+def search_offsets(waves, vdd, count=TAPS, clock="clk", mid="rmid{}", tap="rtap{}", q="rq{}"):
+    """Time offset of each replica flip-flop from a clocked search: in every
+    clock period channel k's TAP rises through its MID once, and the
+    flip-flop's output is read 0.6 of a period after the clock edge. The
+    offset is clock minus crossing at the 0 to 1 step."""
+    time = waves["time"]
+    if clock not in waves:
+        raise LinearityError(f"no column '{clock}'")
+    clocks = crossings(time, waves[clock], vdd / 2, "rise")
+    if clocks.size < 2:
+        raise LinearityError(f"{clocks.size} replica clock edges, two or more needed")
+    period = float(np.median(np.diff(clocks)))
+    samples = clocks + 0.6 * period
+    if samples[-1] > time[-1]:
+        raise LinearityError("the run ends before the last decision is read")
+
+    offsets = []
+    for k in range(1, count + 1):
+        names = (mid.format(k), tap.format(k), q.format(k))
+        for name in names:
+            if name not in waves:
+                raise LinearityError(f"no column '{name}'")
+        pair = crossings(time, waves[names[1]] - waves[names[0]], 0.0, "rise")
+        if pair.size == 0:
+            raise LinearityError(f"replica pair {k} never crosses")
+        nearest = pair[np.argmin(np.abs(pair[None, :] - clocks[:, None]), axis=1)]
+        delays = clocks - nearest
+        if np.any(np.abs(delays) > period / 2):
+            raise LinearityError(f"replica pair {k} missed a period")
+        decisions = decisions_at(time, waves[names[2]], samples, vdd / 2)
+        offsets.append(flip_offset(delays, decisions))
+    return np.array(offsets)
 
 
 # ----------------------------------------------------------------------------

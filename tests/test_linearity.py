@@ -161,3 +161,54 @@ def test_tap_crossings_missing_column():
 def test_garbled_file_fails():
     with pytest.raises(WaveError):
         read_wrdata(CASES / "line_garbled.dat")
+
+
+# ----------------------------------------------------------------------------
+# Replica search
+# ----------------------------------------------------------------------------
+
+def search_waves(delays, flip, vdd=1.8, period=1e-9, step=1e-12):
+    """One replica channel: the clock rises 0.35 ns into each period, the pair
+    crosses delays[i] before it, and Q reads 1 in the periods where the
+    delay exceeds flip."""
+    time = np.arange(0, len(delays) * period + step / 2, step)
+    clock = np.zeros_like(time)
+    tap = np.zeros_like(time)
+    q = np.zeros_like(time)
+    for index, delay in enumerate(delays):
+        edge = index * period + 0.35e-9
+        window = (time >= index * period) & (time < (index + 1) * period)
+        rise = np.clip((time - edge) / 20e-12 + 0.5, 0, 1) * vdd
+        clock[window & (time < edge + 0.3e-9)] = rise[window & (time < edge + 0.3e-9)]
+        cross = edge - delay
+        ramp = np.clip((time - cross) / 100e-12 + 0.5, 0, 1) * vdd
+        tap[window] = ramp[window]
+        if delay > flip:
+            q[window & (time >= edge + 0.1e-9)] = vdd
+    return {"time": time, "clk": clock, "rtap1": tap, "rmid1": vdd - tap, "rq1": q}
+
+
+def test_search_offset_known_answer():
+    delays = np.array([100, -156, -28, -92, -124, -108, -116, -120, -118, -119]) * 1e-12
+    waves = search_waves(delays, flip=-118.5e-12)
+    offsets = linearity.search_offsets(waves, 1.8, count=1)
+    assert offsets[0] * 1e12 == pytest.approx(-118.5, abs=0.3)
+
+
+def test_search_offset_sign_follows_clock_minus_crossing():
+    delays = np.array([300, 44, 172, 236, 204, 220, 212, 216, 214, 215]) * 1e-12
+    waves = search_waves(delays, flip=214.5e-12)
+    assert linearity.search_offsets(waves, 1.8, count=1)[0] * 1e12 == pytest.approx(214.5, abs=0.3)
+
+
+def test_search_offset_fails_without_a_step():
+    delays = np.array([100, 90, 80]) * 1e-12
+    with pytest.raises(LinearityError):
+        linearity.search_offsets(search_waves(delays, flip=-500e-12), 1.8, count=1)
+
+
+def test_search_offset_missing_column():
+    waves = search_waves(np.array([100, -100]) * 1e-12, flip=0)
+    del waves["rq1"]
+    with pytest.raises(LinearityError):
+        linearity.search_offsets(waves, 1.8, count=1)
