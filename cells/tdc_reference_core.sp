@@ -75,9 +75,13 @@ XMS3  DIODE  kick   VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 
 * ----------------------------------------------------------------------------
 * Power-on clear
 * ----------------------------------------------------------------------------
-* RUN rises once kick has fallen, so the arm latch stays cleared until the
-* loop has left its zero-current state.
-XMR1  RUN    kick   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ logic only
-XMR2  RUN    kick   VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ logic only
+* RUN follows DRIVE through two inverters, so it rises once, after the loop
+* has left its zero-current state, and the arm latch stays cleared until
+* then. kick would not serve: it follows VDD up before its pull-up conducts.
+* The first inverter draws a few uA at ff, where DRIVE sits 0.7 V below VDD.
+XMR1  runb   DRIVE  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ logic only
+XMR2  runb   DRIVE  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ logic only
+XMR3  RUN    runb   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ logic only
+XMR4  RUN    runb   VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ logic only
 
 .ends tdc_reference_core
