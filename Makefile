@@ -7,7 +7,7 @@ TYPICAL := tt_027C_1v80
 RTL     := rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
 VVP     := build/tdc_encoder.vvp
 
-.PHONY: all run test rtl signoff clean
+.PHONY: all run edges test rtl signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole converter at the typical corner
@@ -16,6 +16,10 @@ all: run
 
 run: rtl
 	signoff sim $(CONFIG) convert --corner $(TYPICAL) --samples 0
+
+# Every code edge bisected at Q1 to Q15 on both ranges, outside CI
+edges:
+	signoff sim $(CONFIG) edges --corner $(TYPICAL) --samples 0 --out build/edges
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -9,6 +9,11 @@ whole converter with its encoder, codes on both ranges
 * placed at the middle of its code. The transient pauses after each of
 * those slots to move the next STOPs. A reset would restart the encoder's
 * Icarus run, which d_cosim cannot do.
+*
+* The supply ramps up with no initial condition on the arm latch, and the
+* first conversion (slot 0) comes before any calibration. Its STOP is fixed
+* here, and the post script takes its expected code from the RANGE low code
+* edges that the deck finds later and writes to convert_edges.txt.
 
 .include $ROOT/cells/tdc_core.sp
 .include $ROOT/cells/tdc_reference.sp
@@ -18,19 +23,22 @@ whole converter with its encoder, codes on both ranges
 * ----------------------------------------------------------------------------
 * Schedule
 * ----------------------------------------------------------------------------
-* Slots are 100 ns apart (10 MS/s) and START rises 1 ns into each. Slots 1
+* Slots are 100 ns apart (10 MS/s) and START rises 1 ns into each. Slots 0
 * to 14 run with RANGE low, 15 to 33 with RANGE high after 2 us to settle.
 * The control section repeats these times.
+.param t_ramp  = 1u
+.param t_first = 1.9u
 .param t_low   = 2u
 .param t_range = 3.4u
 .param t_high  = 5.4u
 .param slot    = 100n
 .param d_cal   = 10n
+.param d_first = 0.86n
 
 * ----------------------------------------------------------------------------
 * Supply and RANGE
 * ----------------------------------------------------------------------------
-VDD   vdd     0 {vdd}
+VDD   vdd     0 PWL(0 0 {t_ramp} {vdd})
 VRNG  range_s 0 PWL(0 0 {t_range} 0 {t_range + 50p} {vdd})
 RRNG  range_s range 50
 
@@ -39,7 +47,8 @@ RRNG  range_s range 50
 * ----------------------------------------------------------------------------
 * Slot 31 has no START, since the line is still armed from slot 30. Slot 32
 * has a 2 ns START, which falls before its STOP.
-VSA1  sa1     0       PULSE(0 {vdd} {t_low + 0*slot + 1n} 50p 50p 10n 1)
+VSA0  sa0     0       PULSE(0 {vdd} {t_first + 1n} 50p 50p 10n 1)
+VSA1  sa1     sa0     PULSE(0 {vdd} {t_low + 0*slot + 1n} 50p 50p 10n 1)
 VSA2  sa2     sa1     PULSE(0 {vdd} {t_low + 1*slot + 1n} 50p 50p 10n 1)
 VSA3  sa3     sa2     PULSE(0 {vdd} {t_low + 2*slot + 1n} 50p 50p 10n 1)
 VSA4  sa4     sa3     PULSE(0 {vdd} {t_low + 3*slot + 1n} 50p 50p 10n 1)
@@ -80,9 +89,10 @@ RSTA  start_s start 50
 * the slots that the control section moves, eN only holds a place 0.5 ns
 * before START: a source books its next corner as a breakpoint and reads
 * its new corners only once that time is reached, so a moved STOP must lie
-* after the corner it replaces. Slot 0 clears the arm latch, which powers
-* up in either state. Slot 29 has STOP 1 ns before START and slot 30 has
-* no STOP.
+* after the corner it replaces. Slot 0 has STOP d_first after START, near
+* the middle of code 8 at typical, 6 at slow and 10 at fast. Slot 29 has
+* STOP 1 ns before START and slot 30 has no STOP.
+.param e0  = {t_first + 1n + d_first}
 .param e1  = {t_low + 0*slot + 1n + d_cal}
 .param e2  = {t_low + 1*slot + 0.5n}
 .param e3  = {t_low + 2*slot + 0.5n}
@@ -116,7 +126,7 @@ RSTA  start_s start 50
 .param e32 = {t_high + 17*slot + 0.5n}
 .param e33 = {t_high + 18*slot + 0.5n}
 
-VSO0  so0     0       PWL(0.5n 0 0.55n {vdd} 5.55n {vdd} 5.6n 0)
+VSO0  so0     0       PWL({e0} 0 {e0 + 50p} {vdd} {e0 + 5.05n} {vdd} {e0 + 5.1n} 0)
 VSO1  so1     so0     PWL({e1} 0 {e1 + 50p} {vdd} {e1 + 5.05n} {vdd} {e1 + 5.1n} 0)
 VSO2  so2     so1     PWL({e2} 0 {e2 + 50p} {vdd} {e2 + 5.05n} {vdd} {e2 + 5.1n} 0)
 VSO3  so3     so2     PWL({e3} 0 {e3 + 50p} {vdd} {e3 + 5.05n} {vdd} {e3 + 5.1n} 0)
@@ -178,8 +188,8 @@ cq15 q15 0 2f
 * Encoder through d_cosim
 * ----------------------------------------------------------------------------
 * XSPICE bridges and d_cosim default to 1 ns of delay, so every delay is set
-* to 10 ps. Reset is released at 1 ns, before the first STOP falls.
-VRST  rst_n 0 PWL(0 0 1n 0 1.05n {vdd})
+* to 10 ps. Reset is released once the supply is up, before the first STOP.
+VRST  rst_n 0 PWL(0 0 1.5u 0 {1.5u + 50p} {vdd})
 
 aq [rst_n stop q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1]
 + [d_rst_n d_stop d_q15 d_q14 d_q13 d_q12 d_q11 d_q10 d_q9 d_q8 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1]
@@ -218,6 +228,7 @@ compose expect values 15 99 99 99 99 99 99 7 0 15 1 11 3 14 15 99 99 99 99 99 99
 compose role   values  1  2  2  2  2  2  2 3 3  3 3  3 3  3  1  2  2  2  2  2  2 3  3 3  3 3  3 3 0  0  0  3 3
 compose pauses values 1 2 3 4 5 6 7 15 16 17 18 19 20 21
 let d_cal = 10n
+let t_first = 1.9u
 
 let slot_start = vector(34) * 0
 let n = 1
@@ -236,15 +247,15 @@ end
 let stop_at = slot_start[1] + 90n
 stop when time > $&stop_at
 tran 1n 7.3u
-let level = v(vdd)[0]
+let level = v(vdd)[length(v(vdd)) - 1]
 let half = level / 2
 let failed = 0
 
-let bias_zero = -1
+let bias_first = -1
 let bias_settled = -1
-meas tran bias_zero find v(xcore.vbn) at=0
+meas tran bias_first find v(xcore.vbn) at=1.9u
 meas tran bias_settled find v(xcore.vbn) at=1.99u
-echo "VBN at 0 s and at 1.99 us (V): $&bias_zero $&bias_settled"
+echo "VBN at 1.9 us and at 1.99 us (V): $&bias_first $&bias_settled"
 
 let pause = 0
 while pause lt 14
@@ -299,8 +310,10 @@ while pause lt 14
     echo "sampling shift from slot $&slot (ps): $&shift_ps"
     if slot lt 14
       let last = 14
+      let edges_low = (edge + shift) * 1e12
     else
       let last = 33
+      let edges_high = (edge + shift) * 1e12
     end
   end
   let n = first
@@ -355,23 +368,35 @@ while pause lt 14
 end
 
 * ----------------------------------------------------------------------------
-* Codes and cases for the post script
+* Codes, cases and code edges for the post script
 * ----------------------------------------------------------------------------
-if failed eq 0
-  wrdata convert_codes.txt v(stop) v(c0) v(c1) v(c2) v(c3)
-  echo "slot read_ns expected" > convert_cases.txt
-  let cases = 0
-  let n = 1
-  while n le 33
-    let code = expect[n - 1]
-    if code le 15
-      let read_ns = slot_start[n] * 1e9 + 60
-      echo "$&n $&read_ns $&code" >> convert_cases.txt
-      let cases = cases + 1
-    end
-    let n = n + 1
+* Written after a failed calibration too, so the post script counts every
+* case that was not reached as unreadable.
+wrdata convert_codes.txt v(start) v(stop) v(c0) v(c1) v(c2) v(c3)
+echo "slot read_ns expected" > convert_cases.txt
+let read_ns = t_first * 1e9 + 60
+echo "0 $&read_ns ?" >> convert_cases.txt
+let cases = 1
+let n = 1
+while n le 33
+  let code = expect[n - 1]
+  if code le 15
+    let read_ns = slot_start[n] * 1e9 + 60
+    echo "$&n $&read_ns $&code" >> convert_cases.txt
+    let cases = cases + 1
   end
-  echo "end $&cases" >> convert_cases.txt
+  let n = n + 1
+end
+echo "end $&cases" >> convert_cases.txt
+
+if failed eq 0
+  echo "code low_ps high_ps" > convert_edges.txt
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let low_ps = edges_low[$k]
+    let high_ps = edges_high[$k]
+    echo "$k $&low_ps $&high_ps" >> convert_edges.txt
+  end
+  echo "end 15" >> convert_edges.txt
 end
 .endc
 .end

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tdc.waves import WaveError, crossing
+
 
 class CodeError(ValueError):
     pass
@@ -62,8 +64,9 @@ def read_codes(waves, times, vdd, names):
 def read_cases(path):
     """Cases that a bench deck wrote: a header line 'slot read_ns expected',
     one line per reading, and a last line 'end COUNT'. Returns a list of
-    (slot, read time in s, expected code). A list that lacks its end line or
-    whose count differs was cut short, and raises."""
+    (slot, read time in s, expected code). An expected code of '?' is to be
+    found from the code edges and comes back as None. A list that lacks its
+    end line or whose count differs was cut short, and raises."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -84,14 +87,16 @@ def read_cases(path):
                 continue
             if len(fields) != 3:
                 raise ValueError("three fields expected")
-            slot, read_ns, code = (float(field) for field in fields)
+            open_code = fields[2] == "?"
+            slot, read_ns = float(fields[0]), float(fields[1])
+            code = 0.0 if open_code else float(fields[2])
         except ValueError as error:
             raise CodeError(f"{path}:{number}: unparsed line ({error})") from error
         if not all(math.isfinite(value) for value in (slot, read_ns, code)):
             raise CodeError(f"{path}:{number}: value not finite")
         if code != int(code) or slot != int(slot):
             raise CodeError(f"{path}:{number}: slot and code must be integers")
-        cases.append((int(slot), read_ns * 1e-9, int(code)))
+        cases.append((int(slot), read_ns * 1e-9, None if open_code else int(code)))
     if count is None:
         raise CodeError(f"{path}: no end line")
     if count != len(cases) or count == 0:
@@ -99,18 +104,92 @@ def read_cases(path):
     return cases
 
 
+def read_edges(path, count=15):
+    """Code edges that a bench deck wrote: a header line 'code NAME_ps ...',
+    one line per code edge 1 to count, and a last line 'end COUNT'. Returns a
+    dict of arrays in seconds keyed by NAME (for example 'low'). Each column
+    must rise strictly from edge to edge."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise CodeError(f"{path}: {error}") from error
+    if not lines or lines[0][0] != "code" or len(lines[0]) < 2:
+        raise CodeError(f"{path}: no header line")
+    names = []
+    for field in lines[0][1:]:
+        if not field.endswith("_ps") or len(field) == 3:
+            raise CodeError(f"{path}: column '{field}' is not NAME_ps")
+        names.append(field[:-3])
+    if lines[-1] != ["end", str(count)] or len(lines) != count + 2:
+        raise CodeError(f"{path}: expected {count} edges and an end line")
+
+    rows = []
+    for number, fields in enumerate(lines[1:-1], start=1):
+        if len(fields) != len(names) + 1 or fields[0] != str(number):
+            raise CodeError(f"{path}: line of edge {number} is garbled")
+        try:
+            values = [float(field) * 1e-12 for field in fields[1:]]
+        except ValueError as error:
+            raise CodeError(f"{path}: edge {number} unparsed ({error})") from error
+        rows.append(values)
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise CodeError(f"{path}: edge not finite")
+    edges = {name: table[:, column] for column, name in enumerate(names)}
+    for name, column in edges.items():
+        if np.any(np.diff(column) <= 0):
+            raise CodeError(f"{path}: {name} edges do not rise from code to code")
+    return edges
+
+
+def slot_interval(time, start, stop, level, after, before):
+    """Time from the first rising START to the first rising STOP at `level`
+    within (after, before). STOP must follow START."""
+    try:
+        t_start = crossing(time, start, level, "rise", after, before)
+        t_stop = crossing(time, stop, level, "rise", after, before)
+    except WaveError as error:
+        raise CodeError(f"slot from {after:g} s: {error}") from error
+    if t_stop <= t_start:
+        raise CodeError(f"slot from {after:g} s: STOP at {t_stop:g} s is not after START")
+    return t_stop - t_start
+
+
 # ----------------------------------------------------------------------------
 # Checking
 # ----------------------------------------------------------------------------
 
+def codes_for_interval(edges, interval, guard):
+    """Codes that a START to STOP interval may read, given the code edges
+    (edge k is the least interval that reads k or more). Within guard of an
+    edge both codes beside it are right. Returns a tuple of codes."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise CodeError("edges must be a finite array")
+    if np.any(np.diff(edges) <= 0):
+        raise CodeError("edges do not rise from code to code")
+    if not math.isfinite(interval) or not math.isfinite(guard) or guard < 0:
+        raise CodeError(f"interval {interval!r} or guard {guard!r} is not usable")
+    lowest = int(np.sum(edges <= interval - guard))
+    highest = int(np.sum(edges <= interval + guard))
+    return tuple(range(lowest, highest + 1))
+
+
 def count_errors(read, expected, full_scale=15):
-    """Number of read codes that differ from the expected ones. An unreadable
-    code (None) is an error."""
+    """Number of read codes that differ from the expected ones. An expected
+    entry is a code or a tuple of right codes. An unreadable code (None) is
+    an error."""
     if len(read) != len(expected):
         raise CodeError(f"{len(read)} codes read against {len(expected)} expected")
     if len(expected) == 0:
         raise CodeError("no codes to check")
-    for code in expected:
-        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= full_scale:
-            raise CodeError(f"expected code {code!r} is not an integer from 0 to {full_scale}")
-    return sum(1 for got, want in zip(read, expected) if got != want)
+    right = []
+    for entry in expected:
+        codes = entry if isinstance(entry, tuple) else (entry,)
+        if not codes:
+            raise CodeError("empty set of right codes")
+        for code in codes:
+            if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= full_scale:
+                raise CodeError(f"expected code {code!r} is not an integer from 0 to {full_scale}")
+        right.append(codes)
+    return sum(1 for got, codes in zip(read, right) if got not in codes)

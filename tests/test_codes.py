@@ -2,16 +2,24 @@
 # tests/test_codes.py    output code reading and error count
 # ============================================================================
 
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tdc.codes import CodeError, count_errors, read_cases, read_codes, sample_code
+from tdc.codes import (CodeError, codes_for_interval, count_errors, read_cases, read_codes,
+                       read_edges, sample_code, slot_interval)
 from tdc.waves import WaveError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 BITS = ["c0", "c1", "c2", "c3"]
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from convert_post import check_codes  # noqa: E402
+
+# code edges every 100 ps from 100 ps
+EDGES = np.arange(1, 16) * 100e-12
 
 
 # ----------------------------------------------------------------------------
@@ -98,6 +106,70 @@ def test_count_errors():
 
 def test_unreadable_code_is_an_error():
     assert count_errors([None, 3], [0, 3]) == 1
+    assert count_errors([None], [(6, 7)]) == 1
+
+
+def test_count_errors_with_two_right_codes():
+    assert count_errors([6, 7, 8], [(6, 7), (6, 7), (6, 7)]) == 1
+    with pytest.raises(CodeError):
+        count_errors([6], [()])
+    with pytest.raises(CodeError):
+        count_errors([6], [(6, 16)])
+
+
+def test_codes_for_interval():
+    assert codes_for_interval(EDGES, 750e-12, 10e-12) == (7,)
+    assert codes_for_interval(EDGES, 50e-12, 10e-12) == (0,)
+    assert codes_for_interval(EDGES, 1550e-12, 10e-12) == (15,)
+    # an LSB of half the size reads twice the code
+    assert codes_for_interval(EDGES / 2, 725e-12, 10e-12) == (14,)
+
+
+def test_codes_near_an_edge():
+    assert codes_for_interval(EDGES, 705e-12, 10e-12) == (6, 7)
+    assert codes_for_interval(EDGES, 695e-12, 10e-12) == (6, 7)
+    assert codes_for_interval(EDGES, 705e-12, 0.0) == (7,)
+
+
+@pytest.mark.parametrize("edges", [EDGES[::-1], np.array([]), np.append(EDGES[:-1], np.nan)])
+def test_bad_edges_fail(edges):
+    with pytest.raises(CodeError):
+        codes_for_interval(edges, 750e-12, 10e-12)
+
+
+@pytest.mark.parametrize("interval, guard", [(float("nan"), 10e-12), (750e-12, -1e-12)])
+def test_bad_interval_fails(interval, guard):
+    with pytest.raises(CodeError):
+        codes_for_interval(EDGES, interval, guard)
+
+
+# ----------------------------------------------------------------------------
+# Slot interval
+# ----------------------------------------------------------------------------
+
+def pulse(time, rise, vdd=1.8, edge=50e-12):
+    return np.clip((time - rise) / edge, 0.0, 1.0) * vdd
+
+
+def test_slot_interval():
+    time = np.linspace(0, 10e-9, 2001)
+    start, stop = pulse(time, 1e-9), pulse(time, 1.75e-9)
+    # the earlier pulse before the window is left out
+    stop = np.maximum(stop, pulse(time, -1e-9) - pulse(time, 0.2e-9))
+    assert slot_interval(time, start, stop, 0.9, 0.5e-9, 9e-9) == pytest.approx(0.75e-9, abs=1e-13)
+
+
+def test_slot_interval_swapped_fails():
+    time = np.linspace(0, 10e-9, 2001)
+    start, stop = pulse(time, 1e-9), pulse(time, 1.75e-9)
+    with pytest.raises(CodeError):
+        slot_interval(time, stop, start, 0.9, 0.5e-9, 9e-9)
+
+
+def test_slot_interval_missing_stop_fails():
+    time = np.linspace(0, 10e-9, 2001)
+    with pytest.raises(CodeError):
+        slot_interval(time, pulse(time, 1e-9), np.zeros_like(time), 0.9, 0.5e-9, 9e-9)
 
 
 @pytest.mark.parametrize("expected", [[16], [-1], [3.0], [None], [True]])
@@ -147,3 +219,97 @@ def test_cut_or_garbled_case_list_fails(tmp_path, text):
 def test_missing_case_list_fails(tmp_path):
     with pytest.raises(CodeError):
         read_cases(tmp_path / "absent.txt")
+
+
+def test_open_expected_code(tmp_path):
+    path = write_cases(tmp_path, "slot read_ns expected\n0 1960 ?\n1 2060 15\nend 2\n")
+    assert read_cases(path) == [(0, pytest.approx(1.96e-6), None), (1, pytest.approx(2.06e-6), 15)]
+
+
+# ----------------------------------------------------------------------------
+# Code edge lists
+# ----------------------------------------------------------------------------
+
+def edge_text(low, high, count=15):
+    lines = ["code low_ps high_ps"]
+    lines += [f"{k} {a} {b}" for k, a, b in zip(range(1, count + 1), low, high)]
+    return "\n".join(lines + [f"end {count}"]) + "\n"
+
+
+def test_edge_list(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text(edge_text(np.arange(1, 16) * 100.0, np.arange(1, 16) * 200.0))
+    edges = read_edges(path)
+    assert edges["low"] == pytest.approx(EDGES)
+    assert edges["high"] == pytest.approx(2 * EDGES)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    edge_text(np.arange(1, 16) * 100.0, np.arange(1, 16) * 200.0).replace("end 15", "end 14"),
+    edge_text(np.arange(1, 15) * 100.0, np.arange(1, 15) * 200.0, 14),
+    edge_text(np.arange(15, 0, -1) * 100.0, np.arange(1, 16) * 200.0),
+    edge_text(np.arange(1, 16) * 100.0, np.arange(1, 16) * 200.0).replace("7 700.0", "7 seven"),
+    edge_text(np.arange(1, 16) * 100.0, np.arange(1, 16) * 200.0).replace("7 700.0 1400.0", "7 700.0"),
+    edge_text(np.arange(1, 16) * 100.0, np.arange(1, 16) * 200.0).replace("low_ps", "low"),
+])
+def test_garbled_edge_list_fails(tmp_path, text):
+    path = tmp_path / "edges.txt"
+    path.write_text(text)
+    with pytest.raises(CodeError):
+        read_edges(path)
+
+
+def test_missing_edge_list_fails(tmp_path):
+    with pytest.raises(CodeError):
+        read_edges(tmp_path / "absent.txt")
+
+
+# ----------------------------------------------------------------------------
+# Convert post script, first conversion after power-up
+# ----------------------------------------------------------------------------
+
+def write_run(folder, first_code, interval_ns=0.75, edges=True):
+    """A run whose slot 0 (START at 1 ns, read at 60 ns) reads first_code and
+    whose slot 1 (read at 160 ns) reads 15."""
+    time = np.linspace(0, 200e-9, 4001)
+    start = pulse(time, 1e-9) - pulse(time, 11e-9)
+    stop = pulse(time, 1e-9 + interval_ns * 1e-9) - pulse(time, 6e-9 + interval_ns * 1e-9)
+    bits = [np.where(time < 100e-9, (first_code >> k) & 1, 1) * 1.8 for k in range(4)]
+    rows = np.column_stack([time, start, stop] + bits)
+    header = "time v(start) v(stop) v(c0) v(c1) v(c2) v(c3)"
+    np.savetxt(folder / "convert_codes.txt", rows, header=header, comments="")
+    (folder / "convert_cases.txt").write_text("slot read_ns expected\n0 60 ?\n1 160 15\nend 2\n")
+    if edges:
+        (folder / "convert_edges.txt").write_text(
+            edge_text(np.arange(1, 16) * 100.0, np.arange(1, 16) * 200.0))
+
+
+def test_first_conversion_right(tmp_path):
+    write_run(tmp_path, 7)
+    assert check_codes(tmp_path, "convert", 1.8)[0] == 0
+
+
+def test_first_conversion_armed(tmp_path):
+    # a latch that powered up armed reads full scale
+    write_run(tmp_path, 15)
+    assert check_codes(tmp_path, "convert", 1.8)[0] == 1
+
+
+def test_first_conversion_without_edges_is_an_error(tmp_path):
+    write_run(tmp_path, 7, edges=False)
+    assert check_codes(tmp_path, "convert", 1.8)[0] == 1
+
+
+def test_first_conversion_at_full_scale_is_an_error(tmp_path):
+    # an interval past the last edge cannot tell an armed latch
+    write_run(tmp_path, 15, interval_ns=1.7)
+    assert check_codes(tmp_path, "convert", 1.8)[0] == 1
+
+
+def test_cut_short_run_counts_unreached_cases(tmp_path):
+    write_run(tmp_path, 7)
+    path = tmp_path / "convert_codes.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2001]) + "\n")
+    assert check_codes(tmp_path, "convert", 1.8)[0] == 1

@@ -1,0 +1,269 @@
+whole converter, every code edge bisected at Q1 to Q15 on both ranges
+* ============================================================================
+* edges.sp    code edges of the whole converter by STOP bisection
+* ============================================================================
+* The encoder is left out and each Q_k is read directly, since d_cosim runs
+* once in an ngspice session. Conversions come in batches of 15, one a slot.
+* On each range two batches scan STOP in steady steps, which brackets every
+* edge between two simulated conversions, and each later batch halves the
+* bracket of every edge once (slot j of the batch probes edge j + 1). The
+* transient pauses after each batch to place the next STOPs.
+
+.include $ROOT/cells/tdc_core.sp
+.include $ROOT/cells/tdc_reference.sp
+.include $ROOT/cells/tdc_line.sp
+.include $ROOT/cells/tdc_bank.sp
+
+* ----------------------------------------------------------------------------
+* Schedule
+* ----------------------------------------------------------------------------
+* Slots are 100 ns apart (10 MS/s) and START rises 1 ns into each. RANGE low
+* has 9 batches from t_low, RANGE high 10 batches from t_high, 2 us after
+* RANGE rises. The control section repeats these times.
+.param t_low   = 2u
+.param t_range = 15.6u
+.param t_high  = 17.6u
+.param slot    = 100n
+
+* ----------------------------------------------------------------------------
+* Supply and RANGE
+* ----------------------------------------------------------------------------
+VDD   vdd     0 {vdd}
+VRNG  range_s 0 PWL(0 0 {t_range} 0 {t_range + 50p} {vdd})
+RRNG  range_s range 50
+
+* ----------------------------------------------------------------------------
+* START, one pulse in every slot of each range
+* ----------------------------------------------------------------------------
+VSAL  sa_low  0       PULSE(0 {vdd} {t_low + 1n} 50p 50p 10n {slot} 135)
+VSAH  start_s sa_low  PULSE(0 {vdd} {t_high + 1n} 50p 50p 10n {slot} 150)
+RSTA  start_s start 50
+
+* ----------------------------------------------------------------------------
+* STOP, 5 ns high
+* ----------------------------------------------------------------------------
+* VSCL clears the arm latch, which may settle armed at the operating point.
+* VSTO is rewritten at every pause with the next batch's pulses and one
+* corner 0.5 ns before the batch after it. A source books its next corner
+* as a breakpoint and arms a new one only once that time is reached, so
+* every moved pulse must lie after a corner booked before the pause.
+VSCL  so_clr  0       PWL(0.5n 0 0.55n {vdd} 5.55n {vdd} 5.6n 0)
+VSTO  stop_s  so_clr  PWL({t_low + 0.5n} 0 {t_low + 0.6n} 0)
+RSTO  stop_s  stop 50
+
+* ----------------------------------------------------------------------------
+* Converter
+* ----------------------------------------------------------------------------
+* Each flip-flop output carries the encoder's input gate (2 fF).
+xcore vdd 0 start stop range
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ tdc_core
+cq1  q1  0 2f
+cq2  q2  0 2f
+cq3  q3  0 2f
+cq4  q4  0 2f
+cq5  q5  0 2f
+cq6  q6  0 2f
+cq7  q7  0 2f
+cq8  q8  0 2f
+cq9  q9  0 2f
+cq10 q10 0 2f
+cq11 q11 0 2f
+cq12 q12 0 2f
+cq13 q13 0 2f
+cq14 q14 0 2f
+cq15 q15 0 2f
+
+
+.control
+set num_threads=1
+save v(start) v(stop) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
++ v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+
+* ----------------------------------------------------------------------------
+* Schedule and search
+* ----------------------------------------------------------------------------
+* side 0 is RANGE low, side 1 RANGE high
+let t_low = 2u
+let t_high = 17.6u
+let slot = 100n
+let span = 15 * slot
+let batches_low = 9
+let batches = 19
+let scan_first = vector(2) * 0
+let scan_step = vector(2)
+let scan_step[0] = 100p
+let scan_step[1] = 200p
+let level = @vdd[dc]
+let half = level / 2
+
+let scan = vector(480) * 0
+let low = vector(16) * 0
+let high = vector(16) * 0
+let probe = vector(15) * 0
+let edge_low = vector(16) * 0
+let edge_high = vector(16) * 0
+let failed = 0
+
+* ----------------------------------------------------------------------------
+* Run, one pause before each batch
+* ----------------------------------------------------------------------------
+stop when time > 1u
+tran 1n 32.6u
+
+let b = 0
+while b lt batches
+  let side = b ge batches_low
+  let phase = b - side * batches_low
+  let first = t_low + b * span
+  if side eq 1
+    let first = t_high + phase * span
+  end
+
+  * STOP intervals of this batch
+  let j = 0
+  while j lt 15
+    if phase lt 2
+      let probe[j] = scan_first[side] + (15 * phase + j) * scan_step[side]
+    else
+      let probe[j] = (low[j + 1] + high[j + 1]) / 2
+    end
+    let j = j + 1
+  end
+
+  * pulses, then the corner that the next batch's pulses follow
+  let points = vector(128) * 0
+  let j = 0
+  while j lt 15
+    let corner = first + j * slot + 1n + probe[j]
+    let points[8 * j] = corner
+    let points[8 * j + 2] = corner + 50p
+    let points[8 * j + 3] = level
+    let points[8 * j + 4] = corner + 5.05n
+    let points[8 * j + 5] = level
+    let points[8 * j + 6] = corner + 5.1n
+    let j = j + 1
+  end
+  let next = first + span
+  if b eq batches_low - 1
+    let next = t_high
+  end
+  let points[120] = next + 0.5n
+  let points[122] = next + 0.6n
+  let points[124] = next + 0.7n
+  let points[126] = next + 0.8n
+  alter vsto pwl = points
+
+  delete all
+  let stop_at = first + 14 * slot + 90n
+  stop when time > $&stop_at
+  resume
+
+  * decisions, 90 ns into each slot
+  let j = 0
+  while j lt 15
+    let slot_from = first + j * slot
+    let read_at = slot_from + 90n
+    * a measured time keeps 7 digits, so only the difference is measured
+    let interval = -1
+    meas tran interval trig v(start) val=$&half rise=1 td=$&slot_from targ v(stop) val=$&half rise=1 td=$&slot_from
+    let failed = failed + (interval eq -1)
+    let placement = interval - probe[j]
+    if j eq 0
+      if phase eq 0
+        let placed_least = placement
+        let placed_most = placement
+        let placed_sum = 0
+      end
+    end
+    let placed_least = (placement lt placed_least) * placement + (placement ge placed_least) * placed_least
+    let placed_most = (placement gt placed_most) * placement + (placement le placed_most) * placed_most
+    let placed_sum = placed_sum + placement
+
+    if phase lt 2
+      foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let q = -1
+        meas tran q find v(q$k) at=$&read_at
+        let scan[(15 * phase + j) * 16 + $k] = q gt half
+      end
+    else
+      let k = j + 1
+      let q = -1
+      meas tran q find v(q$&k) at=$&read_at
+      if q gt half
+        let high[k] = probe[j]
+      else
+        let low[k] = probe[j]
+      end
+    end
+    let j = j + 1
+  end
+
+  * brackets from the scan: the last point below each edge and the first above
+  if phase eq 1
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let found = -1
+      let bubbles = 0
+      let i = 0
+      while i lt 30
+        let bit = scan[i * 16 + $k]
+        if found ge 0
+          let bubbles = bubbles + (bit eq 0)
+        else
+          if bit gt 0
+            let found = i
+          end
+        end
+        let i = i + 1
+      end
+      if found le 0
+        echo "edge $k on range $&side: no bracket in the scan"
+        let failed = failed + 1
+      end
+      if bubbles gt 0
+        echo "edge $k on range $&side: Q$k falls again in the scan"
+        let failed = failed + 1
+      end
+      let low[$k] = scan_first[side] + (found - 1) * scan_step[side]
+      let high[$k] = scan_first[side] + found * scan_step[side]
+    end
+  end
+
+  * edges at the end of each range, moved by the mean STOP placement error
+  let last = (b eq batches_low - 1) + (b eq batches - 1)
+  if last gt 0
+    let slots = 15 * (phase + 1)
+    let placed_mean = placed_sum / slots
+    let spread_ps = (placed_most - placed_least) * 1e12
+    let width_ps = vecmax(high - low) * 1e12
+    echo "range $&side: STOP placement error spread $&spread_ps ps, widest bracket $&width_ps ps"
+    let failed = failed + (spread_ps gt 0.5) + (width_ps gt 1)
+    if side eq 0
+      let edge_low = (low + high) / 2 + placed_mean
+    else
+      let edge_high = (low + high) / 2 + placed_mean
+    end
+  end
+
+  if failed eq 0
+    let b = b + 1
+  else
+    echo "edge search failed in $&failed checks at batch $&b"
+    let b = batches
+  end
+end
+
+* ----------------------------------------------------------------------------
+* Code edges for the post script
+* ----------------------------------------------------------------------------
+if failed eq 0
+  echo "code low_ps high_ps" > edges.txt
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let low_ps = edge_low[$k] * 1e12
+    let high_ps = edge_high[$k] * 1e12
+    echo "$k $&low_ps $&high_ps" >> edges.txt
+  end
+  echo "end 15" >> edges.txt
+end
+.endc
+.end
