@@ -19,7 +19,7 @@ run: rtl
 
 # Every code edge bisected at Q1 to Q15 on both ranges, outside CI
 edges:
-	signoff sim $(CONFIG) edges --corner $(TYPICAL) --samples 0 --out build/edges
+	signoff sim corners/offline.toml edges --corner $(TYPICAL) --samples 0 --out build/edges
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,11 +1,13 @@
-bias reference loop gains, both ranges
+bias reference and line bias loop gains, both ranges
 * ============================================================================
-* loop.sp    positive and local loop gains of the reference
+* loop.sp    reference and line bias loop gains
 * ============================================================================
 * Each loop is opened by a large inductor, which keeps it closed at DC, and
 * driven through a large capacitor. The breaks sit on gates, so the far side
 * draws no current, and the near side carries a copy of the gate load. The
-* copies must be kept equal to MP2, MP3 and MN2 of tdc_reference_core.
+* copies must be kept equal to MP2, MP3 and MN2 of tdc_reference_core and to
+* the replica units of tdc_linebias. Each loop has a chain of its own, so that
+* one sweep drives every loop without one injection reaching another.
 
 .include $ROOT/cells/tdc_reference.sp
 .include $ROOT/cells/tdc_line.sp
@@ -60,12 +62,66 @@ XCN2  drain2_n drive_n source2_n 0 sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=1
 VDN2  drain2_n  0 1
 VSN2  source2_n 0 0.5
 
+* ----------------------------------------------------------------------------
+* Line bias NMOS loop, open at the replica gate
+* ----------------------------------------------------------------------------
+* The replica gate joins VBNL through the resistor XRGN, which the control
+* section opens, so the inductor alone closes the loop.
+xrefbn vdd 0 range iref_bn run_bn tdc_reference
+xmirbn vdd 0 range iref_bn vbn_bn vbp_bn tdc_mirror
+RARMBN arm_bn 0 50
+xlinebn vdd 0 vbn_bn vbp_bn arm_bn
++ mid_bn0 mid_bn1 mid_bn2 mid_bn3 mid_bn4 mid_bn5 mid_bn6 mid_bn7 mid_bn8 mid_bn9 mid_bn10 mid_bn11 mid_bn12 mid_bn13 mid_bn14 mid_bn15 mid_bn16
++ tap_bn0 tap_bn1 tap_bn2 tap_bn3 tap_bn4 tap_bn5 tap_bn6 tap_bn7 tap_bn8 tap_bn9 tap_bn10 tap_bn11 tap_bn12 tap_bn13 tap_bn14 tap_bn15 tap_bn16
++ tdc_line
+
+LBBN  xlinebn.vbnl xlinebn.xb.gaten 1G
+CIBN  xlinebn.xb.gaten inject_bn 1
+VIBN  inject_bn 0 DC 0 AC 1
+
+* NMOS replica copy, drain held at its closed-loop voltage
+XCRN  drainr_bn xlinebn.vbnl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+VDRN  drainr_bn 0 0.9
+
+* ----------------------------------------------------------------------------
+* Line bias PMOS loop, open at the replica gate
+* ----------------------------------------------------------------------------
+xrefbp vdd 0 range iref_bp run_bp tdc_reference
+xmirbp vdd 0 range iref_bp vbn_bp vbp_bp tdc_mirror
+RARMBP arm_bp 0 50
+xlinebp vdd 0 vbn_bp vbp_bp arm_bp
++ mid_bp0 mid_bp1 mid_bp2 mid_bp3 mid_bp4 mid_bp5 mid_bp6 mid_bp7 mid_bp8 mid_bp9 mid_bp10 mid_bp11 mid_bp12 mid_bp13 mid_bp14 mid_bp15 mid_bp16
++ tap_bp0 tap_bp1 tap_bp2 tap_bp3 tap_bp4 tap_bp5 tap_bp6 tap_bp7 tap_bp8 tap_bp9 tap_bp10 tap_bp11 tap_bp12 tap_bp13 tap_bp14 tap_bp15 tap_bp16
++ tdc_line
+
+LBBP  xlinebp.vbpl xlinebp.xb.gatep 1G
+CIBP  xlinebp.xb.gatep inject_bp 1
+VIBP  inject_bp 0 DC 0 AC 1
+
+* PMOS replica copy, drain held at its closed-loop voltage
+XCRP  drainr_bp xlinebp.vbpl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+VDRP  drainr_bp 0 0.9
+
+* Hints for the line bias loops, without which the operating point often
+* fails to converge and ngspice falls back to a transient one.
+.nodeset v(xlinep.xb.drainn)={vdd/2} v(xlinep.xb.drainp)={vdd/2} v(xlinep.vbnl)={0.55*vdd} v(xlinep.vbpl)={0.45*vdd}
+.nodeset v(xlinen.xb.drainn)={vdd/2} v(xlinen.xb.drainp)={vdd/2} v(xlinen.vbnl)={0.55*vdd} v(xlinen.vbpl)={0.45*vdd}
+.nodeset v(xlinebn.xb.drainn)={vdd/2} v(xlinebn.xb.drainp)={vdd/2} v(xlinebn.vbnl)={0.55*vdd} v(xlinebn.vbpl)={0.45*vdd}
+.nodeset v(xlinebp.xb.drainn)={vdd/2} v(xlinebp.xb.drainp)={vdd/2} v(xlinebp.vbnl)={0.55*vdd} v(xlinebp.vbpl)={0.45*vdd}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save diode_p mirror_p gate_p iref_p xpos.vres pgate_n drive_n gate_n xneg.vres
+save xlinebn.vbnl xlinebn.xb.gaten xlinebn.xb.drainn xlinebp.vbpl xlinebp.xb.gatep xlinebp.xb.drainp
 let supply = @vdd[dc]
+
+* open the replica gate resistors, both of their kit elements
+alter @r.xlinebn.xb.xrgn.x0.rhead[resistance] = 1e15
+alter @r.xlinebn.xb.xrgn.x0.rbody[resistance] = 1e15
+alter @r.xlinebp.xb.xrgp.x0.rhead[resistance] = 1e15
+alter @r.xlinebp.xb.xrgp.x0.rbody[resistance] = 1e15
 
 foreach level 0 1
   let high = $level * $&supply
@@ -83,22 +139,37 @@ foreach level 0 1
     echo "ERROR: reference did not start, MN1 gates at $&started and $&source V"
     quit 1
   end
+  let replica_n = v(xlinebn.xb.drainn)
+  let replica_p = v(xlinebp.xb.drainp)
+  let half = $&supply / 2
+  if abs(replica_n - half) gt 0.1 or abs(replica_p - half) gt 0.1
+    echo "ERROR: replica drains at $&replica_n and $&replica_p V, not at half the supply"
+    quit 1
+  end
   alter vdp2 dc = $&drive
   alter vdp3 dc = $&output
   alter vdn2 dc = $&pgate
   alter vsn2 dc = $&source
+  alter vdrn dc = $&replica_n
+  alter vdrp dc = $&replica_p
 
   ac dec 20 1 10G
   let positive = v(diode_p) / v(mirror_p)
   let local = -v(drive_n) / v(gate_n)
+  let nmos = -v(xlinebn.vbnl) / v(xlinebn.xb.gaten)
+  let pmos = -v(xlinebp.vbpl) / v(xlinebp.xb.gatep)
   let positive_re = real(positive)
   let positive_im = imag(positive)
   let local_re = real(local)
   let local_im = imag(local)
+  let nmos_re = real(nmos)
+  let nmos_im = imag(nmos)
+  let pmos_re = real(pmos)
+  let pmos_im = imag(pmos)
   if $level = 0
-    wrdata loop_low.txt positive_re positive_im local_re local_im
+    wrdata loop_low.txt positive_re positive_im local_re local_im nmos_re nmos_im pmos_re pmos_im
   else
-    wrdata loop_high.txt positive_re positive_im local_re local_im
+    wrdata loop_high.txt positive_re positive_im local_re local_im nmos_re nmos_im pmos_re pmos_im
   end
 end
 .endc

@@ -1,6 +1,6 @@
-bias reference current, range ratio and headroom
+bias reference current, line current, range ratios and headroom
 * ============================================================================
-* reference.sp    I_REF, range ratio, headroom and supply shift
+* reference.sp    I_REF, line current, range ratios and headroom
 * ============================================================================
 
 .include $ROOT/cells/tdc_reference.sp
@@ -29,6 +29,12 @@ xline vdd 0 vbn vbp arm
 + tap_0 tap_1 tap_2 tap_3 tap_4 tap_5 tap_6 tap_7 tap_8 tap_9 tap_10 tap_11 tap_12 tap_13 tap_14 tap_15 tap_16
 + tdc_line
 
+* Hints for the line bias loops. Without them the operating point often
+* fails to converge under mismatch and ngspice falls back to a transient
+* one, which leaves I_REF unsettled.
+.nodeset v(xline.xb.drainn)={vdd/2} v(xline.xb.drainp)={vdd/2}
+.nodeset v(xline.vbnl)={0.55*vdd} v(xline.vbpl)={0.45*vdd}
+
 .control
 set num_threads=1
 save viref#branch
@@ -49,43 +55,101 @@ foreach level 0 1
     quit 1
   end
 
+  * A transient operating point can end unsettled, with I_REF off its diode.
+  * The list holds every VBN diode unit of tdc_mirror.
+  let diode_ua = 0
+  foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22
+    let diode_ua = diode_ua + @m.xmir.xmn1_{$unit}.msky130_fd_pr__nfet_01v8[id] * 1e6
+  end
+  if abs(diode_ua / iref_ua - 1) gt 1e-3
+    echo "ERROR: I_REF $&iref_ua uA but the VBN diode carries $&diode_ua uA"
+    quit 1
+  end
+
+  * reference and mirror
   let headroom_mn2_mv = (@m.xref.xcore.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xref.xcore.xmn2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
   let headroom_mp1_mv = (abs(@m.xref.xcore.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xref.xcore.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
   let headroom_mp2_mv = (abs(@m.xref.xcore.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xref.xcore.xmp2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
   let headroom_mp3_mv = (abs(@m.xref.xcore.xmp3a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xref.xcore.xmp3a.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
-  let headroom_mpbp_mv = (abs(@m.xmir.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmir.xmp1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+  let headroom_mpbp_mv = (abs(@m.xmir.xmp1_01.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmir.xmp1_01.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+  let headroom_copy_mv = (abs(@m.xmir.xmn2_01.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmir.xmn2_01.msky130_fd_pr__nfet_01v8[vdsat])) * 1e3
   echo "headroom_mn2_mv = $&headroom_mn2_mv"
   echo "headroom_mp1_mv = $&headroom_mp1_mv"
   echo "headroom_mp2_mv = $&headroom_mp2_mv"
   echo "headroom_mp3_mv = $&headroom_mp3_mv"
   echo "headroom_mpbp_mv = $&headroom_mpbp_mv"
+  echo "headroom_copy_mv = $&headroom_copy_mv"
 
+  * line bias, least over feeds, replicas, tails, inputs and loads
+  let margin = vector(14)
+  let margin[0] = abs(@m.xline.xb.xmpf01.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmpf01.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[1] = abs(@m.xline.xb.xmnr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xb.xmnr.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[2] = abs(@m.xline.xb.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[3] = abs(@m.xline.xb.xmpia.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmpia.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[4] = abs(@m.xline.xb.xmpib.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmpib.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[5] = abs(@m.xline.xb.xmnla.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xb.xmnla.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[6] = abs(@m.xline.xb.xmnlb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xb.xmnlb.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[7] = abs(@m.xline.xb.xmnf01.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xb.xmnf01.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[8] = abs(@m.xline.xb.xmpr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xline.xb.xmpr.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin[9] = abs(@m.xline.xb.xmnt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xb.xmnt1.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[10] = abs(@m.xline.xb.xmnia.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmnia.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let margin[11] = abs(@m.xline.xb.xmnib.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmnib.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let margin[12] = abs(@m.xline.xb.xmpla.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xline.xb.xmpla.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin[13] = abs(@m.xline.xb.xmplb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xline.xb.xmplb.msky130_fd_pr__pfet_01v8[vdsat])
+  let headroom_linebias_mv = vecmin(margin) * 1e3
+  echo "headroom_linebias_mv = $&headroom_linebias_mv"
+
+  * line current, a replica unit's drain current
+  let line_n_ua = abs(@m.xline.xb.xmnr.msky130_fd_pr__nfet_01v8[id]) * 1e6
+  let line_p_ua = abs(@m.xline.xb.xmpr.msky130_fd_pr__pfet_01v8[id]) * 1e6
   if $level = 0
     set iref_low = $&iref_ua
+    set line_n_low = $&line_n_ua
+    set line_p_low = $&line_p_ua
     echo "iref_low_ua = $&iref_ua"
+    echo "line_n_low_ua = $&line_n_ua"
+    echo "line_p_low_ua = $&line_p_ua"
   else
     set iref_high = $&iref_ua
+    set line_n_high = $&line_n_ua
+    set line_p_high = $&line_p_ua
     echo "iref_high_ua = $&iref_ua"
+    echo "line_n_high_ua = $&line_n_ua"
+    echo "line_p_high_ua = $&line_p_ua"
   end
 end
 
+* NMOS replica first, then PMOS
 let iref_ratio = $iref_low / $iref_high
+let line_n_ratio = $line_n_low / $line_n_high
+let line_p_ratio = $line_p_low / $line_p_high
 echo "iref_ratio = $&iref_ratio"
+echo "line_ratio = $&line_n_ratio"
+echo "line_ratio = $&line_p_ratio"
 
 * ----------------------------------------------------------------------------
 * Both ranges at 1.8 V
 * ----------------------------------------------------------------------------
+* Each shift is the corner supply's value over the value at 1.8 V.
 alter vdd dc = 1.8
 foreach level 0 1
   let high = $level * 1.8
   alter vrng dc = $&high
   op
+  let line_n_ua = abs(@m.xline.xb.xmnr.msky130_fd_pr__nfet_01v8[id]) * 1e6
+  let line_p_ua = abs(@m.xline.xb.xmpr.msky130_fd_pr__pfet_01v8[id]) * 1e6
   if $level = 0
     let iref_shift_pct = 100 * ($iref_low / (i(viref) * 1e6) - 1)
+    let line_n_shift_pct = 100 * ($line_n_low / line_n_ua - 1)
+    let line_p_shift_pct = 100 * ($line_p_low / line_p_ua - 1)
   else
     let iref_shift_pct = 100 * ($iref_high / (i(viref) * 1e6) - 1)
+    let line_n_shift_pct = 100 * ($line_n_high / line_n_ua - 1)
+    let line_p_shift_pct = 100 * ($line_p_high / line_p_ua - 1)
   end
   echo "iref_shift_pct = $&iref_shift_pct"
+  echo "line_shift_pct = $&line_n_shift_pct"
+  echo "line_shift_pct = $&line_p_shift_pct"
 end
 .endc
 

@@ -1,6 +1,6 @@
-bias reference start-up from a supply ramp, both ranges
+bias reference and line bias start-up from a supply ramp, both ranges
 * ============================================================================
-* startup.sp    I_REF settling after a supply ramp
+* startup.sp    I_REF and line bias settling after a supply ramp
 * ============================================================================
 
 .include $ROOT/cells/tdc_reference.sp
@@ -47,7 +47,7 @@ set num_threads=1
 * Gear integration, because the trapezoidal rule rings from one sample to the
 * next on the output current during a 1 us ramp.
 option method=gear
-save vil#branch vih#branch
+save vil#branch vih#branch sup_l xlinel.vbnl xlinel.vbpl xlineh.vbnl xlineh.vbpl
 
 let ramp_end = @vtr[dc]
 let stop = ramp_end + 10u
@@ -55,19 +55,47 @@ let ceiling = 5n + ramp_end / 500
 tran 1n $&stop 0 $&ceiling
 
 * ----------------------------------------------------------------------------
-* Settling, one figure for each range
+* Start checks
 * ----------------------------------------------------------------------------
-* The last sample outside 1 % of the final current marks the settling time,
-* so a current that never settles reads the whole span after the ramp.
-let index = vector(length(time))
+* A block that never starts reads the whole span after the ramp, so the row
+* fails on a figure rather than on a missing value.
+let span_us = (stop - ramp_end) * 1e6
+let dead = 0
 foreach branch vil#branch vih#branch
-  let current = $branch
-  let final = current[length(current) - 1]
+  let wave = $branch
+  let final = wave[length(wave) - 1]
   if abs(final) lt 1u
-    echo "ERROR: $branch ends at $&final A, reference did not start"
-    quit 1
+    echo "$branch ends at $&final A, reference did not start"
+    let dead = 1
   end
-  let outside = abs(current - final) gt 0.01 * abs(final)
+end
+
+* a gate left near a rail means that its amplifier never took control
+let supply = sup_l[length(sup_l) - 1]
+foreach gate xlinel.vbnl xlinel.vbpl xlineh.vbnl xlineh.vbpl
+  let wave = $gate
+  let final = wave[length(wave) - 1]
+  if final lt 0.2 or final gt supply - 0.2
+    echo "$gate ends at $&final V, line bias did not start"
+    let dead = 1
+  end
+end
+if dead ne 0
+  echo "settle_us = $&span_us"
+  quit 0
+end
+
+* ----------------------------------------------------------------------------
+* Settling, one figure for each range and signal
+* ----------------------------------------------------------------------------
+* The last sample outside 1 % of the final value marks the settling time, so
+* a signal that never settles reads the whole span after the ramp. The order
+* is I_REF low and high, then VBNL and VBPL low, then VBNL and VBPL high.
+let index = vector(length(time))
+foreach signal vil#branch vih#branch xlinel.vbnl xlinel.vbpl xlineh.vbnl xlineh.vbpl
+  let wave = $signal
+  let final = wave[length(wave) - 1]
+  let outside = abs(wave - final) gt 0.01 * abs(final)
   let last = vecmax(outside * index)
   if last lt length(time) - 1
     let last = last + 1

@@ -1,22 +1,110 @@
 * ============================================================================
-* tdc_linebias.sp    local starving bias of the delay line
+* tdc_linebias.sp    replica bias of the line's starving units
 * ============================================================================
 
-* The starving units are minimum-length so that their channel charge stays
-* small against the charge that a 50 ps stage moves. At L=0.5 the charge held
-* in the idle starving devices sets the ramps, and the delay no longer scales
-* with I_REF. This block copies 2 I_REF from the mirror's diodes into one
-* short-channel unit diode of each type, so an element needs half the units.
+* The starving units are minimum length, so their current follows their
+* drain voltage and with it the supply. Each gate is therefore set by an
+* amplifier that holds a replica unit's drain at half the supply while the
+* replica carries 2 I_REF, the current of every line unit at that drain
+* voltage.
 .subckt tdc_linebias VDD VSS VBN VBP VBNL VBPL
 
-XMNC1 VBPL VBN  VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58 ps=4.58  $ same as the VBN diode
-XMNC2 VBPL VBN  VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58 ps=4.58  $ same as the VBN diode
-XMPC1 VBNL VBP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58 ps=8.58  $ same as the VBP diode
-XMPC2 VBNL VBP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58 ps=8.58  $ same as the VBP diode
-XMND  VBNL VBNL VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one starving unit at 2 I_REF
-XMPD  VBPL VBPL VDD VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one starving unit at 2 I_REF
+* ----------------------------------------------------------------------------
+* Half-supply reference
+* ----------------------------------------------------------------------------
+XRH1    VDD    half   VSS           sky130_fd_pr__res_high_po_0p35 l=500                                 $ 0.5 Mohm, 1.8 uA at 1.8 V
+XRH2    half   VSS    VSS           sky130_fd_pr__res_high_po_0p35 l=500                                 $ equal unit
 
-XCN   VBNL VSS  sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ holds VBNL while the line switches
-XCP   VDD  VBPL sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ holds VBPL while the line switches
+* ----------------------------------------------------------------------------
+* NMOS replica and its feed
+* ----------------------------------------------------------------------------
+XMPF01  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ VBP diode unit, 2 I_REF in all
+XMPF02  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF03  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF04  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF05  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF06  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF07  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF08  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF09  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF10  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF11  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF12  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF13  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF14  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF15  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF16  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNR    drainn gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ replica, the line's NMOS starving unit
+* The replica gate joins VBNL through a short resistor, where the loop bench
+* opens the loop.
+XRGN    VBNL   gaten  VSS           sky130_fd_pr__res_high_po_0p35 l=2                                   $ 2.7 kohm
+
+* ----------------------------------------------------------------------------
+* VBNL amplifier, PMOS input
+* ----------------------------------------------------------------------------
+XMPT1   tailn  VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ tail, I_REF/2, sets the slew of VBNL at power-up
+XMPT2   tailn  VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPT3   tailn  VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPT4   tailn  VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPIa   loadn  drainn tailn  tailn  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ well on source, for tail headroom at ss; small gate on the replica drain
+XMPIb   VBNL   half   tailn  tailn  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNLa   loadn  loadn  VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ short load, its pole well above the crossover
+XMNLb   VBNL   loadn  VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XCN     VBNL   VSS                  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                 $ 1.8 pF, dominant pole, holds VBNL while the line switches
+
+* ----------------------------------------------------------------------------
+* PMOS replica and its feed
+* ----------------------------------------------------------------------------
+XMNF01  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ VBN diode unit, 2 I_REF in all
+XMNF02  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF03  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF04  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF05  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF06  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF07  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF08  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF09  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF10  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF11  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF12  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF13  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF14  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF15  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF16  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF17  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF18  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF19  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF20  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF21  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF22  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF23  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF24  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF25  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF26  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF27  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF28  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF29  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF30  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF31  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF32  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMPR    drainp gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ replica, the line's PMOS starving unit
+XRGP    VBPL   gatep  VSS           sky130_fd_pr__res_high_po_0p35 l=2                                   $ 2.7 kohm, where the loop bench opens the loop
+
+* ----------------------------------------------------------------------------
+* VBPL amplifier, NMOS input
+* ----------------------------------------------------------------------------
+XMNT1   tailp  VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ tail, I_REF/2
+XMNT2   tailp  VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNT3   tailp  VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNT4   tailp  VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNT5   tailp  VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNT6   tailp  VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNT7   tailp  VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNT8   tailp  VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNIa   loadp  drainp tailp  VSS    sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ low V_GS, so the output reaches VBPL at ss
+XMNIb   VBPL   half   tailp  VSS    sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPLa   loadp  loadp  VDD    VDD    sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMPLb   VBPL   loadp  VDD    VDD    sky130_fd_pr__pfet_01v8     w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCP     VDD    VBPL                 sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                 $ 1.8 pF, dominant pole, holds VBPL while the line switches
 
 .ends tdc_linebias

@@ -1,24 +1,71 @@
 * ============================================================================
-* tdc_mirror.sp    NMOS and PMOS bias mirror for the delay line
+* tdc_mirror.sp    NMOS and PMOS bias mirror with the range share
 * ============================================================================
 
 .subckt tdc_mirror VDD VSS RANGE IREF VBN VBP
 
 * ----------------------------------------------------------------------------
-* NMOS diode and VBN
+* VBN diode, 16 fixed and 6 switched units
 * ----------------------------------------------------------------------------
-XMN1a IREF IREF VSS VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ VBN diode, W=2 L=0.5 in all
-XMN1b IREF IREF VSS VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ VBN diode
-XR1   IREF VBN  VSS     sky130_fd_pr__res_high_po_0p35 l=10                                    $ 11 kohm, keeps line kickback off the diode
-XC1   VBN  VSS  sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                            $ 1.25 pF
+* RANGE high adds the switched units to the diode, so every copy falls by
+* 16/22 on top of the reference's halving and the line current by about
+* 2.75. The share is changed by moving units between the two groups (the
+* source node is VSS or share), about 0.13 in the line ratio a unit.
+XMN1_01 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ unit, 0.63 uA at RANGE low; L=8 for matching and a copy error near 1 %
+XMN1_02 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_03 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_04 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_05 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_06 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_07 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_08 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_09 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_10 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_11 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_12 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_13 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_14 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_15 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_16 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_17 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ switched unit
+XMN1_18 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_19 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_20 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_21 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_22 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMS     share  RANGE  VSS    VSS    sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ on with RANGE high, under 1 mV drop
+XR1     IREF   VBN    VSS           sky130_fd_pr__res_high_po_0p35 l=10                                   $ 11 kohm, with the copies' gates a 5 MHz filter
 
 * ----------------------------------------------------------------------------
-* NMOS copy and PMOS diode
+* NMOS copy into the VBP diode
 * ----------------------------------------------------------------------------
-XMN2a VBP  VBN  VSS VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the VBN diode
-XMN2b VBP  VBN  VSS VSS sky130_fd_pr__nfet_01v8     w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the VBN diode
-XMP1a VBP  VBP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VBP diode, W=4 L=0.5 in all
-XMP1b VBP  VBP  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ VBP diode
-XC2   VBP  VDD  sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                            $ 1.25 pF
+XMN2_01 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ I_REF in all at RANGE low
+XMN2_02 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_03 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_04 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_05 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_06 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_07 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_08 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_09 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_10 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_11 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_12 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_13 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_14 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_15 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN2_16 VBP    VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ----------------------------------------------------------------------------
+* VBP diode
+* ----------------------------------------------------------------------------
+XMP1_01 VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ unit, 1.25 uA at RANGE low; W=4 keeps the line bias tails out of triode at ss
+XMP1_02 VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMP1_03 VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMP1_04 VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMP1_05 VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMP1_06 VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMP1_07 VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMP1_08 VBP    VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 
 .ends tdc_mirror

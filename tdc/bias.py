@@ -1,5 +1,5 @@
 # ============================================================================
-# tdc/bias.py    loop gain peak and phase margin
+# tdc/bias.py    loop gain peak and phase margins
 # ============================================================================
 
 import numpy as np
@@ -55,3 +55,12 @@ def phase_margin(frequency, real, imag):
         raise LoopError("loop gain is not positive at the first frequency, so the loop is not negative")
     _, angle = crossovers(frequency, real, imag)
     return float(np.min(180.0 + angle))
+
+
+def worst_margin(loops):
+    """Smallest phase margin in degrees over several loop gains, each given
+    as (frequency, real, imag) in the form that phase_margin takes."""
+    loops = list(loops)
+    if not loops:
+        raise LoopError("no loop gains given")
+    return min(phase_margin(*loop) for loop in loops)

@@ -1,5 +1,5 @@
 # ============================================================================
-# tests/test_bias.py    loop gain peak and phase margin
+# tests/test_bias.py    loop gain peak and phase margins
 # ============================================================================
 
 import math
@@ -8,11 +8,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tdc.bias import LoopError, crossovers, peak_gain, phase_margin
+from tdc.bias import LoopError, crossovers, peak_gain, phase_margin, worst_margin
 from tdc.waves import WaveError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
-COLUMNS = ["frequency", "positive_re", "positive_im", "local_re", "local_im"]
+COLUMNS = ["frequency", "positive_re", "positive_im", "local_re", "local_im",
+           "nmos_re", "nmos_im", "pmos_re", "pmos_im"]
 
 
 def sweep(gain_of, start=1.0, stop=1e9, points_per_decade=20):
@@ -60,6 +61,17 @@ def test_margin_from_file():
     assert peak_gain(*positive) == pytest.approx(0.1, rel=1e-6)
 
 
+def test_replica_margins_from_file():
+    # NMOS: poles at 10 Hz and 1 MHz, crossover on the second, 45 degrees;
+    # PMOS: 1000 at DC, pole at 1 kHz, 90.06 degrees
+    waves = read_wrdata(CASES / "loop_wrdata.txt", COLUMNS)
+    nmos = (waves["frequency"], waves["nmos_re"], waves["nmos_im"])
+    pmos = (waves["frequency"], waves["pmos_re"], waves["pmos_im"])
+    assert phase_margin(*nmos) == pytest.approx(45.0, abs=0.3)
+    assert phase_margin(*pmos) == pytest.approx(90.06, abs=0.1)
+    assert worst_margin([nmos, pmos]) == pytest.approx(45.0, abs=0.3)
+
+
 def test_peak_gain_is_a_magnitude():
     frequency = np.array([1.0, 10.0, 100.0])
     assert peak_gain(frequency, [0.1, 0.0, -0.2], [0.0, 0.4, 0.0]) == pytest.approx(0.4)
@@ -86,6 +98,16 @@ def test_smallest_margin_second_crossover():
     assert phase_margin(frequency, real, imag) == pytest.approx(30, abs=1e-6)
 
 
+def test_worst_margin_either_order():
+    # margins near 90.57 (single pole) and 45 (two poles)
+    single = sweep(lambda s: 100 / (1 + s / 1e3))
+    gain = math.sqrt(2) * 1e6 / 10
+    double = sweep(lambda s: gain / ((1 + s / 10) * (1 + s / 1e6)))
+    assert worst_margin([single, double]) == pytest.approx(45.0, abs=0.3)
+    assert worst_margin([double, single]) == pytest.approx(45.0, abs=0.3)
+    assert worst_margin([single]) == pytest.approx(90.57, abs=0.1)
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
@@ -108,6 +130,18 @@ def test_gain_below_one_raises():
         phase_margin(frequency, real, imag)
 
 
+def test_worst_margin_of_nothing_raises():
+    with pytest.raises(LoopError):
+        worst_margin([])
+
+
+def test_worst_margin_with_an_inverted_loop_raises():
+    good = sweep(lambda s: 100 / (1 + s / 1e3))
+    inverted = sweep(lambda s: -100 / (1 + s / 1e3))
+    with pytest.raises(LoopError):
+        worst_margin([good, inverted])
+
+
 def test_unequal_lengths_raise():
     with pytest.raises(LoopError):
         peak_gain([1.0, 10.0, 100.0], [0.1, 0.2], [0.0, 0.0])
@@ -126,6 +160,6 @@ def test_falling_frequency_raises():
 def test_missing_column_raises(tmp_path):
     lines = (CASES / "loop_wrdata.txt").read_text().splitlines()
     garbled = tmp_path / "loop_low.txt"
-    garbled.write_text("\n".join(" ".join(line.split()[:4]) for line in lines) + "\n")
+    garbled.write_text("\n".join(" ".join(line.split()[:8]) for line in lines) + "\n")
     with pytest.raises(WaveError):
         read_wrdata(garbled, COLUMNS)
