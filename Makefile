@@ -7,7 +7,7 @@ TYPICAL := tt_027C_1v80
 RTL     := rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
 VVP     := build/tdc_encoder.vvp
 
-.PHONY: all run edges test rtl signoff clean
+.PHONY: all run edges crossings test rtl layout pictures signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole converter at the typical corner
@@ -16,6 +16,12 @@ all: run
 
 run: rtl
 	signoff sim $(CONFIG) convert --corner $(TYPICAL) --samples 0
+
+# Linearity at the two corner crossings, outside CI
+crossings:
+	for corner in ff_070C_1v70_rchigh ss_000C_1v70_rclow; do \
+	    signoff sim corners/offline.toml linearity --corner $$corner --samples 0 --out build/crossings-$$corner; \
+	done
 
 # Every code edge bisected at Q1 to Q15 on both ranges, outside CI
 edges:
@@ -28,7 +34,7 @@ test: rtl
 	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------
@@ -39,6 +45,20 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -s tdc_encoder_cosim -o $@ $(RTL)
+
+# ----------------------------------------------------------------------------
+# Layout of the drawn blocks, GDS in build/gds
+# ----------------------------------------------------------------------------
+DRAWN := tdc_mirror
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	python3 $< $@
+
+pictures: layout
+	python3 layout/render.py build/gds/tdc_mirror.gds doc/tdc_mirror.png 900 540
 
 clean:
 	rm -rf build

@@ -75,6 +75,11 @@ cq14 q14 0 2f
 cq15 q15 0 2f
 
 
+* The replica loops of the line bias give ngspice's operating point more
+* than one answer under mismatch; these hints hold it at the working one.
+.nodeset v(xcore.xline.xb.drainn)={vdd/2} v(xcore.xline.xb.drainp)={vdd/2}
+.nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
+
 .control
 set num_threads=1
 save v(start) v(stop) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)

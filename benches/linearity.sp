@@ -172,6 +172,12 @@ XRB vdd vss clk
 * the replica bank once. After every period each channel's next launch
 * moves by the search step, later where its flip-flop read 1 and earlier
 * where it read 0, and the step halves: nine steps from 256 ps end at 1 ps.
+* The replica loops of the line bias give ngspice's operating point more
+* than one answer under mismatch; these hints hold it at the working one.
+.nodeset v(xcore.xline.xb.drainn)={vdd/2} v(xcore.xline.xb.drainp)={vdd/2}
+.nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
+.nodeset v(xrlb.drainn)={vdd/2} v(xrlb.drainp)={vdd/2} v(vbnlr)={0.55*vdd} v(vbplr)={0.45*vdd}
+
 .control
 set num_threads=1
 set wr_singlescale

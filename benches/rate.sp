@@ -145,6 +145,11 @@ cc2 c2 0 20f
 cc3 c3 0 20f
 
 
+* The replica loops of the line bias give ngspice's operating point more
+* than one answer under mismatch; these hints hold it at the working one.
+.nodeset v(xcore.xline.xb.drainn)={vdd/2} v(xcore.xline.xb.drainp)={vdd/2}
+.nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -50,6 +50,11 @@ cq15 q15 0 2f
 * resetting when START comes, so the latch starts cleared.
 .ic v(xcore.xarm.armed)=0 v(xcore.xarm.clear)=1
 
+* The replica loops of the line bias give ngspice's operating point more
+* than one answer under mismatch; these hints hold it at the working one.
+.nodeset v(xcore.xline.xb.drainn)={vdd/2} v(xcore.xline.xb.drainp)={vdd/2}
+.nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
+
 .control
 set num_threads=1
 set wr_singlescale

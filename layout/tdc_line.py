@@ -226,6 +226,29 @@ def rails(paint, x1, x2):
             x += 0.5
 
 
+def row(paint, bias_width, bias_block):
+    """Elements 0 to 8, the line bias, elements 9 to 17. Labels every port
+    of tdc_line on metal."""
+    half = ELEMENTS // 2
+    x = 0.0
+    for number in range(ELEMENTS):
+        if number == half:
+            bias_block(paint, x, bias_width)
+            paint.box("met1", x, OUT_TRACK[0], x + bias_width, OUT_TRACK[1])
+            x += bias_width
+        pin_in, pin_mid, pin_out = element(paint, x)
+        if number == 0:
+            paint.label("met1", "ARM", *pin_in)
+        if number <= 16:
+            paint.label("met1", f"MID{number}", *pin_mid)
+            paint.label("met1", f"TAP{number}", *pin_out)
+        x += PITCH
+    rails(paint, 0, x)
+    paint.label("met1", "VSS", 1.0, sum(VSS_RAIL) / 2)
+    paint.label("met1", "VDD", 1.0, sum(VDD_RAIL) / 2)
+    return x
+
+
 def single_element(path):
     layout = db.Layout()
     layout.dbu = 0.001

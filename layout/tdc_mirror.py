@@ -1,0 +1,395 @@
+# ============================================================================
+# tdc_mirror.py    bias mirror layout, common-centroid NMOS and PMOS diode
+# ============================================================================
+
+import math
+import sys
+
+import klayout.db as db
+
+# unit counts and sizes, as cells/tdc_mirror.sp (um)
+FIXED = 16          # VBN diode units to VSS
+SWITCHED = 4        # VBN diode units behind the RANGE switch
+COPY = 16           # NMOS copy units into the VBP diode
+DIODE_P = 8         # VBP diode units
+N_W, N_L = 1.0, 8.0
+P_W, P_L = 4.0, 4.0
+SWITCH_W, SWITCH_L = 4.0, 0.15
+RES_W, RES_L = 0.35, 10.0
+
+# ----------------------------------------------------------------------------
+# Layers and rules
+# ----------------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "rpm": (86, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "met1.label": (68, 5), "met2.label": (69, 5),
+}
+
+GRID = 0.005
+END = 0.29          # contacted region at a channel's end
+CUT = 0.17          # licon and mcon
+ENDCAP = 0.13       # poly past diffusion
+IMPLANT = 0.125     # select enclosure of diffusion
+PAD = 0.32          # gate contact centre from the diffusion edge
+GAP = 0.8           # diffusion to diffusion, room for one gate contact
+TRACK = 0.3         # met1 track and met2 strap width
+
+# Precision resistor heads. The contact is the kit's 0.19 x 2.0 um cut, and
+# the head poly runs 2.2 um past the resistor marker so that Magic's terminal
+# keeps its 2.16 um minimum.
+HEAD = 2.2
+RES_CUT = (0.19, 2.0)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Painter:
+    def __init__(self, layout, cell):
+        self.cell = cell
+        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index[layer]).insert(db.DBox(
+            snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def cut(self, layer, x, y, size=CUT):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer + ".label"]).insert(
+            db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    def mcon(self, x, y):
+        self.cut("mcon", x, y)
+        self.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+    def via(self, x, y):
+        self.cut("via", x, y, 0.15)
+        self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+    def poly_contact(self, x, y):
+        self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+        self.cut("licon", x, y)
+        self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+    def licon_row(self, x1, x2, y):
+        """Row of diffusion contacts across [x1, x2], li bar over them.
+        Returns the bar's x extent."""
+        count = max(1, int((x2 - x1 - 0.14 + 0.17) / 0.34 + 1e-6))
+        span = count * 0.34 - 0.17
+        first = snap((x1 + x2) / 2 - span / 2) + CUT / 2
+        for number in range(count):
+            self.cut("licon", first + number * 0.34, y)
+        left, right = first - CUT / 2 - 0.08, first + span - CUT / 2 + 0.08
+        self.box("li", left, y - 0.085, right, y + 0.085)
+        return left, right
+
+    def li_column(self, x, y1, y2):
+        self.box("li", x - 0.085, y1, x + 0.085, y2)
+
+
+# ----------------------------------------------------------------------------
+# Unit rows
+# ----------------------------------------------------------------------------
+# A unit is one diffusion island with one gate, channel length upright. Its
+# source and drain contacts are li bars at the island's ends, its gate contact
+# sits in the gap to its right (left for the first island of a row), and li
+# columns from the bars reach met1 tracks or a tap rail beyond the row.
+# A dummy has gate, source and drain on one li column, so it is shorted.
+
+def unit_row(paint, x0, y0, width, length, units, flip, reach, column_side):
+    """units: (gate, drain, source) a column, left to right. reach: net ->
+    ("track", y) or ("rail", y of the rail's near li edge); a gate net maps to
+    its track y. flip puts the drain at the bottom. Returns the row's x span."""
+    height = 2 * END + length
+    pitch = width + GAP
+    bottom, top = y0 + END / 2, y0 + height - END / 2
+    source_y, drain_y = (top, bottom) if flip else (bottom, top)
+    for number, (gate, drain, source) in enumerate(units):
+        left = x0 + number * pitch
+        right = left + width
+        paint.box("diff", left, y0, right, y0 + height)
+        paint.box("poly", left - ENDCAP, y0 + END, right + ENDCAP, y0 + END + length)
+        bars = {}
+        for net, y in ((source, source_y), (drain, drain_y)):
+            bars[y] = paint.licon_row(left, right, y)
+
+        # gate contact in the gap
+        side = -1 if number == 0 else 1
+        edge = left if side < 0 else right
+        pad_x = edge + side * PAD
+        dummy = gate == drain == source
+        pad_y = y0 + height / 2 if dummy else reach[gate]
+        paint.box("poly", edge, pad_y - 0.165, pad_x + side * 0.135, pad_y + 0.165)
+        paint.poly_contact(pad_x, pad_y)
+
+        if dummy:
+            for y, (bar_left, bar_right) in bars.items():
+                paint.box("li", min(bar_left, pad_x - 0.085), y - 0.085,
+                          max(bar_right, pad_x + 0.085), y + 0.085)
+            paint.li_column(pad_x, bottom - 0.085, top + 0.085)
+            terminals = [(source, source_y)]
+        else:
+            paint.mcon(pad_x, pad_y)
+            terminals = [(source, source_y), (drain, drain_y)]
+
+        # li columns to the tracks and rails
+        for net, y in terminals:
+            kind, target = reach[net]
+            side_of_bar = column_side if net == drain else "middle"
+            x = {"left": left + 0.085, "right": right - 0.085,
+                 "middle": snap((left + right) / 2)}[side_of_bar]
+            if kind == "track":
+                paint.li_column(x, min(y, target) - 0.085, max(y, target) + 0.085)
+                paint.mcon(x, target)
+            elif target < y:
+                paint.li_column(x, target - 0.1, y)
+            else:
+                paint.li_column(x, y, target + 0.1)
+    return x0 - PAD - 0.135, x0 + (len(units) - 1) * pitch + width + PAD + 0.135
+
+
+def interleave(groups, slots):
+    """Spread each group's units evenly over the slots (largest deficit first)."""
+    total = sum(count for _, count in groups)
+    placed = {name: 0 for name, _ in groups}
+    order = []
+    for slot in range(slots):
+        name = max(groups, key=lambda group: (slot + 1) * group[1] / total - placed[group[0]])[0]
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+# ----------------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------------
+# rows, bottom to top (um)
+VSS_RAIL = (0.0, 0.44)
+PTAP = (0.10, 0.38)
+SHARE_LOW = 0.9
+ROW1 = 1.5
+N_HEIGHT = 2 * END + N_L
+IREF_DRAIN = ROW1 + N_HEIGHT + 0.62
+VBP_DRAIN = IREF_DRAIN + 0.6
+ROW2 = VBP_DRAIN + 0.6
+SHARE_HIGH = ROW2 + N_HEIGHT + 0.62
+VSS_RAIL_2 = (SHARE_HIGH + 0.5, SHARE_HIGH + 0.94)
+PTAP_2 = (VSS_RAIL_2[0] + 0.08, VSS_RAIL_2[1] - 0.08)
+NWELL_BOTTOM = VSS_RAIL_2[1] + 0.46
+VBP_DIODE = NWELL_BOTTOM + 0.6
+ROW_P = VBP_DIODE + 0.6
+P_HEIGHT = 2 * END + P_L
+VDD_RAIL = (ROW_P + P_HEIGHT + 0.34, ROW_P + P_HEIGHT + 0.78)
+NTAP = (VDD_RAIL[0] + 0.08, VDD_RAIL[1] - 0.08)
+NWELL_TOP = NTAP[1] + 0.39
+
+X_SWITCH = 1.5
+X_ARRAY = 3.5
+X_P = 1.5
+VSS_STRAP = 0.6
+
+
+def gate_tracks(y0, height):
+    middle = y0 + height / 2
+    return {"IREF": snap(middle - 0.5), "VBN": snap(middle + 0.5)}
+
+
+def tap_rail(paint, x1, x2, rail, tap, implant):
+    paint.box("met1", x1, rail[0], x2, rail[1])
+    paint.box("tap", x1, tap[0], x2, tap[1])
+    paint.box(implant, x1, tap[0] - IMPLANT, x2, tap[1] + IMPLANT)
+    paint.box("li", x1, tap[0], x2, tap[1])
+    x = x1 + 0.3
+    while x < x2 - 0.3:
+        paint.cut("licon", x, sum(tap) / 2)
+        paint.cut("mcon", x, sum(tap) / 2)
+        x += 0.5
+
+
+def strap(paint, x, points):
+    """met2 strap at x through the given y, a via at each."""
+    paint.box("met2", x - TRACK / 2, min(points) - 0.13, x + TRACK / 2, max(points) + 0.13)
+    for y in points:
+        paint.via(x, y)
+
+
+def switch(paint):
+    """RANGE switch, channel across, left of the array. Returns the RANGE pad."""
+    x1, y1 = X_SWITCH, ROW1
+    source_x, gate_x, drain_x = x1 + END / 2, x1 + END + SWITCH_L / 2, x1 + 1.5 * END + SWITCH_L
+    x2 = x1 + 2 * END + SWITCH_L
+    paint.box("diff", x1, y1, x2, y1 + SWITCH_W)
+    paint.box("nsdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y1 + SWITCH_W + IMPLANT)
+    pad_y = y1 + SWITCH_W + 0.8
+    paint.box("poly", gate_x - SWITCH_L / 2, y1 - ENDCAP, gate_x + SWITCH_L / 2, pad_y)
+    paint.poly_contact(gate_x, pad_y)
+    paint.cut("mcon", gate_x, pad_y)
+    paint.box("met1", gate_x - 0.2, pad_y - 0.2, gate_x + 0.2, pad_y + 0.2)
+    for x in (source_x, drain_x):
+        count = max(1, int((SWITCH_W - 0.14 + 0.17) / 0.34 + 1e-6))
+        first = snap(y1 + SWITCH_W / 2 - (count * 0.34 - 0.17) / 2) + CUT / 2
+        for number in range(count):
+            paint.cut("licon", x, first + number * 0.34)
+    paint.li_column(source_x, PTAP[1] - 0.1, y1 + SWITCH_W)
+    paint.li_column(drain_x, SHARE_LOW - 0.085, y1 + SWITCH_W)
+    paint.mcon(drain_x, SHARE_LOW)
+    return drain_x, (gate_x, pad_y)
+
+
+def resistor(paint, x, y1, length, segments):
+    """res_high_po of the given total length in an odd number of equal
+    segments in series, side by side from x. Returns the bottom terminal of
+    the first segment and the top terminal of the last."""
+    piece = snap(length / segments)
+    pitch = 1.0
+    ends = []
+    for number in range(segments):
+        centre = x + number * pitch
+        left, right = centre - RES_W / 2, centre + RES_W / 2
+        y2 = y1 + piece
+        paint.box("polyres", left, y1, right, y2)
+        paint.box("poly", left, y1 - HEAD, right, y2 + HEAD)
+        heads = []
+        for tip, inward in ((y1 - HEAD, 1), (y2 + HEAD, -1)):
+            cut_y1 = tip + inward * 0.08
+            cut_y2 = cut_y1 + inward * RES_CUT[1]
+            paint.box("licon", centre - RES_CUT[0] / 2, cut_y1, centre + RES_CUT[0] / 2, cut_y2)
+            paint.box("li", left, tip, right, cut_y2 + inward * 0.08)
+            count = int((RES_CUT[1] - CUT) / 0.36) + 1
+            middle = (cut_y1 + cut_y2) / 2
+            start = snap(middle - (count - 1) * 0.18)
+            for index in range(count):
+                paint.cut("mcon", centre, start + index * 0.36)
+            paint.box("met1", centre - 0.145, start - 0.145, centre + 0.145,
+                      start + (count - 1) * 0.36 + 0.145)
+            heads.append((centre, snap(middle)))
+        ends.append(heads)
+    # series links, alternately at the top and the bottom
+    for number in range(segments - 1):
+        end = 1 if number % 2 == 0 else 0
+        (xa, ya), (xb, _) = ends[number][end], ends[number + 1][end]
+        paint.box("met1", xa - 0.145, ya - 0.15, xb + 0.145, ya + 0.15)
+    x2 = x + (segments - 1) * pitch
+    paint.box("psdm", x - RES_W / 2 - 0.11, y1 - HEAD - 0.11, x2 + RES_W / 2 + 0.11, y1 + piece + HEAD + 0.11)
+    paint.box("npc", x - RES_W / 2 - 0.095, y1 - HEAD - 0.095, x2 + RES_W / 2 + 0.095, y1 + piece + HEAD + 0.095)
+    paint.box("rpm", x - 0.635, y1 - HEAD - 0.2, x2 + 0.635, y1 + piece + HEAD + 0.2)
+    return ends[0][0], ends[-1][1]
+
+
+def mirror(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    paint = Painter(layout, layout.create_cell("tdc_mirror"))
+
+    # NMOS units, two rows, the upper one the mirror image of the lower
+    kinds = {
+        "fixed": ("IREF", "IREF", "VSS"),
+        "switched": ("IREF", "IREF", "share"),
+        "copy": ("VBN", "VBP", "VSS"),
+    }
+    groups = [("fixed", FIXED), ("switched", SWITCHED), ("copy", COPY)]
+    if any(count % 2 for _, count in groups):
+        sys.exit("every NMOS group needs an even count for two mirrored rows")
+    row = interleave([(name, count // 2) for name, count in groups], (FIXED + SWITCHED + COPY) // 2)
+    dummy_n = ("VSS", "VSS", "VSS")
+    lower = [dummy_n] + [kinds[name] for name in row] + [dummy_n]
+    upper = [dummy_n] + [kinds[name] for name in reversed(row)] + [dummy_n]
+
+    gates_1 = gate_tracks(ROW1, N_HEIGHT)
+    gates_2 = gate_tracks(ROW2, N_HEIGHT)
+    reach_1 = dict(gates_1, VSS=("rail", PTAP[1]), share=("track", SHARE_LOW))
+    reach_2 = dict(gates_2, VSS=("rail", PTAP_2[0]), share=("track", SHARE_HIGH))
+    # a drain's net and its gate's net share a name, so drains are looked up apart
+    drains = {"IREF": ("track", IREF_DRAIN), "VBP": ("track", VBP_DRAIN)}
+    n_left, n_right = draw_row(paint, X_ARRAY, ROW1, N_W, N_L, lower, False, reach_1, drains, "left")
+    draw_row(paint, X_ARRAY, ROW2, N_W, N_L, upper, True, reach_2, drains, "right")
+    for y0 in (ROW1, ROW2):
+        paint.box("nsdm", X_ARRAY - IMPLANT, y0 - IMPLANT,
+                  n_right - PAD - 0.135 + IMPLANT, y0 + N_HEIGHT + IMPLANT)
+
+    # RANGE switch
+    share_x, range_pad = switch(paint)
+
+    # PMOS diode row in the n-well
+    dummy_p = ("VDD", "VDD", "VDD")
+    row_p = [dummy_p] + [("VBP", "VBP", "VDD")] * DIODE_P + [dummy_p]
+    vbp_gate = snap(ROW_P + P_HEIGHT / 2)
+    reach_p = {"VDD": ("rail", NTAP[0]), "VBP": vbp_gate}
+    p_left, p_right = draw_row(paint, X_P, ROW_P, P_W, P_L, row_p, True, reach_p,
+                               {"VBP": ("track", VBP_DIODE)}, "middle")
+    paint.box("psdm", X_P - IMPLANT, ROW_P - IMPLANT, p_right - PAD - 0.135 + IMPLANT,
+              ROW_P + P_HEIGHT + IMPLANT)
+    paint.box("lvtn", X_P - 0.6, ROW_P - 0.25, p_right + 0.2, ROW_P + P_HEIGHT + 0.2)
+
+    # straps right of the NMOS rows
+    x_share = n_right + 0.7
+    x_iref, x_vbn, x_vbp = x_share + 0.6, x_share + 1.2, x_share + 1.8
+    x_res = x_vbp + 1.6
+
+    # Resistor, IREF at the bottom head and VBN at the top. The upper VBN gate
+    # track runs on over the top heads to the last one, so a long resistor is
+    # cut into an odd number of segments that stay below that track.
+    body_y = snap(PTAP[1] + 0.8 + HEAD)
+    room = gates_2["VBN"] - 0.6 - HEAD - body_y
+    segments = math.ceil(RES_L / room)
+    segments += 1 - segments % 2
+    (res_x1, res_y1), (res_x2, res_y2) = resistor(paint, x_res, body_y, RES_L, segments)
+    res_right = res_x2 + 0.145
+
+    # tracks
+    width = max(p_right, res_right + 0.6) + 0.5
+    paint.box("met1", share_x, SHARE_LOW - TRACK / 2, x_share + 0.16, SHARE_LOW + TRACK / 2)
+    paint.box("met1", X_ARRAY, SHARE_HIGH - TRACK / 2, x_share + 0.16, SHARE_HIGH + TRACK / 2)
+    for y, x2 in ((IREF_DRAIN, x_iref + 0.16), (VBP_DRAIN, x_vbp + 0.16),
+                  (gates_1["IREF"], x_iref + 0.16), (gates_2["IREF"], x_iref + 0.16),
+                  (gates_1["VBN"], x_vbn + 0.16), (gates_2["VBN"], res_right)):
+        paint.box("met1", n_left, y - TRACK / 2, x2, y + TRACK / 2)
+    for y in (VBP_DIODE, vbp_gate):
+        paint.box("met1", p_left, y - TRACK / 2, p_right, y + TRACK / 2)
+    paint.box("met1", x_iref - 0.16, res_y1 - TRACK / 2, res_x1, res_y1 + TRACK / 2)
+    paint.box("met1", res_x2 - 0.145, res_y2, res_right, gates_2["VBN"])
+
+    strap(paint, x_share, [SHARE_LOW, SHARE_HIGH])
+    strap(paint, x_iref, [res_y1, gates_1["IREF"], IREF_DRAIN, gates_2["IREF"]])
+    strap(paint, x_vbn, [gates_1["VBN"], gates_2["VBN"]])
+    strap(paint, x_vbp, [VBP_DRAIN, VBP_DIODE, vbp_gate])
+    strap(paint, VSS_STRAP, [sum(VSS_RAIL) / 2, sum(VSS_RAIL_2) / 2])
+
+    # tap rails and the n-well
+    tap_rail(paint, 0, width, VSS_RAIL, PTAP, "psdm")
+    tap_rail(paint, 0, width, VSS_RAIL_2, PTAP_2, "psdm")
+    tap_rail(paint, 0, width, VDD_RAIL, NTAP, "nsdm")
+    paint.box("nwell", -0.25, NWELL_BOTTOM, width + 0.25, NWELL_TOP)
+
+    # ports
+    paint.label("met1", "VSS", 1.0, sum(VSS_RAIL) / 2)
+    paint.label("met1", "VDD", 1.0, sum(VDD_RAIL) / 2)
+    paint.label("met1", "RANGE", *range_pad)
+    paint.label("met2", "IREF", x_iref, IREF_DRAIN)
+    paint.label("met2", "VBN", x_vbn, gates_1["VBN"])
+    paint.label("met2", "VBP", x_vbp, VBP_DIODE)
+    layout.write(path)
+
+
+def draw_row(paint, x0, y0, width, length, units, flip, reach, drains, column_side):
+    """unit_row with gate and drain nets of the same name told apart."""
+    renamed, table = [], dict(reach)
+    for gate, drain, source in units:
+        if gate == drain == source:
+            renamed.append((gate, drain, source))
+            continue
+        table["drain:" + drain] = drains[drain]
+        renamed.append((gate, "drain:" + drain, source))
+    return unit_row(paint, x0, y0, width, length, renamed, flip, table, column_side)
+
+
+if __name__ == "__main__":
+    mirror(sys.argv[1])
