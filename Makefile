@@ -49,9 +49,11 @@ $(VVP): $(RTL)
 # ----------------------------------------------------------------------------
 # Layout of the drawn blocks, GDS in build/gds
 # ----------------------------------------------------------------------------
-DRAWN := tdc_mirror
+DRAWN := tdc_mirror tdc_line
 
 layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/tdc_line.gds: layout/tdc_linebias.py
 
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds

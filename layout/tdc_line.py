@@ -6,6 +6,8 @@ import sys
 
 import klayout.db as db
 
+import tdc_linebias
+
 UNITS = 9           # starving units a stage, as cells/tdc_delay.sp
 ELEMENTS = 18
 
@@ -17,6 +19,7 @@ LAYERS = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "met1.label": (68, 5), "met2.label": (69, 5),
+    "via2": (69, 44), "met3": (70, 20),
 }
 
 GATE = 0.15         # channel length
@@ -226,16 +229,11 @@ def rails(paint, x1, x2):
             x += 0.5
 
 
-def row(paint, bias_width, bias_block):
-    """Elements 0 to 8, the line bias, elements 9 to 17. Labels every port
-    of tdc_line on metal."""
-    half = ELEMENTS // 2
+def row(paint):
+    """Elements 0 to 17 side by side. Labels ARM, MID0..MID16 and
+    TAP0..TAP16 on metal."""
     x = 0.0
     for number in range(ELEMENTS):
-        if number == half:
-            bias_block(paint, x, bias_width)
-            paint.box("met1", x, OUT_TRACK[0], x + bias_width, OUT_TRACK[1])
-            x += bias_width
         pin_in, pin_mid, pin_out = element(paint, x)
         if number == 0:
             paint.label("met1", "ARM", *pin_in)
@@ -247,6 +245,51 @@ def row(paint, bias_width, bias_block):
     paint.label("met1", "VSS", 1.0, sum(VSS_RAIL) / 2)
     paint.label("met1", "VDD", 1.0, sum(VDD_RAIL) / 2)
     return x
+
+
+# ----------------------------------------------------------------------------
+# Line bias over the middle of the row
+# ----------------------------------------------------------------------------
+# tdc_linebias has its pins on met2 pads along its bottom edge, 1 um apart.
+# Each drops on met3 to its rail or bus in the row.
+BIAS_Y = 10.0
+BIAS_PINS = {"VSS": 0.3, "VBN": 1.3, "VBNL": 2.3, "VBPL": 3.3, "VBP": 4.3, "VDD": 5.3}
+PIN_Y = 0.5
+LANDINGS = {"VSS": (sum(VSS_RAIL) / 2, True), "VBNL": (sum(VBN_BUS) / 2, False),
+            "VBPL": (sum(VBP_BUS) / 2, False), "VDD": (sum(VDD_RAIL) / 2, True)}
+
+
+def via2(paint, x, y):
+    paint.cut("via2", x, y, 0.2)
+    paint.box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    paint.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def bias(paint, layout, x0):
+    cell = tdc_linebias.draw(layout)
+    paint.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, BIAS_Y)))
+    for net, offset in BIAS_PINS.items():
+        x = x0 + offset
+        top = BIAS_Y + PIN_Y
+        if net in LANDINGS:
+            y, to_met1 = LANDINGS[net]
+            via2(paint, x, top)
+            via2(paint, x, y)
+            paint.box("met3", x - 0.2, y, x + 0.2, top)
+            if to_met1:
+                paint.box("met2", x, y - 0.2, x + 0.6, y + 0.2)
+                paint.via(x + 0.6, y)
+        else:
+            paint.label("met2", net, x, top)
+
+
+def line(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    paint = Painter(layout, layout.create_cell("tdc_line"))
+    length = row(paint)
+    bias(paint, layout, length / 2 - 3.0)
+    layout.write(path)
 
 
 def single_element(path):
@@ -266,4 +309,6 @@ def single_element(path):
 
 
 if __name__ == "__main__":
-    single_element(sys.argv[1])
+    if len(sys.argv) != 2:
+        sys.exit("usage: tdc_line.py GDS")
+    line(sys.argv[1])
