@@ -60,6 +60,7 @@ build/gds/%.gds: layout/%.py
 	python3 $< $@
 
 pictures: layout
+	python3 layout/render.py build/gds/tdc_line.gds doc/tdc_line.png 1200 600
 	python3 layout/render.py build/gds/tdc_mirror.gds doc/tdc_mirror.png 900 540
 
 clean:

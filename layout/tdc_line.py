@@ -253,6 +253,7 @@ def row(paint):
 # tdc_linebias has its pins on met2 pads along its bottom edge, 1 um apart.
 # Each drops on met3 to its rail or bus in the row.
 BIAS_Y = 10.0
+BIAS_WIDTH = 134.905
 BIAS_PINS = {"VSS": 0.3, "VBN": 1.3, "VBNL": 2.3, "VBPL": 3.3, "VBP": 4.3, "VDD": 5.3}
 PIN_Y = 0.5
 LANDINGS = {"VSS": (sum(VSS_RAIL) / 2, True), "VBNL": (sum(VBN_BUS) / 2, False),
@@ -288,7 +289,7 @@ def line(path):
     layout.dbu = 0.001
     paint = Painter(layout, layout.create_cell("tdc_line"))
     length = row(paint)
-    bias(paint, layout, length / 2 - 3.0)
+    bias(paint, layout, max(0.5, (length - BIAS_WIDTH) / 2))
     layout.write(path)
 
 
