@@ -30,11 +30,12 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - high
      - MN1 is sixteen unit instances, and RANGE high switches 3 of them out,
        so MN1 runs at nearly the same current density on both ranges.
-     - ``signoff sim signoff/tdc.toml reference`` at commit 68d1add,
-       schematic: I_REF(low)/I_REF(high) is 10.049/4.9203 uA = 2.042 at
-       tt_027C_1v80, 10.449/5.0994 uA = 2.049 at ff_070C_1v90 and
-       9.6437/4.7229 uA = 2.042 at ss_000C_1v70. The line does not double its delay for half the
-       current, so linearity.lsb_ratio still fails (section 3).
+     - Reference bench at commit 68d1add, schematic: I_REF(low)/I_REF(high)
+       is 2.042 at tt_027C_1v80, 2.049 at ff_070C_1v90 and 2.042 at
+       ss_000C_1v70. The line does not double its delay for half the
+       current, so the mirror now also switches a share of its VBN diode
+       units (4 of 20). linearity.lsb_ratio at commit 017a0d4 is 2.0243
+       (tt), 1.9765 (ss) and 2.1938 (ff): the ff corner is open (section 4).
    * - R2
      - Single-inverter taps cross at two common modes, so alternate
        flip-flops decide late and code widths alternate.
@@ -54,13 +55,18 @@ schematic with estimated wire loads, run through ``signoff sim`` or
    * - R3
      - The replica bank saw static input offsets only.
      - medium
-     - The replica bank gets complementary ramps at the real slope and
-       common mode. The clock is stepped 3 ps a period over 51 periods, 75
-       ps either side of the coarse flip point: 1 ps over 31 periods, and
-       then 2 ps over 41 periods, missed some flip-flops' steps under
-       mismatch at the slow corner.
-     - Built into the linearity bench. The ``make edges`` comparison against
-       bisected code edges is not built yet and is run with the corners.
+     - Each replica flip-flop samples its own element, driven by its own
+       launch source and pre-element at the real slope and common mode, and
+       its time offset is found by its own binary search in one paused
+       transient a range (nine steps from 256 ps to 1 ps over ten periods).
+       ``make edges`` bisects every code edge of the whole converter.
+     - ``signoff sim signoff/tdc.toml linearity`` at commit e594979: the
+       15 offsets agree to 0.2 ps at tt_027C_1v80 and ss_000C_1v70 without
+       mismatch. ``make edges`` at commit 491cba0 (StrongARM flip-flops,
+       tt_027C_1v80) gave a bisected lsb_100 of 102.0 ps against 101 to
+       102 ps from the crossings, but edge 14 lay 75 ps late and moved
+       with the conversions before it: the StrongARM's decision depended on
+       its history. It has not been rerun with the double-tail flip-flop.
    * - R4
      - The reference has no headroom at ss, 0 C, 1.7 V with pfet_01v8.
      - high
@@ -98,22 +104,17 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - The LSB's temperature drift and the crossings were not budgeted.
      - medium
      - The element's V_x is set by the next stage's thresholds, so the LSB
-       follows R·C.
-     - Not run yet. The linearity bench at the two crossings is run before
-       the corners close.
+       follows R·C. The crossings are run from corners/offline.toml by
+       ``make crossings``.
+     - See section 3 for the crossing runs.
    * - R8
      - CI time was not budgeted.
      - medium
-     - One ngspice session per bench and corner, a 3 ps offset walk over
-       51 periods, and no kit reload between the two ranges.
-     - The whole ``signoff run signoff/tdc.toml`` at commit b92ceb6 took
-       18509 s of CPU (5.1 CPU hours) and 43 min 25 s on 8 cores, against
-       the 30 minute aim; its 33 linearity runs took most of it. With the
-       wider offset walk of commit 68d1add the 33 linearity runs alone took
-       22510 s of CPU and 54 min 42 s on 8 cores, about 680 s of CPU a run;
-       one slow seed took about 460 s with the 2 ps walk of commit
-       b92ceb6 (six runs, 2763 s). Not met: the linearity bench's cost is
-       to come down when the model takes over the long records.
+     - One ngspice session a bench and corner. The flip-flop offsets come
+       from a ten-period search instead of the first cut's 51-period walk.
+     - A linearity run took 209 s of CPU at tt_027C_1v80 and 185 s at
+       ss_000C_1v70 (commit e594979), against 373 s and about 680 s in the
+       first cut. The whole .ci/run time is in doc/runs.md.
 
 2. Findings from a second reading
 =================================
@@ -155,7 +156,72 @@ it applies to the current design.
      - The minimum is in the datasheet. The flow is not built, and the rule
        stands in the pending row flow_setup.
 
-3. Open rows
+3. Findings on the second edition
+=================================
+
+The second edition was read once more against the first cut's runs. Each
+finding below is entered with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its result
+   * - R9
+     - A range ratio near 2.8 would carry the starved part's 17.4 %
+       supply shift into supply_200.
+     - high
+     - Replica bias: for each polarity an amplifier holds a replica
+       starving unit's drain at VDD/2 while it carries its share of I_REF.
+     - ``signoff sim signoff/tdc.toml supply`` at commit 017a0d4,
+       tt_027C_1v80: 8.468 % (RANGE low) and 5.589 % (RANGE high), both
+       under 12 %. The line current moved -1.12 to +1.43 % from 1.7 to
+       1.9 V (reference bench, commit 40a7a7a). Loop bench: the replica
+       loops keep 53.2 to 65.7 degrees of margin over the corners and
+       ranges, 57.95 at ff_070C_1v90 with the final share.
+   * - R10
+     - The model bench cannot bisect through the encoder, since d_cosim
+       runs once an ngspice session.
+     - high
+     - The model bench and make edges read Q1 and Q15 (Q_k) without the
+       encoder, in one transient with pauses.
+     - make edges is built this way (commit e119452). The model bench is
+       not built; its rows stand in the pending list.
+   * - R11
+     - The CI budget was a third of the measured cost.
+     - medium
+     - Each replica channel has its own launch source and pre-element, and
+       each flip-flop's offset its own binary search in one paused
+       transient a range.
+     - 209 s (tt) and 185 s (ss) of CPU a linearity run at commit e594979,
+       under the 4 core-minute aim. The whole .ci/run is timed in
+       doc/runs.md.
+   * - R12
+     - Power-up can leave the line armed, so the first conversion reads 15.
+     - medium
+     - RUN from the reference (DRIVE through two inverters) holds the arm
+       latch cleared and blocks its set pulse until the reference runs.
+     - Scratch power-up deck, both ranges, 1 us and 100 us ramps, tt, ss
+       and ff: one clean rise of RUN 29 to 31 ns after I_REF reaches 10 %
+       of its final value, latch cleared (design note on the power-on
+       clear). The convert bench starts from a 1 us supply ramp with no
+       .ic and checks a middle code in its first slot.
+   * - R13
+     - A 3 % shared-bias LSB sigma does not fit in 300 uW.
+     - medium
+     - Mirror units of W=1 L=8 and W=4 L=4, each group sized under 2 %;
+       the die-to-die LSB spread is printed a seed and stated in the
+       datasheet.
+     - Reference bench, 20 seeds at ss_000C_1v70 (commit 40a7a7a): line
+       current sigma 2.15 / 2.73 % (low / high) of which the mirror and
+       line bias chain give 1.23 / 1.84 %. The LSB spread over the 30
+       linearity seeds is in the datasheet.
+
+4. Open rows
 ============
 
 Rows still open stand in the project's pending list with their figures.

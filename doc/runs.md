@@ -1,5 +1,7 @@
 # Runs behind the figures
 
+## 1. First cut
+
 Each line is one `signoff sim signoff/tdc.toml BENCH --corner CORNER --samples 0`
 run on the schematic with estimated wire loads, at the commit named, with
 the figures that it printed. The README, datasheet and design review quote
@@ -26,3 +28,34 @@ from here.
 | b92ceb6 | rate (in the whole run) | tt_027C_1v80 | code_errors 0, power_uw 186.35 |
 | 68d1add | reference | tt, ss, ff | I_REF low / high / ratio: tt 10.049 / 4.9203 / 2.0423, ss 9.6437 / 4.7229 / 2.0419, ff 10.449 / 5.0994 / 2.049; at ss headroom (V_DS minus V_DSsat, least over both ranges) MN2 231.56, MP1 578.94, MP2 139.58, MP3 757.79, VBP diode 506.87 mV; iref_shift_pct ss -1.0587 to -0.88268, ff 0.65358 to 0.83055 |
 | 68d1add | `signoff sim signoff/tdc.toml linearity --samples 30 -j 8` | tt, ss, ff and 30 seeds at ss | nominal as in the whole run at b92ceb6 (tt 102.46 / 162.13 ps, ratio 1.5824; ss 132.74 / 215.03, 1.62; ff 82.609 / 128.48, 1.5553; DNL at most 0.001); mismatch share good 0.9 (27 of 30), DNL_100 0.1243 to 1.1057, DNL_200 0.1157 to 0.7911, lsb_100_ps 98.755 to 220.5; 22510 s user CPU for the 33 runs, 54 min 42 s wall on 8 cores |
+
+## 2. Second edition
+
+Each line is a `signoff sim` or `signoff run` at the commit named, on the
+schematic with estimated wire loads unless it says extracted, with the
+figures that it printed. Scratch configurations differ from signoff/tdc.toml
+only in the cells they list, as said.
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| e594979 | linearity, offset search (StrongARM, first-cut bias) | tt_027C_1v80 | lsb_100_ps 102.65, lsb_200_ps 162.5, ratio 1.5831, dnl 0.0105 / 0.0293; offsets -262.7 ps (low), -267.0 ps (high); 209 s CPU |
+| e594979 | linearity, offset search (StrongARM, first-cut bias) | ss_000C_1v70 | lsb_100_ps 132.81, lsb_200_ps 214.61, ratio 1.6159, dnl 0.0097 / 0.0105; offsets -342.4 / -348.4 ps; 185 s CPU |
+| 08f76de | supply (first-cut bias) | tt_027C_1v80 | lsb_100_shift_pct 14.948, lsb_200_shift_pct 15.856 |
+| 40a7a7a (6 switched units) | supply | tt_027C_1v80 | lsb_100_ps 100.94, lsb_200_ps 220.81 at 1.8 V (ratio 2.19); shifts 8.47 % and 5.15 % |
+| 40a7a7a (6 switched units) | reference | tt, ss, ff | line_ratio NMOS / PMOS 2.745 / 2.780, 2.755 / 2.780, 2.743 / 2.788; least line bias headroom 130, 63, 155 mV |
+| 40a7a7a (6 switched units) | reference, 20 seeds | ss_000C_1v70 | line current sigma 2.15 / 2.73 % (NMOS replica feed, low / high), 1.99 / 2.42 % (PMOS); mirror and line bias alone 1.23 / 1.84 % and 0.46 / 0.58 %; I_REF 2.11 / 2.51 %; least headroom 55.6 mV |
+| 40a7a7a | scratch power deck | tt_027C_1v80 | line bias 94.3 uW, mirror 36.4 uW at 1.8 V, RANGE low |
+| 017a0d4 | linearity | tt_027C_1v80 | lsb_100_ps 101.23, lsb_200_ps 204.91, ratio 2.0243, dnl 0.0124 / 0.0201 |
+| 017a0d4 | linearity | ss_000C_1v70 | lsb_100_ps 120.21, lsb_200_ps 237.6, ratio 1.9765, dnl 0.0068 / 0.0117 |
+| 017a0d4 | linearity | ff_070C_1v90 | lsb_100_ps 90.263, lsb_200_ps 198.02, ratio 2.1938, dnl 0.0115 / 0.0146; offsets -213.3 / -222.7 ps |
+| 017a0d4, element switches doubled (scratch cells) | linearity | tt, ss, ff | lsb_100_ps 133.79 / 158.24 / 117.86, lsb_200_ps 292.71 / 340.89 / 282.08, ratio 2.1879 / 2.1543 / 2.3932 |
+| 017a0d4 | supply | tt_027C_1v80 | lsb_100_ps 105.69 / 100.94 / 97.139 at 1.7 / 1.8 / 1.9 V, shift 8.468 %; lsb_200_ps 210.65 / 203.9 / 199.25, shift 5.589 % |
+| 017a0d4 | loop | ff_070C_1v90 | gain_peak 0.093, phase_margin_deg 91.19 to 91.29, linebias_margin_deg 57.95 |
+| 017a0d4 | startup, both ramps | ss_000C_1v70 | settle_us 0 to 1.3192 (VBNL, RANGE high, 1 us ramp) |
+| 40a7a7a (6 switched units) | loop, startup | tt, ss | linebias_margin_deg 53.2, 53.3; worst settle 1.00, 1.40 us |
+| ee33817 | `signoff run signoff/tdc_line.toml`, extracted line | tt, ss, ff | SIGNOFF PASS; drc, lvs (472 devices, 39 ports), pex 901.4 fF; line.delay_100_ps 99.863 / 118.841 / 88.837, delay_200_ps 198.626 / 232.693 / 190.842 |
+| ee33817 | `signoff run signoff/tdc_line.toml --only faults` | | fault line_contact caught by lvs |
+| 017a0d4 | `signoff run signoff/tdc_mirror.toml`, extracted mirror | tt, ss, ff | SIGNOFF PASS; lvs 46 devices, 6 ports; pex 138.4 fF; copy_error_pct 0.88 / 2.01 (tt, low / high), 0.31 / 1.20 (ss), 1.36 / 2.71 (ff); VBP copy ratio low over high 2.517 to 2.521 |
+| ee33817 | scratch configuration of the startup row alone, `--only faults` | tt, ss, ff | fault startup_open caught: the faulty copy reads settle_us 10 (the whole span) |
+| 491cba0 | convert, power-up slot first (RUN from kick) | tt, ss, ff | code_errors 0; slot 0 (STOP 860.2 ps after START) reads 8, 6, 10 as expected; sampling shift low / high -118.6 / -126.6, -161.7 / -167.1, -90.9 / -93.3 ps |
+| 491cba0 | make edges (StrongARM) | tt_027C_1v80 | bisected lsb_100_ps 102.009, dnl 0.7998; lsb_200_ps 162.667, dnl 0.3516; edge 14 on RANGE low 75 ps late against the crossing-based edges, and its flip point moved with the conversions before it; 21.5 min wall |
