@@ -14,7 +14,7 @@ VVP     := build/tdc_encoder.vvp
 # ----------------------------------------------------------------------------
 all: run
 
-run: rtl
+run: rtl layout
 	signoff sim $(CONFIG) convert --corner $(TYPICAL) --samples 0
 
 # Linearity at the two corner crossings, outside CI
@@ -31,7 +31,7 @@ edges:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: rtl
-	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout
 	python3 -m pytest -q tests
 
 signoff: rtl layout

@@ -16,19 +16,28 @@ health monitor, where START is the laser pulse and STOP the photodiode
 comparator's output.
 
 The rising edge of START sets an arm latch, whose output runs down a line of
-fifteen delay elements. Each element is a non-inverting pair of
-current-starved inverters. Their starving currents are copies of a
-threshold-referenced current, I_REF = V_GS(MN1)/R, so the element delay
-follows R·C. RANGE high puts a second res_high_po unit in series with R and
-halves the current. On the rising edge of STOP, fifteen sense-amplifier
-flip-flops each compare element k's output TAP_k with its inner node MID_k,
-which cross once at the same common mode for every element. The encoder
-counts the ones of the thermometer code, so a single bubble moves the code by
-one LSB at most, and registers the count on the falling edge of STOP. The
-falling edge of STOP also clears the arm latch and lets the line reset.
+delay elements. Each element is a non-inverting pair of current-starved
+inverters. Their starving currents are set by a replica line bias: for each
+polarity an amplifier makes a replica starving unit, its drain held at half
+the supply, carry a mirrored copy of a threshold-referenced current,
+I_REF = V_GS(MN1)/R. The element delay then follows R·C and moves little
+with the supply. RANGE high puts a second res_high_po unit in series with R
+and adds 4 switched units to the mirror's 16-unit VBN diode, so the line
+current falls by about 2.55 and the LSB doubles. On the rising edge of STOP
+fifteen double-tail flip-flops each compare element k's output TAP_k with
+its inner node MID_k, which cross once at the same common mode for every
+element. The encoder counts the ones of the thermometer code, so a single
+bubble moves the code by one LSB at most, and registers the count on the
+falling edge of STOP. The falling edge of STOP also clears the arm latch and
+lets the line reset. The reference's RUN output holds the arm latch cleared
+until the reference has started, so the first conversion after power-up is
+valid.
 
-A pre-element drives element 1 with a starved ramp, and a dummy element
-follows element 15, so every element sees the same drive and load.
+Element 0 drives element 1 with a starved ramp, and elements 16 and 17
+follow element 15, so every element sees the same drive and load. Two dummy
+flip-flops, clocked like the rest, sit on element 0's and element 16's
+nodes. The delay line with its line bias and the bias mirror are drawn
+(doc/tdc_line.png, doc/tdc_mirror.png).
 
 The block diagram is shown below.
 
@@ -105,8 +114,8 @@ Settling after power-up or RANGE   2 us      startup bench
 
 A STOP that finds the line unarmed gives code 0, so a STOP before START reads
 0. A START with no STOP leaves the line armed, and the next STOP reads code
-15 and clears it. The arm latch powers up in either state, so the first STOP
-pulse after power-up only clears it and its code is to be discarded.
+15 and clears it. The arm latch is held cleared until the reference runs, so
+the first conversion after power-up is valid (convert bench, first slot).
 
 The code edge k lies at the time at which TAP_k crosses MID_k, plus the time
 that flip-flop k takes to sample. The sampling delay from START to the first

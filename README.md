@@ -11,69 +11,66 @@ the plan are kept in doc/design_review.rst.
 ## 1. Block diagram
 
 ```
- START -->[arm latch]--> pre-element --> element 1 .. element 15 --> dummy
- STOP  --^  (clear)                         | MID_k, TAP_k
-                                            v
- STOP  -->[STOP buffer]--> 15 flip-flops, TAP_k against MID_k --> Q1..Q15
-                                                                    |
- STOP, rst_n ------------------------------------> [encoder] --> code[3:0]
-
- RANGE -->[reference, I_REF = V_GS(MN1)/R]-->[bias mirror]--> VBN, VBP --> line
+ START -->[arm latch]--> element 0 --> element 1 .. element 15 --> 16 --> 17
+ STOP  --^  (clear)   ^ RUN                  | MID_k, TAP_k
+                      |                      v
+ STOP  -->[STOP buffer]--> 17 flip-flops (two dummies), TAP_k against MID_k
+                      |                                  --> Q1..Q15
+ STOP, rst_n ---------|--------------------------> [encoder] --> code[3:0]
+                      |
+ RANGE -->[reference, I_REF = V_GS(MN1)/R]-->[mirror, range share]
+                                  --> VBN, VBP -->[replica line bias]--> line
 ```
 
-| Block | File |
-|---|---|
-| Reference, threshold-referenced with start-up | cells/tdc_reference.sp, cells/tdc_reference_core.sp |
-| Bias mirror | cells/tdc_mirror.sp |
-| Line bias (starving gate drive) | cells/tdc_linebias.sp |
-| Arm latch | cells/tdc_arm.sp |
-| Delay element | cells/tdc_delay.sp |
-| Delay line with pre-element and dummy | cells/tdc_line.sp |
-| Sense-amplifier flip-flop | cells/tdc_saff.sp |
-| Flip-flop bank with STOP fan-out | cells/tdc_bank.sp |
-| Core with estimated wire loads | cells/tdc_core.sp |
-| Encoder | rtl/tdc_encoder.sv (rtl/tdc_encoder_cosim.sv wraps it for ngspice's d_cosim) |
+| Block | File | Layout |
+|---|---|---|
+| Reference, threshold-referenced, start-up and power-on clear | cells/tdc_reference.sp, cells/tdc_reference_core.sp | |
+| Bias mirror with the range share | cells/tdc_mirror.sp | layout/tdc_mirror.py |
+| Replica line bias (two amplifiers) | cells/tdc_linebias.sp | layout/tdc_linebias.py |
+| Arm latch | cells/tdc_arm.sp | |
+| Delay element | cells/tdc_delay.sp | in layout/tdc_line.py |
+| Delay line, line bias and elements 0 to 17 | cells/tdc_line.sp | layout/tdc_line.py |
+| Double-tail sampling flip-flop | cells/tdc_saff.sp | |
+| Bank of 17 flip-flops with STOP fan-out | cells/tdc_bank.sp | |
+| Core with estimated wire loads | cells/tdc_core.sp | |
+| Encoder | rtl/tdc_encoder.sv (rtl/tdc_encoder_cosim.sv wraps it for ngspice's d_cosim) | |
 
 ## 2. Results
 
-Every figure comes from the schematic with estimated wire loads, not from a
-layout: no block is drawn yet. Run A is the whole `signoff run
-signoff/tdc.toml` at commit b92ceb6; run B is `signoff sim signoff/tdc.toml
-linearity --samples 30` at commit 68d1add, the linearity bench as it now
-stands (its offset walk was widened after run A; see the design note on the
-offset walk). Cells and every other bench are the same in both commits. Rows
-marked open stand in signoff/pending with their reason; a stretch row is
-printed and gates nothing.
+The table gives the specification's rows with the run behind each figure,
+as listed in doc/runs.md. Run E is `signoff run signoff/tdc.toml` in the
+whole .ci/run described there. Run N is `signoff sim ... linearity
+--samples 0` at each corner with the cells of commit 0512b09 (double-tail
+flip-flops) and the mirror's schematic. Run S is the supply bench at commit
+017a0d4. Run L is `signoff run signoff/tdc_line.toml` at commit ee33817. All
+figures are from the schematic with estimated wire loads, except the
+mirror, which the converter's benches simulate from its extraction, and
+run L, which is the drawn line alone, extracted. Rows marked open stand in
+signoff/pending with their reason. A stretch row is printed and gates
+nothing.
 
 | Row | Limit | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 | Status | Run |
 |---|---|---|---|---|---|---|
-| lsb_100 | 70 to 130 ps | 102.46 ps | 132.74 ps | 82.61 ps | open | B |
-| lsb_200 | 140 to 260 ps | 162.13 ps | 215.03 ps | 128.48 ps | open | B |
-| lsb_ratio | 1.9 to 2.1 | 1.5824 | 1.6200 | 1.5553 | open | B |
-| lsb_100_tight (stretch) | 85 to 115 ps | 102.46 ps | 132.74 ps | 82.61 ps | stretch | B |
-| lsb_200_tight (stretch) | 170 to 230 ps | 162.13 ps | 215.03 ps | 128.48 ps | stretch | B |
-| dnl_100 | at most 0.5 LSB, typical | 0.0003 LSB | | | pass | B |
-| dnl_200 | at most 0.5 LSB, typical | 0.0009 LSB | | | pass | B |
-| mismatch | share good at least 0.966 of 30 seeds, slow | | 0.9 (27 of 30; worst DNL 1.11 LSB) | | open | B |
-| supply_100 | at most 15 %, typical | 14.95 % (110.80, 102.45, 95.48 ps at 1.7, 1.8, 1.9 V) | | | pass | A |
-| supply_200 | at most 15 %, typical | 15.86 % (175.94, 161.88, 150.27 ps) | | | open | A |
-| startup | at most 2 us, ramps of 1 and 100 us, both ranges | 0.0049 us (worst of four) | 0 us | 0.0049 us | pass | A |
-| bias_loop | peak loop gain at most 0.5, RANGE low / high | 0.0792 / 0.0783 | 0.0704 / 0.0699 | 0.0930 / 0.0930 | pass | A |
-| bias_margin | at least 45 deg, RANGE low / high | 90.72 / 90.40 | 90.85 / 90.06 | 91.28 / 91.19 | pass | A |
-| conversion | 0 wrong codes, both ranges | 0 | 0 | 0 | pass | A |
-| conversion_rate | 0 wrong codes at 10 MS/s, typical | 0 | | | pass | A |
-| power | at most 300 uW at 10 MS/s, typical | 186.35 uW | | | pass | A |
-| model_100, model_200 | model LSB within 3 % | not built | | | open | |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | | open | |
-| flow_setup, flow_hold, flow_route | slack at least 0, 0 violations | not built | | | open | |
+| lsb_100 | 70 to 130 ps | 101.21 ps | 120.34 ps | 90.188 ps | met | N |
+| lsb_200 | 140 to 260 ps | 205.14 ps | 237.63 ps | 198.12 ps | met | N |
+| lsb_ratio | 1.9 to 2.1 | 2.0268 | 1.9747 | 2.1967 | open at ff | N |
+| lsb_100_tight (stretch) | 85 to 115 ps | 101.21 ps | 120.34 ps | 90.188 ps | stretch | N |
+| lsb_200_tight (stretch) | 170 to 230 ps | 205.14 ps | 237.63 ps | 198.12 ps | stretch | N |
+| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0071 / 0.0149 LSB | | | met | N |
+| supply_100, supply_200 | at most 15 %, typical | 8.468 % / 5.589 % | | | met | S |
+| line delay, drawn line alone | 70 to 130 ps / 140 to 260 ps | 99.863 / 198.626 ps | 118.841 / 232.693 ps | 88.837 / 190.842 ps | met, extracted | L |
 
-Only a `signoff run` that ends in SIGNOFF PASS is signed off. The converter
-stands at SIGNOFF OPEN: every failing item is in signoff/pending.
+The rows mismatch, startup, bias_loop, bias_margin, linebias_margin,
+conversion, conversion_rate and power are given with run E in doc/runs.md.
+The model, logic and flow rows are not built yet and stand in
+signoff/pending. Only a `signoff run` that ends in SIGNOFF PASS is signed
+off; the converter stands at SIGNOFF OPEN.
 
 ## 3. Use
 
-The project needs ngspice, Icarus Verilog, Python 3 with NumPy and pytest,
-the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that
+The project needs ngspice, Icarus Verilog, Magic and Netgen (for signoff's
+DRC, LVS and extraction), Python 3 with NumPy, pytest and KLayout's Python
+module, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that
 judges every figure against the specification's limits. Only a `signoff run`
 that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
@@ -92,5 +89,8 @@ where they are missing, build the encoder, and run with:
 make test
 ```
 
-CI runs `.ci/run`, which calls `make test` and then `signoff run` whole on
-every configuration in signoff/, and prints signoff/pending.
+CI runs `.ci/run`, which calls `make test`, draws the layouts (`make
+layout`, GDS in build/gds) and then runs `signoff run` whole on every
+configuration in signoff/, and prints signoff/pending. Runs outside CI
+(`make crossings`, `make edges`) use corners/offline.toml, and `make
+pictures` redraws the layout pictures in doc/.
