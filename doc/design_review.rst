@@ -106,7 +106,12 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - The element's V_x is set by the next stage's thresholds, so the LSB
        follows R·C. The crossings are run from corners/offline.toml by
        ``make crossings``.
-     - See section 3 for the crossing runs.
+     - ``make crossings`` at commit 0512b09, schematic: fast devices with
+       high R and C at 70 C and 1.7 V give lsb_100 118.47 ps, lsb_200
+       259.84 ps (0.16 ps inside its limit) and ratio 2.1933; slow devices
+       with low R and C at 0 C and 1.7 V give 101.15 ps, 186.61 ps and
+       ratio 1.845. Both LSB rows hold, and the ratio misses at both
+       crossings as at ff_070C_1v90 (open case, section 4).
    * - R8
      - CI time was not budgeted.
      - medium
@@ -224,19 +229,18 @@ finding below is entered with the run that covers it.
 4. Open rows
 ============
 
-Rows still open stand in the project's pending list with their figures.
-All are from the schematic; the runs are named in the README's results.
+Rows still open stand in the project's pending list with their figures and
+reasons. The runs are named in doc/runs.md.
 
-- lsb_100: 132.74 ps at ss_000C_1v70 (limit at most 130).
-- lsb_200: 128.48 ps at ff_070C_1v90 (limit at least 140).
-- lsb_ratio: 1.5824 at tt_027C_1v80, 1.6200 at ss_000C_1v70, 1.5553 at
-  ff_070C_1v90 (limit 1.9 to 2.1). About 45 ps of the element delay does
-  not scale with I_REF; one attempt is recorded, and the fix is an
-  architecture decision.
-- mismatch: 0.9 at ss_000C_1v70 (27 of 30 seeds; limit 0.966). The
-  flip-flop needs a latch that regenerates on its own.
-- supply_200: 15.86 % at tt_027C_1v80 (limit 15 %).
+- lsb_ratio: 2.0243 at tt_027C_1v80, 1.9765 at ss_000C_1v70 and 2.1938 at
+  ff_070C_1v90 (limit 1.9 to 2.1), schematic, commit 017a0d4; 2.0268,
+  1.9747 and 2.1967 with the double-tail flip-flops. The starved share of
+  the element delay spreads from 0.63 to 0.76 over the corners, so no unit
+  count of the range share fits the 0.2 window. Three attempts are
+  recorded in the design note on the range ratio spread.
+- The converter's benches still simulate the line's schematic. The line is
+  drawn and signed off alone (signoff/tdc_line.toml), with its mean
+  element delay extracted at every corner.
 - model_100, model_200, logic_bench, logic_reset, flow_setup, flow_hold
-  and flow_route: not built.
-- The undrawn cells tdc_line and tdc_mirror, and the four planned faults,
-  are not built.
+  and flow_route, and the faults fault_range_wrong_unit and
+  fault_bubble_removed, are not built.

@@ -59,3 +59,7 @@ only in the cells they list, as said.
 | ee33817 | scratch configuration of the startup row alone, `--only faults` | tt, ss, ff | fault startup_open caught: the faulty copy reads settle_us 10 (the whole span) |
 | 491cba0 | convert, power-up slot first (RUN from kick) | tt, ss, ff | code_errors 0; slot 0 (STOP 860.2 ps after START) reads 8, 6, 10 as expected; sampling shift low / high -118.6 / -126.6, -161.7 / -167.1, -90.9 / -93.3 ps |
 | 491cba0 | make edges (StrongARM) | tt_027C_1v80 | bisected lsb_100_ps 102.009, dnl 0.7998; lsb_200_ps 162.667, dnl 0.3516; edge 14 on RANGE low 75 ps late against the crossing-based edges, and its flip point moved with the conversions before it; 21.5 min wall |
+| 0512b09 | `make crossings` (corners/offline.toml, schematic) | ff_070C_1v70_rchigh | lsb_100_ps 118.47, lsb_200_ps 259.84, ratio 2.1933, dnl 0.0133 / 0.0085 |
+| 0512b09 | `make crossings` (corners/offline.toml, schematic) | ss_000C_1v70_rclow | lsb_100_ps 101.15, lsb_200_ps 186.61, ratio 1.845, dnl 0.0088 / 0.0133 |
+| 0512b09 (scratch configuration, mirror schematic) | linearity | tt, ss, ff | lsb_100_ps 101.21 / 120.34 / 90.188, lsb_200_ps 205.14 / 237.63 / 198.12, ratio 2.0268 / 1.9747 / 2.1967, dnl at tt 0.0071 / 0.0149; offsets at tt -198.3 / -199.3 ps, at ss -257.1 / -259.1 ps |
+| 0512b09 (scratch configuration) | linearity, first seeds of a 30-seed run, stopped to free the cores for CI | ss_000C_1v70 | seeds 1, 2, 4, 5: lsb_100_ps 122.4, 106.1, 95.1, 126.1; dnl_100 0.148, 0.093, 0.105, 0.111; dnl_200 0.308, 0.142, 0.108, 0.203; all good |
