@@ -7,9 +7,9 @@
 * ----------------------------------------------------------------------------
 * Clock inverter
 * ----------------------------------------------------------------------------
-* CLK is the only clock pin load, so the bank's edge stays fast. The low
-* threshold of the wide LVT pull-down starts the input stage early on a slow
-* clock edge.
+* Only this inverter and the two output resets load CLK, so the bank's edge
+* stays fast. The low threshold of the wide LVT pull-down starts the input
+* stage early on a slow clock edge.
 XMCP  CLKB  CLK   VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ restores CLKB in reset only
 XMCN  CLKB  CLK   VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58  $ sets the sampling instant
 
