@@ -86,11 +86,11 @@ Time                   Event
                        the line
 0 to 1.5 ns (RANGE     STOP rises, code k for an interval of k LSB plus
 low), 3 ns (high)      the sampling delay
-STOP + 1.6 ns          flip-flops resolved, Q1..Q15 valid; a flip-flop
-                       whose crossing lies within a few ps of its
-                       sampling point takes longest (scratch deck of the
-                       design note on the stalled flip-flop decision,
-                       tt_027C_1v80, schematic)
+STOP + 0.3 ns          flip-flops resolved, Q1..Q15 valid at ss, 0 C,
+                       1.7 V, except within about 3 ps (RANGE low) and
+                       6 ps (RANGE high) of a flip-flop's flip point
+                       (design note on the double-tail flip-flop,
+                       schematic)
 STOP + 5 ns            STOP falls, the code is registered, the arm latch
                        clears and the line resets
 100 ns                 next START

@@ -42,16 +42,13 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - high
      - Each element is a non-inverting pair. Flip-flop k compares TAP_k with
        MID_k, which cross at one common mode for every element.
-     - ``signoff sim signoff/tdc.toml linearity`` at tt_027C_1v80, second
-       bank, schematic, commit 6c4a583: each of the 15 flip-flops flips at
-       -254.87 ps (clock at the bank's STOP input minus the TAP_k/MID_k
-       crossing), equal to 0.01 ps, and DNL is 0.0003 LSB on RANGE low and
-       0.0009 LSB on RANGE high. That run has no mismatch. With mismatch at
-       ss_000C_1v70 (30 seeds, commit 68d1add) the offsets of one seed fall
-       into two groups about 90 ps apart and move with the offset walk, and
-       3 of 30 seeds exceed 0.8 LSB of DNL: the flip-flop's decision is
-       slow and its offset is not yet a property of the flip-flop alone
-       (section 3, row mismatch).
+     - The double-tail flip-flop (design note) decides within 0.3 ns at
+       ss_000C_1v70 outside a window of 3 to 6 ps, with the same flip point
+       after a 0 and a 1 and for a clock held 0.6 or 5 ns; its offset sigma
+       over 25 seeds at ss is 3.00 ps (RANGE low) and 4.61 ps (high).
+       Linearity at commit 0512b09 (scratch configuration): DNL 0.0071 /
+       0.0149 LSB at tt_027C_1v80. The mismatch row at ss_000C_1v70 is in
+       the whole run of doc/runs.md.
    * - R3
      - The replica bank saw static input offsets only.
      - medium
