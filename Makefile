@@ -55,6 +55,8 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/tdc_line.gds: layout/tdc_linebias.py
 
+$(DRAWN:%=build/gds/%.gds): layout/painter.py
+
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	python3 $< $@

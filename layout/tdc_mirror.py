@@ -7,6 +7,8 @@ import sys
 
 import klayout.db as db
 
+from painter import CUT, Painter, snap
+
 # unit counts and sizes, as cells/tdc_mirror.sp (um)
 FIXED = 16          # VBN diode units to VSS
 SWITCHED = 4        # VBN diode units behind the RANGE switch
@@ -18,19 +20,9 @@ SWITCH_W, SWITCH_L = 4.0, 0.15
 RES_W, RES_L = 0.35, 10.0
 
 # ----------------------------------------------------------------------------
-# Layers and rules
+# Rules
 # ----------------------------------------------------------------------------
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "rpm": (86, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "met1.label": (68, 5), "met2.label": (69, 5),
-}
-
-GRID = 0.005
 END = 0.29          # contacted region at a channel's end
-CUT = 0.17          # licon and mcon
 ENDCAP = 0.13       # poly past diffusion
 IMPLANT = 0.125     # select enclosure of diffusion
 PAD = 0.32          # gate contact centre from the diffusion edge
@@ -43,56 +35,6 @@ TRACK = 0.3         # met1 track and met2 strap width
 HEAD = 2.2
 RES_CUT = (0.19, 2.0)
 
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Painter:
-    def __init__(self, layout, cell):
-        self.cell = cell
-        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.index[layer]).insert(db.DBox(
-            snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-    def cut(self, layer, x, y, size=CUT):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.index[layer + ".label"]).insert(
-            db.DText(text, db.DTrans(snap(x), snap(y))))
-
-    def mcon(self, x, y):
-        self.cut("mcon", x, y)
-        self.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-
-    def via(self, x, y):
-        self.cut("via", x, y, 0.15)
-        self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        self.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-
-    def poly_contact(self, x, y):
-        self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
-        self.cut("licon", x, y)
-        self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-
-    def licon_row(self, x1, x2, y):
-        """Row of diffusion contacts across [x1, x2], li bar over them.
-        Returns the bar's x extent."""
-        count = max(1, int((x2 - x1 - 0.14 + 0.17) / 0.34 + 1e-6))
-        span = count * 0.34 - 0.17
-        first = snap((x1 + x2) / 2 - span / 2) + CUT / 2
-        for number in range(count):
-            self.cut("licon", first + number * 0.34, y)
-        left, right = first - CUT / 2 - 0.08, first + span - CUT / 2 + 0.08
-        self.box("li", left, y - 0.085, right, y + 0.085)
-        return left, right
-
-    def li_column(self, x, y1, y2):
-        self.box("li", x - 0.085, y1, x + 0.085, y2)
 
 
 # ----------------------------------------------------------------------------
