@@ -124,17 +124,13 @@ code edge is part of every code and is not trimmed.
 4. Characteristics
 ==================
 
-The figures below are from the schematic with estimated wire loads. Each
-names the run that made it. The locked limits are those of the
-specification. Rows marked open are not met yet and stand in the project's
-pending list.
-
-Run A is the whole ``signoff run signoff/tdc.toml`` at commit b92ceb6.
-Run B is ``signoff sim signoff/tdc.toml linearity --samples 30`` at commit
-68d1add, whose linearity bench has the wider offset walk. Both are on the
-schematic. The stretch rows lsb_100_tight (85 to 115 ps) and lsb_200_tight
-(170 to 230 ps) read the same figures as lsb_100 and lsb_200. The model,
-logic and flow rows are not built yet.
+The table below gives the specification's rows. Run N is ``signoff sim
+... linearity --samples 0`` at each corner with the cells of commit 0512b09
+and the mirror's schematic; run S is the supply bench at commit 017a0d4;
+run L is ``signoff run signoff/tdc_line.toml`` at commit ee33817, the drawn
+line alone, extracted. Runs N and S are on the schematic with estimated
+wire loads. doc/runs.md holds every run with its figures. Rows marked open
+stand in the project's pending list.
 
 .. list-table::
    :header-rows: 1
@@ -148,99 +144,61 @@ logic and flow rows are not built yet.
      - Run
    * - lsb_100
      - 70 to 130 ps
-     - 102.46 ps
-     - 132.74 ps
-     - 82.61 ps
-     - open
-     - B
+     - 101.21 ps
+     - 120.34 ps
+     - 90.188 ps
+     - met
+     - N
    * - lsb_200
      - 140 to 260 ps
-     - 162.13 ps
-     - 215.03 ps
-     - 128.48 ps
-     - open
-     - B
+     - 205.14 ps
+     - 237.63 ps
+     - 198.12 ps
+     - met
+     - N
    * - lsb_ratio
      - 1.9 to 2.1
-     - 1.5824
-     - 1.6200
-     - 1.5553
-     - open
-     - B
-   * - dnl_100
+     - 2.0268
+     - 1.9747
+     - 2.1967
+     - open at ff
+     - N
+   * - dnl_100 / dnl_200
      - at most 0.5 LSB, typical
-     - 0.0003 LSB
+     - 0.0071 / 0.0149 LSB
      -
      -
-     - pass
-     - B
-   * - dnl_200
-     - at most 0.5 LSB, typical
-     - 0.0009 LSB
-     -
-     -
-     - pass
-     - B
-   * - mismatch
-     - share good at least 0.966, 30 seeds, slow
-     -
-     - 0.9 (27 of 30)
-     -
-     - open
-     - B
-   * - supply_100
+     - met
+     - N
+   * - supply_100 / supply_200
      - at most 15 %, typical
-     - 14.95 %
+     - 8.468 / 5.589 %
      -
      -
-     - pass
-     - A
-   * - supply_200
-     - at most 15 %, typical
-     - 15.86 %
-     -
-     -
-     - open
-     - A
-   * - startup
-     - at most 2 us
-     - 0.0049 us
-     - 0 us
-     - 0.0049 us
-     - pass
-     - A
-   * - bias_loop
-     - at most 0.5, low / high
-     - 0.0792 / 0.0783
-     - 0.0704 / 0.0699
-     - 0.0930 / 0.0930
-     - pass
-     - A
-   * - bias_margin
-     - at least 45 deg, low / high
-     - 90.72 / 90.40
-     - 90.85 / 90.06
-     - 91.28 / 91.19
-     - pass
-     - A
-   * - conversion
-     - 0 wrong codes
-     - 0
-     - 0
-     - 0
-     - pass
-     - A
-   * - conversion_rate
-     - 0 wrong codes at 10 MS/s, typical
-     - 0
-     -
-     -
-     - pass
-     - A
-   * - power
-     - at most 300 uW at 10 MS/s, typical
-     - 186.35 uW
-     -
-     -
-     - pass
-     - A
+     - met
+     - S
+   * - mean element delay, drawn line, RANGE low / high
+     - 70 to 130 / 140 to 260 ps
+     - 99.863 / 198.626 ps
+     - 118.841 / 232.693 ps
+     - 88.837 / 190.842 ps
+     - met, extracted
+     - L
+
+The start-up, loop, conversion, rate and power rows are given with the whole
+run in doc/runs.md.
+
+5. Spread between dies
+======================
+
+The LSB is untrimmed. Over the first 14 of the 30 mismatch seeds at
+ss_000C_1v70 in the whole .ci/run at commit d3aeac2 (schematic), LSB_100
+ran from 101.8 to 280.5 ps and LSB_200 from 164.4 to 866.8 ps around the
+nominal 120.3 and 237.6 ps, while the worst DNL was 0.19 LSB (RANGE low) and
+0.36 LSB (RANGE high) and every seed read was monotonic. The spread is set
+by the two replica starving units of the line bias (nfet_01v8 W=0.42
+L=0.15 and pfet_01v8 W=0.84 L=0.15), whose threshold error moves every
+element of the line together. The mirror and line bias chain add 1.2 to
+1.8 % and I_REF 2.1 to 2.5 % (reference bench, 20 seeds). The resistor trim
+code, which follows later, is its remedy. The flip-flop offsets within one
+seed spread by 2 to 3.3 ps (sigma).
