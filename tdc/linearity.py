@@ -8,6 +8,7 @@ from tdc.waves import crossings, difference_crossing
 
 TAPS = 15
 DNL_LIMIT = 0.8
+TIE = 0.5e-12       # widest 1-below-0 inversion read as metastable
 
 
 class LinearityError(ValueError):
@@ -37,10 +38,12 @@ def tap_crossings(waves, mid, tap, after=None, count=TAPS):
 # ----------------------------------------------------------------------------
 
 def flip_offset(delays, decisions):
-    """Time offset of one flip-flop from a stepped-clock sweep. delays[i] is
-    the clock edge minus the input crossing in period i, decisions[i] the
-    bit that it captured (1 once the clock comes after the crossing). The
-    offset is the midpoint of the single 0 to 1 step."""
+    """Time offset of one flip-flop from a stepped or searched clock.
+    delays[i] is the clock edge minus the input crossing in period i,
+    decisions[i] the bit that it captured (1 once the clock comes after the
+    crossing). The offset is the midpoint between the last 0 and the first 1.
+    A 1 may lie below a 0 by less than TIE: such probes sit inside the
+    flip-flop's metastable window, and the midpoint of the two is taken."""
     delays = np.asarray(delays, dtype=float)
     decisions = np.asarray(decisions)
     if delays.ndim != 1 or delays.shape != decisions.shape or delays.size < 2:
@@ -51,11 +54,14 @@ def flip_offset(delays, decisions):
     delays, decisions = delays[order], decisions[order]
     if np.any(np.diff(delays) <= 0):
         raise LinearityError("clock delays repeat")
-    steps = np.diff(decisions.astype(int))
-    if np.any(steps < 0) or np.count_nonzero(steps) != 1:
+    ones = np.nonzero(decisions == 1)[0]
+    zeros = np.nonzero(decisions == 0)[0]
+    if ones.size == 0 or zeros.size == 0:
+        raise LinearityError(f"no 0 to 1 step in {decisions.tolist()}")
+    first_one, last_zero = delays[ones[0]], delays[zeros[-1]]
+    if last_zero - first_one >= TIE:
         raise LinearityError(f"no single 0 to 1 step in {decisions.tolist()}")
-    index = int(np.nonzero(steps)[0][0])
-    return 0.5 * (delays[index] + delays[index + 1])
+    return 0.5 * (first_one + last_zero)
 
 
 def decisions_at(time, q, times, level):

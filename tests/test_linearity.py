@@ -131,6 +131,19 @@ def test_flip_offset_rejects_no_single_step(decisions):
         linearity.flip_offset(np.arange(5) * 1e-12, decisions)
 
 
+def test_flip_offset_takes_a_narrow_inversion_as_the_flip():
+    delays = np.array([-471.93, -339.62, -269.08, -267.99, -267.88, -265.67, -261.89]) * 1e-12
+    decisions = [0, 0, 0, 1, 0, 1, 1]
+    assert linearity.flip_offset(delays, decisions) * 1e12 == pytest.approx(-267.935)
+    assert linearity.flip_offset(delays[::-1], decisions[::-1]) * 1e12 == pytest.approx(-267.935)
+
+
+def test_flip_offset_rejects_a_wide_inversion():
+    delays = np.array([-10, -6, -5.4, -5, 0]) * 1e-12
+    with pytest.raises(LinearityError):
+        linearity.flip_offset(delays, [0, 1, 0, 1, 1])
+
+
 def test_flip_offset_rejects_unequal_lists():
     with pytest.raises(LinearityError):
         linearity.flip_offset([0, 1e-12, 2e-12], [0, 1])
