@@ -191,14 +191,26 @@ run in doc/runs.md.
 5. Spread between dies
 ======================
 
-The LSB is untrimmed. Over the first 14 of the 30 mismatch seeds at
-ss_000C_1v70 in the whole .ci/run at commit d3aeac2 (schematic), LSB_100
-ran from 101.8 to 280.5 ps and LSB_200 from 164.4 to 866.8 ps around the
-nominal 120.3 and 237.6 ps, while the worst DNL was 0.19 LSB (RANGE low) and
-0.36 LSB (RANGE high) and every seed read was monotonic. The spread is set
-by the two replica starving units of the line bias (nfet_01v8 W=0.42
-L=0.15 and pfet_01v8 W=0.84 L=0.15), whose threshold error moves every
-element of the line together. The mirror and line bias chain add 1.2 to
-1.8 % and I_REF 2.1 to 2.5 % (reference bench, 20 seeds). The resistor trim
+The LSB is untrimmed. Over the 19 mismatch seeds at ss_000C_1v70 that
+finished in the whole .ci/run at commit d3aeac2 (schematic, read by the
+post script of commit 9823481), LSB_100 ran from 101.8 to 280.5 ps (mean
+133.0 ps, sigma 54.8 ps, about 41 %) and LSB_200 from 164.4 to 866.8 ps,
+around the nominal 120.3 and 237.6 ps. The 18 seeds that gave figures were
+monotonic with a worst DNL of 0.30 LSB (RANGE low) and 0.50 LSB (RANGE
+high); seed 19 gave none (section 6). The spread is set by the two replica
+starving units of the line bias (nfet_01v8 W=0.42 L=0.15 and pfet_01v8
+W=0.84 L=0.15), whose threshold error moves every element of the line
+together. The mirror and line bias chain add 1.2 to 1.8 % and I_REF 2.1 to
+2.5 % (reference bench, 20 seeds). The resistor trim
 code, which follows later, is its remedy. The flip-flop offsets within one
 seed spread by 2 to 3.3 ps (sigma).
+
+6. Limits of the design
+=======================
+
+The LSB is untrimmed, and its spread between dies (section 5) waits for the
+resistor trim code. The 200/100 ratio misses its 2.1 limit at ff_070C_1v90
+(2.1967). The offset search of the linearity bench reaches 611 ps of launch
+lead, which one slow seed on RANGE high exceeds. The converter's benches
+simulate the drawn mirror from its extraction and the line from its
+schematic; the line is extracted in its own configuration only.

@@ -38,8 +38,7 @@ the plan are kept in doc/design_review.rst.
 ## 2. Results
 
 The table gives the specification's rows with the run behind each figure,
-as listed in doc/runs.md. Run E is `signoff run signoff/tdc.toml` in the
-whole .ci/run described there. Run N is `signoff sim ... linearity
+as listed in doc/runs.md. Run N is `signoff sim ... linearity
 --samples 0` at each corner with the cells of commit 0512b09 (double-tail
 flip-flops) and the mirror's schematic. Run S is the supply bench at commit
 017a0d4. Run L is `signoff run signoff/tdc_line.toml` at commit ee33817. All
@@ -60,8 +59,9 @@ nothing.
 | supply_100, supply_200 | at most 15 %, typical | 8.468 % / 5.589 % | | | met | S |
 | line delay, drawn line alone | 70 to 130 ps / 140 to 260 ps | 99.863 / 198.626 ps | 118.841 / 232.693 ps | 88.837 / 190.842 ps | met, extracted | L |
 
-The rows mismatch, startup, bias_loop, bias_margin, linebias_margin,
-conversion, conversion_rate and power are given with run E in doc/runs.md.
+The rows startup, bias_loop, bias_margin, linebias_margin, conversion,
+conversion_rate and power, and the mismatch row (open: one seed is out of
+the offset search's reach), are given with their runs in doc/runs.md.
 The model, logic and flow rows are not built yet and stand in
 signoff/pending. Only a `signoff run` that ends in SIGNOFF PASS is signed
 off; the converter stands at SIGNOFF OPEN.
