@@ -57,6 +57,8 @@ nothing.
 | lsb_200_tight (stretch) | 170 to 230 ps | 205.14 ps | 237.63 ps | 198.12 ps | stretch | N |
 | dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0071 / 0.0149 LSB | | | met | N |
 | supply_100, supply_200 | at most 15 %, typical | 8.468 % / 5.589 % | | | met | S |
+| conversion | 0 wrong codes | 0 | 0 | not run | met where run | commit 9823481 |
+| conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 224.43 uW | | | met | commit 9823481 |
 | line delay, drawn line alone | 70 to 130 ps / 140 to 260 ps | 99.863 / 198.626 ps | 118.841 / 232.693 ps | 88.837 / 190.842 ps | met, extracted | L |
 
 The rows startup, bias_loop, bias_margin, linebias_margin, conversion,

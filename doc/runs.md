@@ -65,3 +65,5 @@ only in the cells they list, as said.
 | 0512b09 (scratch configuration) | linearity, first seeds of a 30-seed run, stopped to free the cores for CI | ss_000C_1v70 | seeds 1, 2, 4, 5: lsb_100_ps 122.4, 106.1, 95.1, 126.1; dnl_100 0.148, 0.093, 0.105, 0.111; dnl_200 0.308, 0.142, 0.108, 0.203; all good |
 | d3aeac2 | whole .ci/run on a clean clone, empty HOME, 5 signoff jobs | | make test 139 passed; signoff/tdc.toml: after 38 min the 33 linearity runs were not all done and the other benches had not started, and the run was not finished in the session. Linearity, nominal: lsb_100_ps 101.25 / 120.336 / 90.196 and dnl_100 0.0100 / 0.0085 / 0.0108 at tt / ss / ff. Mismatch at ss_000C_1v70, 19 seeds finished: lsb_100_ps 101.8 to 280.5 (mean 133.0, sigma 54.8), lsb_200_ps 164.4 to 866.8, worst DNL 0.30 / 0.50 LSB, flip-flop offset spread 2 to 4 ps within a seed; seed 12 failed in the post script (fixed at commit 9823481, then good), seed 19 gives no value (two replica flip-flops beyond the search's reach on RANGE high) |
 | e80c125 | whole .ci/run on a clean clone, 8 signoff jobs | | stopped: linearity runs of about 2.8 GB each killed for memory (design note on CI memory) |
+| 9823481 | convert | tt_027C_1v80, ss_000C_1v70 | code_errors 0 at both, power-up slot included (ff_070C_1v90 not run with the final cells) |
+| 9823481 | rate | tt_027C_1v80 | code_errors 0, power_uw 224.43 |
