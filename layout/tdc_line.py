@@ -7,49 +7,24 @@ import sys
 import klayout.db as db
 
 import tdc_linebias
+from painter import CUT, Painter
 
 UNITS = 9           # starving units a stage, as cells/tdc_delay.sp
 ELEMENTS = 18
 
 # ----------------------------------------------------------------------------
-# Layers and rules
+# Rules
 # ----------------------------------------------------------------------------
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "met1.label": (68, 5), "met2.label": (69, 5),
-    "via2": (69, 44), "met3": (70, 20),
-}
 
 GATE = 0.15         # channel length
 INNER = 0.28        # contacted region between two gates
 END = 0.29          # contacted region at a strip's end
 GAP = 0.27          # diffusion to diffusion
-CUT = 0.17          # licon and mcon
 ENDCAP = 0.13       # poly past diffusion
 IMPLANT = 0.125     # select enclosure of diffusion
 
 
-class Painter:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell = cell
-        self.index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self.index[layer]).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def cut(self, layer, x, y, size=CUT):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        self.cell.shapes(self.index[layer + ".label"]).insert(db.DText(text, db.DTrans(x, y)))
-
-    # ------------------------------------------------------------------------
-    # Contacts
-    # ------------------------------------------------------------------------
+class LinePainter(Painter):
     def licons(self, x, y1, y2):
         """Column of diffusion contacts on one region, li over them."""
         count = max(1, int((y2 - y1 - 0.08 + 0.17) // 0.34))
@@ -58,24 +33,6 @@ class Painter:
         for number in range(count):
             self.cut("licon", x, first + number * 0.34)
         self.box("li", x - 0.085, y1, x + 0.085, y2)
-
-    def mcon(self, x, y):
-        """li to met1."""
-        self.cut("mcon", x, y)
-        self.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-
-    def via(self, x, y):
-        """met1 to met2."""
-        self.cut("via", x, y, 0.15)
-        self.box("met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        self.box("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-
-    def poly_contact(self, x, y):
-        """Poly pad with its contact and li pad."""
-        self.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
-        self.cut("licon", x, y)
-        self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
     # ------------------------------------------------------------------------
     # Transistor strip
@@ -287,7 +244,7 @@ def bias(paint, layout, x0):
 def line(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    paint = Painter(layout, layout.create_cell("tdc_line"))
+    paint = LinePainter(layout, layout.create_cell("tdc_line"))
     length = row(paint)
     bias(paint, layout, max(0.5, (length - BIAS_WIDTH) / 2))
     layout.write(path)
@@ -296,7 +253,7 @@ def line(path):
 def single_element(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    paint = Painter(layout, layout.create_cell("tdc_delay"))
+    paint = LinePainter(layout, layout.create_cell("tdc_delay"))
     rails(paint, 0, PITCH)
     pin_in, pin_mid, pin_out = element(paint, 0)
     paint.label("met1", "IN", *pin_in)
