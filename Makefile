@@ -18,13 +18,13 @@ run: rtl layout
 	signoff sim $(CONFIG) convert --corner $(TYPICAL) --samples 0
 
 # Linearity at the two corner crossings, outside CI
-crossings:
+crossings: layout
 	for corner in ff_070C_1v70_rchigh ss_000C_1v70_rclow; do \
 	    signoff sim corners/offline.toml linearity --corner $$corner --samples 0 --out build/crossings-$$corner; \
 	done
 
 # Every code edge bisected at Q1 to Q15 on both ranges, outside CI
-edges:
+edges: rtl layout
 	signoff sim corners/offline.toml edges --corner $(TYPICAL) --samples 0 --out build/edges
 
 # ----------------------------------------------------------------------------

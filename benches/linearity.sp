@@ -7,6 +7,10 @@ tdc linearity, code edges from tap crossings and flip-flop time offsets
 .include $ROOT/cells/tdc_line.sp
 .include $ROOT/cells/tdc_bank.sp
 .include $ROOT/cells/tdc_core.sp
+* The replica below is built from the line's own cells, which the drawn
+* line holds flat.
+.include $ROOT/cells/tdc_linebias.sp
+.include $ROOT/cells/tdc_delay.sp
 
 * ============================================================================
 * Parameters
@@ -51,108 +55,108 @@ XRMIR vdd vss range irefr vbnr vbpr tdc_mirror
 XRLB  vdd vss vbnr vbpr vbnlr vbplr tdc_linebias
 
 * The control section sets the clock and every launch before each run.
-VCLK  clk_s 0 PULSE(0 {vdd} 0.8n 50p 50p 1n 3n)
+VCLK  clk_s 0 PULSE(0 {vdd} 1n 50p 50p 1n 3n)
 RCLK  clk_s clk 50
 
-VL1  launch_s1 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL1  launch_s1 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL1  launch_s1 launch1 50
 XRP1  vdd vss vbnlr vbplr launch1 rpmid1 rptap1 tdc_delay
 * bank flip-flop 0 loads this pre-element
 XRE1  vdd vss vbnlr vbplr rptap1 rmid1 rtap1 tdc_delay
 XRL1  vdd vss vbnlr vbplr rtap1 rlmid1 rltap1 tdc_delay
 
-VL2  launch_s2 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL2  launch_s2 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL2  launch_s2 launch2 50
 XRP2  vdd vss vbnlr vbplr launch2 rpmid2 rptap2 tdc_delay
 XRD2  vdd vss vss   rptap2 rpmid2 rdq2 rdqb2 tdc_saff
 XRE2  vdd vss vbnlr vbplr rptap2 rmid2 rtap2 tdc_delay
 XRL2  vdd vss vbnlr vbplr rtap2 rlmid2 rltap2 tdc_delay
 
-VL3  launch_s3 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL3  launch_s3 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL3  launch_s3 launch3 50
 XRP3  vdd vss vbnlr vbplr launch3 rpmid3 rptap3 tdc_delay
 XRD3  vdd vss vss   rptap3 rpmid3 rdq3 rdqb3 tdc_saff
 XRE3  vdd vss vbnlr vbplr rptap3 rmid3 rtap3 tdc_delay
 XRL3  vdd vss vbnlr vbplr rtap3 rlmid3 rltap3 tdc_delay
 
-VL4  launch_s4 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL4  launch_s4 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL4  launch_s4 launch4 50
 XRP4  vdd vss vbnlr vbplr launch4 rpmid4 rptap4 tdc_delay
 XRD4  vdd vss vss   rptap4 rpmid4 rdq4 rdqb4 tdc_saff
 XRE4  vdd vss vbnlr vbplr rptap4 rmid4 rtap4 tdc_delay
 XRL4  vdd vss vbnlr vbplr rtap4 rlmid4 rltap4 tdc_delay
 
-VL5  launch_s5 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL5  launch_s5 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL5  launch_s5 launch5 50
 XRP5  vdd vss vbnlr vbplr launch5 rpmid5 rptap5 tdc_delay
 XRD5  vdd vss vss   rptap5 rpmid5 rdq5 rdqb5 tdc_saff
 XRE5  vdd vss vbnlr vbplr rptap5 rmid5 rtap5 tdc_delay
 XRL5  vdd vss vbnlr vbplr rtap5 rlmid5 rltap5 tdc_delay
 
-VL6  launch_s6 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL6  launch_s6 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL6  launch_s6 launch6 50
 XRP6  vdd vss vbnlr vbplr launch6 rpmid6 rptap6 tdc_delay
 XRD6  vdd vss vss   rptap6 rpmid6 rdq6 rdqb6 tdc_saff
 XRE6  vdd vss vbnlr vbplr rptap6 rmid6 rtap6 tdc_delay
 XRL6  vdd vss vbnlr vbplr rtap6 rlmid6 rltap6 tdc_delay
 
-VL7  launch_s7 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL7  launch_s7 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL7  launch_s7 launch7 50
 XRP7  vdd vss vbnlr vbplr launch7 rpmid7 rptap7 tdc_delay
 XRD7  vdd vss vss   rptap7 rpmid7 rdq7 rdqb7 tdc_saff
 XRE7  vdd vss vbnlr vbplr rptap7 rmid7 rtap7 tdc_delay
 XRL7  vdd vss vbnlr vbplr rtap7 rlmid7 rltap7 tdc_delay
 
-VL8  launch_s8 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL8  launch_s8 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL8  launch_s8 launch8 50
 XRP8  vdd vss vbnlr vbplr launch8 rpmid8 rptap8 tdc_delay
 XRD8  vdd vss vss   rptap8 rpmid8 rdq8 rdqb8 tdc_saff
 XRE8  vdd vss vbnlr vbplr rptap8 rmid8 rtap8 tdc_delay
 XRL8  vdd vss vbnlr vbplr rtap8 rlmid8 rltap8 tdc_delay
 
-VL9  launch_s9 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL9  launch_s9 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL9  launch_s9 launch9 50
 XRP9  vdd vss vbnlr vbplr launch9 rpmid9 rptap9 tdc_delay
 XRD9  vdd vss vss   rptap9 rpmid9 rdq9 rdqb9 tdc_saff
 XRE9  vdd vss vbnlr vbplr rptap9 rmid9 rtap9 tdc_delay
 XRL9  vdd vss vbnlr vbplr rtap9 rlmid9 rltap9 tdc_delay
 
-VL10 launch_s10 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL10 launch_s10 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL10 launch_s10 launch10 50
 XRP10 vdd vss vbnlr vbplr launch10 rpmid10 rptap10 tdc_delay
 XRD10 vdd vss vss   rptap10 rpmid10 rdq10 rdqb10 tdc_saff
 XRE10 vdd vss vbnlr vbplr rptap10 rmid10 rtap10 tdc_delay
 XRL10 vdd vss vbnlr vbplr rtap10 rlmid10 rltap10 tdc_delay
 
-VL11 launch_s11 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL11 launch_s11 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL11 launch_s11 launch11 50
 XRP11 vdd vss vbnlr vbplr launch11 rpmid11 rptap11 tdc_delay
 XRD11 vdd vss vss   rptap11 rpmid11 rdq11 rdqb11 tdc_saff
 XRE11 vdd vss vbnlr vbplr rptap11 rmid11 rtap11 tdc_delay
 XRL11 vdd vss vbnlr vbplr rtap11 rlmid11 rltap11 tdc_delay
 
-VL12 launch_s12 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL12 launch_s12 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL12 launch_s12 launch12 50
 XRP12 vdd vss vbnlr vbplr launch12 rpmid12 rptap12 tdc_delay
 XRD12 vdd vss vss   rptap12 rpmid12 rdq12 rdqb12 tdc_saff
 XRE12 vdd vss vbnlr vbplr rptap12 rmid12 rtap12 tdc_delay
 XRL12 vdd vss vbnlr vbplr rtap12 rlmid12 rltap12 tdc_delay
 
-VL13 launch_s13 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL13 launch_s13 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL13 launch_s13 launch13 50
 XRP13 vdd vss vbnlr vbplr launch13 rpmid13 rptap13 tdc_delay
 XRD13 vdd vss vss   rptap13 rpmid13 rdq13 rdqb13 tdc_saff
 XRE13 vdd vss vbnlr vbplr rptap13 rmid13 rtap13 tdc_delay
 XRL13 vdd vss vbnlr vbplr rtap13 rlmid13 rltap13 tdc_delay
 
-VL14 launch_s14 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL14 launch_s14 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL14 launch_s14 launch14 50
 XRP14 vdd vss vbnlr vbplr launch14 rpmid14 rptap14 tdc_delay
 XRD14 vdd vss vss   rptap14 rpmid14 rdq14 rdqb14 tdc_saff
 XRE14 vdd vss vbnlr vbplr rptap14 rmid14 rtap14 tdc_delay
 XRL14 vdd vss vbnlr vbplr rtap14 rlmid14 rltap14 tdc_delay
 
-VL15 launch_s15 0 PULSE(0 {vdd} 0.7n 50p 50p 1.2n 3n)
+VL15 launch_s15 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL15 launch_s15 launch15 50
 XRP15 vdd vss vbnlr vbplr launch15 rpmid15 rptap15 tdc_delay
 XRD15 vdd vss vss   rptap15 rpmid15 rdq15 rdqb15 tdc_saff
@@ -169,12 +173,18 @@ XRB vdd vss clk
 * ============================================================================
 * One transient a range. The line's crossings come from its first
 * nanoseconds. Each replica period launches every channel once and clocks
-* the replica bank once. After every period each channel's next launch
-* moves by the search step, later where its flip-flop read 1 and earlier
-* where it read 0, and the step halves: nine steps from 256 ps end at 1 ps.
+* the replica bank once. The first period launches every channel at the same
+* lead and measures its propagation from launch to its TAP/MID crossing; the
+* second probes each channel at that propagation plus the expected offset,
+* so that a die whose replica bias is slow is searched around its own
+* crossings. After every later period each channel's next launch moves by
+* the search step, later where its flip-flop read 1 and earlier where it
+* read 0, and the step halves: eight steps from 128 ps end at 1 ps, and
+* reach 255 ps either side of the expected offset. Each period's decision is
+* read 1.2 ns after its clock, before the earliest next launch.
 * The replica loops of the line bias give ngspice's operating point more
 * than one answer under mismatch; these hints hold it at the working one.
-.nodeset v(xcore.xline.xb.drainn)={vdd/2} v(xcore.xline.xb.drainp)={vdd/2}
+.nodeset v(xcore.xline.xb_drainn)={vdd/2} v(xcore.xline.xb_drainp)={vdd/2}
 .nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
 .nodeset v(xrlb.drainn)={vdd/2} v(xrlb.drainp)={vdd/2} v(vbnlr)={0.55*vdd} v(vbplr)={0.45*vdd}
 
@@ -187,9 +197,11 @@ save vdd xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.m
 * search shape
 let periods    = 10
 let tper       = 3n
-let tclk       = 0.8n
-let first_lead = 100p
-let first_step = 256p
+let tclk       = 1n
+let first_lead = 0.6n
+let expected   = -230p
+let first_step = 128p
+let read_after = 1.2n
 
 let tstop = periods * tper
 let supply = @vdd[dc]
@@ -212,7 +224,11 @@ while level le 1
   let period = -1
   while period lt periods - 1
     foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      if period ge 0
+      if period eq 0
+        meas tran cross$k when v(rtap$k)=v(rmid$k) rise=1
+        let lead[$k] = cross$k - (tclk - first_lead) + expected
+      end
+      if period gt 0
         let q = v(rq$k)
         if q[length(q) - 1] gt half
           let lead[$k] = lead[$k] - step
@@ -230,13 +246,15 @@ while level le 1
       set source = vl$k
       alter $source pulse = launch
     end
-    if period ge 0
+    if period gt 0
       let step = step / 2
+    end
+    if period ge 0
       delete all
     end
 
     if period lt periods - 2
-      let pause = (period + 2) * tper - 0.2n
+      let pause = (period + 1) * tper + tclk + read_after
       stop when time > $&pause
     end
     if period lt 0

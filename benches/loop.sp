@@ -11,6 +11,40 @@ bias reference and line bias loop gains, both ranges
 
 .include $ROOT/cells/tdc_reference.sp
 .include $ROOT/cells/tdc_line.sp
+.include $ROOT/cells/tdc_linebias.sp
+.include $ROOT/cells/tdc_delay.sp
+
+* ----------------------------------------------------------------------------
+* The line's load on its own bias
+* ----------------------------------------------------------------------------
+* The drawn line is simulated from its flat extraction, in which the line
+* bias has no resistor left to open. The two line bias loops are therefore
+* built from the line's own cells: the line bias, the eighteen elements of
+* the line at rest (input low) on VBNL and VBPL, and the wiring that the
+* extraction of the drawn line puts on those two nets (162 and 192 fF,
+* build/extracted/tdc_line.spice from `signoff extract`, rounded).
+.subckt tdc_line_load VDD VSS VBNL VBPL
+X0  VDD VSS VBNL VBPL VSS m0  t0  tdc_delay
+X1  VDD VSS VBNL VBPL VSS m1  t1  tdc_delay
+X2  VDD VSS VBNL VBPL VSS m2  t2  tdc_delay
+X3  VDD VSS VBNL VBPL VSS m3  t3  tdc_delay
+X4  VDD VSS VBNL VBPL VSS m4  t4  tdc_delay
+X5  VDD VSS VBNL VBPL VSS m5  t5  tdc_delay
+X6  VDD VSS VBNL VBPL VSS m6  t6  tdc_delay
+X7  VDD VSS VBNL VBPL VSS m7  t7  tdc_delay
+X8  VDD VSS VBNL VBPL VSS m8  t8  tdc_delay
+X9  VDD VSS VBNL VBPL VSS m9  t9  tdc_delay
+X10 VDD VSS VBNL VBPL VSS m10 t10 tdc_delay
+X11 VDD VSS VBNL VBPL VSS m11 t11 tdc_delay
+X12 VDD VSS VBNL VBPL VSS m12 t12 tdc_delay
+X13 VDD VSS VBNL VBPL VSS m13 t13 tdc_delay
+X14 VDD VSS VBNL VBPL VSS m14 t14 tdc_delay
+X15 VDD VSS VBNL VBPL VSS m15 t15 tdc_delay
+X16 VDD VSS VBNL VBPL VSS m16 t16 tdc_delay
+X17 VDD VSS VBNL VBPL VSS m17 t17 tdc_delay
+CWN VBNL VSS 162f
+CWP VBPL VSS 192f
+.ends tdc_line_load
 
 * ----------------------------------------------------------------------------
 * Supply and range
@@ -69,18 +103,15 @@ VSN2  source2_n 0 0.5
 * section opens, so the inductor alone closes the loop.
 xrefbn vdd 0 range iref_bn run_bn tdc_reference
 xmirbn vdd 0 range iref_bn vbn_bn vbp_bn tdc_mirror
-RARMBN arm_bn 0 50
-xlinebn vdd 0 vbn_bn vbp_bn arm_bn
-+ mid_bn0 mid_bn1 mid_bn2 mid_bn3 mid_bn4 mid_bn5 mid_bn6 mid_bn7 mid_bn8 mid_bn9 mid_bn10 mid_bn11 mid_bn12 mid_bn13 mid_bn14 mid_bn15 mid_bn16
-+ tap_bn0 tap_bn1 tap_bn2 tap_bn3 tap_bn4 tap_bn5 tap_bn6 tap_bn7 tap_bn8 tap_bn9 tap_bn10 tap_bn11 tap_bn12 tap_bn13 tap_bn14 tap_bn15 tap_bn16
-+ tdc_line
+xlbbn   vdd 0 vbn_bn vbp_bn vbnl_bn vbpl_bn tdc_linebias
+xloadbn vdd 0 vbnl_bn vbpl_bn tdc_line_load
 
-LBBN  xlinebn.vbnl xlinebn.xb.gaten 1G
-CIBN  xlinebn.xb.gaten inject_bn 1
+LBBN  vbnl_bn xlbbn.gaten 1G
+CIBN  xlbbn.gaten inject_bn 1
 VIBN  inject_bn 0 DC 0 AC 1
 
 * NMOS replica copy, drain held at its closed-loop voltage
-XCRN  drainr_bn xlinebn.vbnl 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCRN  drainr_bn vbnl_bn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 VDRN  drainr_bn 0 0.9
 
 * ----------------------------------------------------------------------------
@@ -88,40 +119,37 @@ VDRN  drainr_bn 0 0.9
 * ----------------------------------------------------------------------------
 xrefbp vdd 0 range iref_bp run_bp tdc_reference
 xmirbp vdd 0 range iref_bp vbn_bp vbp_bp tdc_mirror
-RARMBP arm_bp 0 50
-xlinebp vdd 0 vbn_bp vbp_bp arm_bp
-+ mid_bp0 mid_bp1 mid_bp2 mid_bp3 mid_bp4 mid_bp5 mid_bp6 mid_bp7 mid_bp8 mid_bp9 mid_bp10 mid_bp11 mid_bp12 mid_bp13 mid_bp14 mid_bp15 mid_bp16
-+ tap_bp0 tap_bp1 tap_bp2 tap_bp3 tap_bp4 tap_bp5 tap_bp6 tap_bp7 tap_bp8 tap_bp9 tap_bp10 tap_bp11 tap_bp12 tap_bp13 tap_bp14 tap_bp15 tap_bp16
-+ tdc_line
+xlbbp   vdd 0 vbn_bp vbp_bp vbnl_bp vbpl_bp tdc_linebias
+xloadbp vdd 0 vbnl_bp vbpl_bp tdc_line_load
 
-LBBP  xlinebp.vbpl xlinebp.xb.gatep 1G
-CIBP  xlinebp.xb.gatep inject_bp 1
+LBBP  vbpl_bp xlbbp.gatep 1G
+CIBP  xlbbp.gatep inject_bp 1
 VIBP  inject_bp 0 DC 0 AC 1
 
 * PMOS replica copy, drain held at its closed-loop voltage
-XCRP  drainr_bp xlinebp.vbpl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCRP  drainr_bp vbpl_bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 VDRP  drainr_bp 0 0.9
 
 * Hints for the line bias loops, without which the operating point often
 * fails to converge and ngspice falls back to a transient one.
-.nodeset v(xlinep.xb.drainn)={vdd/2} v(xlinep.xb.drainp)={vdd/2} v(xlinep.vbnl)={0.55*vdd} v(xlinep.vbpl)={0.45*vdd}
-.nodeset v(xlinen.xb.drainn)={vdd/2} v(xlinen.xb.drainp)={vdd/2} v(xlinen.vbnl)={0.55*vdd} v(xlinen.vbpl)={0.45*vdd}
-.nodeset v(xlinebn.xb.drainn)={vdd/2} v(xlinebn.xb.drainp)={vdd/2} v(xlinebn.vbnl)={0.55*vdd} v(xlinebn.vbpl)={0.45*vdd}
-.nodeset v(xlinebp.xb.drainn)={vdd/2} v(xlinebp.xb.drainp)={vdd/2} v(xlinebp.vbnl)={0.55*vdd} v(xlinebp.vbpl)={0.45*vdd}
+.nodeset v(xlinep.xb_drainn)={vdd/2} v(xlinep.xb_drainp)={vdd/2} v(xlinep.vbnl)={0.55*vdd} v(xlinep.vbpl)={0.45*vdd}
+.nodeset v(xlinen.xb_drainn)={vdd/2} v(xlinen.xb_drainp)={vdd/2} v(xlinen.vbnl)={0.55*vdd} v(xlinen.vbpl)={0.45*vdd}
+.nodeset v(xlbbn.drainn)={vdd/2} v(xlbbn.drainp)={vdd/2} v(vbnl_bn)={0.55*vdd} v(vbpl_bn)={0.45*vdd}
+.nodeset v(xlbbp.drainn)={vdd/2} v(xlbbp.drainp)={vdd/2} v(vbnl_bp)={0.55*vdd} v(vbpl_bp)={0.45*vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save diode_p mirror_p gate_p iref_p xpos.vres pgate_n drive_n gate_n xneg.vres
-save xlinebn.vbnl xlinebn.xb.gaten xlinebn.xb.drainn xlinebp.vbpl xlinebp.xb.gatep xlinebp.xb.drainp
+save vbnl_bn xlbbn.gaten xlbbn.drainn vbpl_bp xlbbp.gatep xlbbp.drainp
 let supply = @vdd[dc]
 
 * open the replica gate resistors, both of their kit elements
-alter @r.xlinebn.xb.xrgn.x0.rhead[resistance] = 1e15
-alter @r.xlinebn.xb.xrgn.x0.rbody[resistance] = 1e15
-alter @r.xlinebp.xb.xrgp.x0.rhead[resistance] = 1e15
-alter @r.xlinebp.xb.xrgp.x0.rbody[resistance] = 1e15
+alter @r.xlbbn.xrgn.x0.rhead[resistance] = 1e15
+alter @r.xlbbn.xrgn.x0.rbody[resistance] = 1e15
+alter @r.xlbbp.xrgp.x0.rhead[resistance] = 1e15
+alter @r.xlbbp.xrgp.x0.rbody[resistance] = 1e15
 
 foreach level 0 1
   let high = $level * $&supply
@@ -139,8 +167,8 @@ foreach level 0 1
     echo "ERROR: reference did not start, MN1 gates at $&started and $&source V"
     quit 1
   end
-  let replica_n = v(xlinebn.xb.drainn)
-  let replica_p = v(xlinebp.xb.drainp)
+  let replica_n = v(xlbbn.drainn)
+  let replica_p = v(xlbbp.drainp)
   let half = $&supply / 2
   if abs(replica_n - half) gt 0.1 or abs(replica_p - half) gt 0.1
     echo "ERROR: replica drains at $&replica_n and $&replica_p V, not at half the supply"
@@ -156,8 +184,8 @@ foreach level 0 1
   ac dec 20 1 10G
   let positive = v(diode_p) / v(mirror_p)
   let local = -v(drive_n) / v(gate_n)
-  let nmos = -v(xlinebn.vbnl) / v(xlinebn.xb.gaten)
-  let pmos = -v(xlinebp.vbpl) / v(xlinebp.xb.gatep)
+  let nmos = -v(vbnl_bn) / v(xlbbn.gaten)
+  let pmos = -v(vbpl_bp) / v(xlbbp.gatep)
   let positive_re = real(positive)
   let positive_im = imag(positive)
   let local_re = real(local)

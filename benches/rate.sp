@@ -147,7 +147,7 @@ cc3 c3 0 20f
 
 * The replica loops of the line bias give ngspice's operating point more
 * than one answer under mismatch; these hints hold it at the working one.
-.nodeset v(xcore.xline.xb.drainn)={vdd/2} v(xcore.xline.xb.drainp)={vdd/2}
+.nodeset v(xcore.xline.xb_drainn)={vdd/2} v(xcore.xline.xb_drainp)={vdd/2}
 .nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
 
 .control

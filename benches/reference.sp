@@ -4,7 +4,7 @@ bias reference current, line current, range ratios and headroom
 * ============================================================================
 
 .include $ROOT/cells/tdc_reference.sp
-.include $ROOT/cells/tdc_line.sp
+.include $ROOT/cells/tdc_linebias.sp
 
 * ----------------------------------------------------------------------------
 * Supply and range
@@ -21,19 +21,19 @@ VIREF iref_out iref 0
 xmir  vdd 0 range iref vbn vbp tdc_mirror
 
 * ----------------------------------------------------------------------------
-* Delay line as the load, held idle
+* Line bias
 * ----------------------------------------------------------------------------
-RARM  arm 0 50
-xline vdd 0 vbn vbp arm
-+ mid_0 mid_1 mid_2 mid_3 mid_4 mid_5 mid_6 mid_7 mid_8 mid_9 mid_10 mid_11 mid_12 mid_13 mid_14 mid_15 mid_16
-+ tap_0 tap_1 tap_2 tap_3 tap_4 tap_5 tap_6 tap_7 tap_8 tap_9 tap_10 tap_11 tap_12 tap_13 tap_14 tap_15 tap_16
-+ tdc_line
+* The bench reads the devices of the line bias, which the drawn line holds
+* flat, so the line bias is simulated here from its own schematic. The line
+* elements draw no DC current from VBNL and VBPL, so at the operating point
+* they are left out.
+xlb   vdd 0 vbn vbp vbnl vbpl tdc_linebias
 
 * Hints for the line bias loops. Without them the operating point often
 * fails to converge under mismatch and ngspice falls back to a transient
 * one, which leaves I_REF unsettled.
-.nodeset v(xline.xb.drainn)={vdd/2} v(xline.xb.drainp)={vdd/2}
-.nodeset v(xline.vbnl)={0.55*vdd} v(xline.vbpl)={0.45*vdd}
+.nodeset v(xlb.drainn)={vdd/2} v(xlb.drainp)={vdd/2}
+.nodeset v(vbnl)={0.55*vdd} v(vbpl)={0.45*vdd}
 
 .control
 set num_threads=1
@@ -58,7 +58,7 @@ foreach level 0 1
   * A transient operating point can end unsettled, with I_REF off its diode.
   * The list holds every VBN diode unit of tdc_mirror.
   let diode_ua = 0
-  foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22
+  foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20
     let diode_ua = diode_ua + @m.xmir.xmn1_{$unit}.msky130_fd_pr__nfet_01v8[id] * 1e6
   end
   if abs(diode_ua / iref_ua - 1) gt 1e-3
@@ -82,26 +82,26 @@ foreach level 0 1
 
   * line bias, least over feeds, replicas, tails, inputs and loads
   let margin = vector(14)
-  let margin[0] = abs(@m.xline.xb.xmpf01.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmpf01.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin[1] = abs(@m.xline.xb.xmnr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xb.xmnr.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[2] = abs(@m.xline.xb.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin[3] = abs(@m.xline.xb.xmpia.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmpia.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin[4] = abs(@m.xline.xb.xmpib.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmpib.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin[5] = abs(@m.xline.xb.xmnla.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xb.xmnla.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[6] = abs(@m.xline.xb.xmnlb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xb.xmnlb.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[7] = abs(@m.xline.xb.xmnf01.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xb.xmnf01.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[8] = abs(@m.xline.xb.xmpr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xline.xb.xmpr.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[9] = abs(@m.xline.xb.xmnt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xb.xmnt1.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[10] = abs(@m.xline.xb.xmnia.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmnia.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin[11] = abs(@m.xline.xb.xmnib.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xline.xb.xmnib.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let margin[12] = abs(@m.xline.xb.xmpla.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xline.xb.xmpla.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin[13] = abs(@m.xline.xb.xmplb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xline.xb.xmplb.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin[0] = abs(@m.xlb.xmpf01.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlb.xmpf01.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[1] = abs(@m.xlb.xmnr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnr.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[2] = abs(@m.xlb.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlb.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[3] = abs(@m.xlb.xmpia.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlb.xmpia.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[4] = abs(@m.xlb.xmpib.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlb.xmpib.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin[5] = abs(@m.xlb.xmnla.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnla.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[6] = abs(@m.xlb.xmnlb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnlb.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[7] = abs(@m.xlb.xmnf01.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnf01.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[8] = abs(@m.xlb.xmpr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlb.xmpr.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin[9] = abs(@m.xlb.xmnt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnt1.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[10] = abs(@m.xlb.xmnia.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xlb.xmnia.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let margin[11] = abs(@m.xlb.xmnib.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xlb.xmnib.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let margin[12] = abs(@m.xlb.xmpla.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlb.xmpla.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin[13] = abs(@m.xlb.xmplb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlb.xmplb.msky130_fd_pr__pfet_01v8[vdsat])
   let headroom_linebias_mv = vecmin(margin) * 1e3
   echo "headroom_linebias_mv = $&headroom_linebias_mv"
 
   * line current, a replica unit's drain current
-  let line_n_ua = abs(@m.xline.xb.xmnr.msky130_fd_pr__nfet_01v8[id]) * 1e6
-  let line_p_ua = abs(@m.xline.xb.xmpr.msky130_fd_pr__pfet_01v8[id]) * 1e6
+  let line_n_ua = abs(@m.xlb.xmnr.msky130_fd_pr__nfet_01v8[id]) * 1e6
+  let line_p_ua = abs(@m.xlb.xmpr.msky130_fd_pr__pfet_01v8[id]) * 1e6
   if $level = 0
     set iref_low = $&iref_ua
     set line_n_low = $&line_n_ua
@@ -136,8 +136,8 @@ foreach level 0 1
   let high = $level * 1.8
   alter vrng dc = $&high
   op
-  let line_n_ua = abs(@m.xline.xb.xmnr.msky130_fd_pr__nfet_01v8[id]) * 1e6
-  let line_p_ua = abs(@m.xline.xb.xmpr.msky130_fd_pr__pfet_01v8[id]) * 1e6
+  let line_n_ua = abs(@m.xlb.xmnr.msky130_fd_pr__nfet_01v8[id]) * 1e6
+  let line_p_ua = abs(@m.xlb.xmpr.msky130_fd_pr__pfet_01v8[id]) * 1e6
   if $level = 0
     let iref_shift_pct = 100 * ($iref_low / (i(viref) * 1e6) - 1)
     let line_n_shift_pct = 100 * ($line_n_low / line_n_ua - 1)

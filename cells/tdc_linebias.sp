@@ -5,7 +5,7 @@
 * The starving units are minimum length, so their current follows their
 * drain voltage and with it the supply. Each gate is therefore set by an
 * amplifier that holds a replica unit's drain at half the supply while the
-* replica carries 2 I_REF, the current of every line unit at that drain
+* replica carries 3 I_REF, the current of every line unit at that drain
 * voltage.
 .subckt tdc_linebias VDD VSS VBN VBP VBNL VBPL
 
@@ -18,7 +18,7 @@ XRH2    half   VSS    VSS           sky130_fd_pr__res_high_po_0p35 l=500        
 * ----------------------------------------------------------------------------
 * NMOS replica and its feed
 * ----------------------------------------------------------------------------
-XMPF01  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ VBP diode unit, 2 I_REF in all
+XMPF01  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ VBP diode unit, 3 I_REF in all
 XMPF02  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF03  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF04  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
@@ -34,6 +34,14 @@ XMPF13  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad
 XMPF14  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF15  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF16  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF17  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF18  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF19  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF20  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF21  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF22  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF23  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF24  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMNR    drainn gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ replica, the line's NMOS starving unit
 * The replica gate joins VBNL through a short resistor, where the loop bench
 * opens the loop.
@@ -55,7 +63,7 @@ XCN     VBNL   VSS                  sky130_fd_pr__cap_mim_m3_1 w=30 l=30        
 * ----------------------------------------------------------------------------
 * PMOS replica and its feed
 * ----------------------------------------------------------------------------
-XMNF01  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ VBN diode unit, 2 I_REF in all
+XMNF01  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ VBN diode unit, 3 I_REF in all
 XMNF02  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF03  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF04  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -87,6 +95,22 @@ XMNF29  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad
 XMNF30  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF31  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF32  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF33  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF34  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF35  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF36  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF37  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF38  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF39  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF40  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF41  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF42  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF43  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF44  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF45  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF46  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF47  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMNF48  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMPR    drainp gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ replica, the line's PMOS starving unit
 XRGP    VBPL   gatep  VSS           sky130_fd_pr__res_high_po_0p35 l=2                                   $ 2.7 kohm, where the loop bench opens the loop
 

@@ -9,9 +9,9 @@ import klayout.db as db
 from painter import CUT, Painter, snap
 
 # unit counts and sizes, as cells/tdc_linebias.sp (um)
-FEED_N = 32                 # VBN feed units into the PMOS replica
+FEED_N = 48                 # VBN feed units into the PMOS replica, 3 I_REF
 TAIL_N = 8                  # VBN tail units of the VBPL amplifier
-FEED_P = 16                 # VBP feed units into the NMOS replica
+FEED_P = 24                 # VBP feed units into the NMOS replica, 3 I_REF
 TAIL_P = 4                  # VBP tail units of the VBNL amplifier
 N_W, N_L = 1.0, 8.0
 P_W, P_L = 4.0, 4.0
