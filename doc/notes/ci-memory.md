@@ -6,8 +6,8 @@ The first whole .ci/run of the second edition (commit e80c125, clean clone, 8 co
 
 ## 2. Cause
 
-Under mismatch every transistor carries its own model card, and the linearity deck holds the converter and its replica, about 3,000 transistors.
+The linearity deck holds the converter and its replica, about 3,000 transistors, and ngspice holds about 1 MB for each kit transistor. The resident size is the same with and without mismatch: 2.88 GB for each of signoff's linearity runs at ss_000C_1v70, nominal and two mismatch samples (ps, commit 0ba75f3).
 
 ## 3. Fix
 
-.ci/run gives `signoff run` one job for each 4 GB of memory, at most one a core: five jobs on this machine.
+.ci/run gives `signoff run` one job for each 3.5 GB of memory (first 4 GB, before the size was measured), at most one a core: six jobs on this machine of 23 GB.
