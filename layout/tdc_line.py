@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 import tdc_linebias
-from painter import CUT, Painter
+from painter import CUT, Painter, snap
 
 UNITS = 9           # starving units a stage, as cells/tdc_delay.sp
 ELEMENTS = 18
@@ -210,7 +210,6 @@ def row(paint):
 # tdc_linebias has its pins on met2 pads along its bottom edge, 1 um apart.
 # Each drops on met3 to its rail or bus in the row.
 BIAS_Y = 10.0
-BIAS_WIDTH = 134.905
 BIAS_PINS = {"VSS": 0.3, "VBN": 1.3, "VBNL": 2.3, "VBPL": 3.3, "VBP": 4.3, "VDD": 5.3}
 PIN_Y = 0.5
 LANDINGS = {"VSS": (sum(VSS_RAIL) / 2, True), "VBNL": (sum(VBN_BUS) / 2, False),
@@ -223,8 +222,14 @@ def via2(paint, x, y):
     paint.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
-def bias(paint, layout, x0):
+def bias(paint, layout, length):
+    """The line bias centred over the row. Where it is wider than the row,
+    the rails and bias buses run on under its pins."""
     cell = tdc_linebias.draw(layout)
+    box = cell.dbbox()
+    x0 = snap((length - box.width()) / 2 - box.left)
+    if x0 < 0.5:
+        rails(paint, x0 - 0.5, 0)
     paint.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, BIAS_Y)))
     for net, offset in BIAS_PINS.items():
         x = x0 + offset
@@ -246,7 +251,7 @@ def line(path):
     layout.dbu = 0.001
     paint = LinePainter(layout, layout.create_cell("tdc_line"))
     length = row(paint)
-    bias(paint, layout, max(0.5, (length - BIAS_WIDTH) / 2))
+    bias(paint, layout, length)
     layout.write(path)
 
 
