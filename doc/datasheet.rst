@@ -21,9 +21,9 @@ inverters. Their starving currents are set by a replica line bias: for each
 polarity an amplifier makes a replica starving unit, its drain held at half
 the supply, carry a mirrored copy of a threshold-referenced current,
 I_REF = V_GS(MN1)/R. The element delay then follows R·C and moves little
-with the supply. RANGE high puts a second res_high_po unit in series with R
-and adds 4 switched units to the mirror's 16-unit VBN diode, so the line
-current falls by about 2.55 and the LSB doubles. On the rising edge of STOP
+with the supply. RANGE high puts a second res_high_po unit, 12 % longer, in
+series with R and adds 4 switched units to the mirror's 16-unit VBN diode,
+so the line current falls by 2.63 to 2.68 and the LSB doubles. On the rising edge of STOP
 fifteen double-tail flip-flops each compare element k's output TAP_k with
 its inner node MID_k, which cross once at the same common mode for every
 element. The encoder counts the ones of the thermometer code, so a single
@@ -124,13 +124,15 @@ code edge is part of every code and is not trimmed.
 4. Characteristics
 ==================
 
-The table below gives the specification's rows. Run N is ``signoff sim
-... linearity --samples 0`` at each corner with the cells of commit 0512b09
-and the mirror's schematic; run S is the supply bench at commit 017a0d4;
-run L is ``signoff run signoff/tdc_line.toml`` at commit ee33817, the drawn
-line alone, extracted. Runs N and S are on the schematic with estimated
-wire loads. doc/runs.md holds every run with its figures. Rows marked open
-stand in the project's pending list.
+The table below gives the specification's rows. Run X is ``signoff sim
+signoff/tdc.toml BENCH --samples 0`` at each corner at commit 0ba75f3,
+where the converter's benches simulate the drawn line and the drawn mirror
+from their extractions, with the estimated wires from the line to the bank
+and the schematics of the other blocks. Run L is ``signoff run
+signoff/tdc_line.toml`` at commit 6904a3f (the line bias centred over the
+row), the drawn line alone, extracted. doc/runs.md, section 3,
+holds every run with its figures. Rows marked open stand in the project's
+pending list.
 
 .. list-table::
    :header-rows: 1
@@ -144,73 +146,112 @@ stand in the project's pending list.
      - Run
    * - lsb_100
      - 70 to 130 ps
-     - 101.21 ps
-     - 120.34 ps
-     - 90.188 ps
-     - met
-     - N
+     - 95.379 ps
+     - 115.34 ps
+     - 83.864 ps
+     - met, extracted
+     - X
    * - lsb_200
      - 140 to 260 ps
-     - 205.14 ps
-     - 237.63 ps
-     - 198.12 ps
-     - met
-     - N
+     - 187.67 ps
+     - 219.34 ps
+     - 175.72 ps
+     - met, extracted
+     - X
    * - lsb_ratio
      - 1.9 to 2.1
-     - 2.0268
-     - 1.9747
-     - 2.1967
-     - open at ff
-     - N
+     - 1.9676
+     - 1.9017
+     - 2.0952
+     - met, extracted
+     - X
    * - dnl_100 / dnl_200
      - at most 0.5 LSB, typical
-     - 0.0071 / 0.0149 LSB
-     -
-     -
-     - met
-     - N
+     - 0.0248 / 0.0213 LSB
+     - 0.0137 / 0.0066 LSB
+     - 0.0239 / 0.0165 LSB
+     - met, extracted
+     - X
    * - supply_100 / supply_200
      - at most 15 %, typical
-     - 8.468 / 5.589 %
+     - 9.925 / 5.922 %
      -
      -
-     - met
-     - S
+     - met, extracted
+     - X
+   * - startup (1 us ramp, worst of both ranges)
+     - at most 2 us
+     - 1.2466 us
+     - 1.688 us
+     - 0.8786 us
+     - met, extracted
+     - X
+   * - linebias_margin (project's row)
+     - at least 45 deg
+     - 54.6 deg
+     - 55.12 deg
+     - 60.54 deg
+     - met, line bias schematic with the line's load
+     - X
+   * - conversion
+     - 0 wrong codes
+     - 0
+     - 0
+     - 0
+     - met, extracted
+     - X
+   * - conversion_rate / power at 10 MS/s
+     - 0 wrong codes / at most 300 uW, typical
+     - 0 / 262.66 uW
+     -
+     -
+     - met, extracted
+     - X
    * - mean element delay, drawn line, RANGE low / high
      - 70 to 130 / 140 to 260 ps
-     - 99.863 / 198.626 ps
-     - 118.841 / 232.693 ps
-     - 88.837 / 190.842 ps
+     - 94.906 / 187.542 ps
+     - 114.648 / 219.085 ps
+     - 83.551 / 175.055 ps
      - met, extracted
      - L
 
-The start-up, loop, conversion, rate and power rows are given with the whole
-run in doc/runs.md.
+At the corner crossings (``make crossings``, extracted line, mirror
+schematic, commit 0ba75f3) the LSB is 108.26 / 231.84 ps with fast devices
+and high R and C at 70 C and 1.7 V, and 101.81 / 174.53 ps with slow
+devices and low R and C at 0 C and 1.7 V; the ratio is 2.1415 and 1.7143
+there, outside 1.9 to 2.1.
 
 5. Spread between dies
 ======================
 
-The LSB is untrimmed. Over the 19 mismatch seeds at ss_000C_1v70 that
-finished in the whole .ci/run at commit d3aeac2 (schematic, read by the
-post script of commit 9823481), LSB_100 ran from 101.8 to 280.5 ps (mean
-133.0 ps, sigma 54.8 ps, about 41 %) and LSB_200 from 164.4 to 866.8 ps,
-around the nominal 120.3 and 237.6 ps. The 18 seeds that gave figures were
-monotonic with a worst DNL of 0.30 LSB (RANGE low) and 0.50 LSB (RANGE
-high); seed 19 gave none (section 6). The spread is set by the two replica
-starving units of the line bias (nfet_01v8 W=0.42 L=0.15 and pfet_01v8
-W=0.84 L=0.15), whose threshold error moves every element of the line
-together. The mirror and line bias chain add 1.2 to 1.8 % and I_REF 2.1 to
-2.5 % (reference bench, 20 seeds). The resistor trim
-code, which follows later, is its remedy. The flip-flop offsets within one
-seed spread by 2 to 3.3 ps (sigma).
+The LSB is untrimmed. Over the 30 mismatch seeds at ss_000C_1v70
+(``signoff sim signoff/tdc.toml linearity --corner ss_000C_1v70 --samples
+30`` at commit 0ba75f3, drawn line and mirror extracted), LSB_100 ran from
+103.38 to 153.29 ps (mean 116.53 ps, sigma 12.2 ps, 10.5 %) and LSB_200
+from 156.92 to 403.70 ps (mean 219.54 ps, sigma 59.7 ps, 27 %), around the
+nominal 115.34 and 219.34 ps; the ratio between the ranges ran from 1.518
+to 2.634 (sigma 0.28). All 30 seeds were monotonic on both ranges, with a
+worst DNL of 0.173 LSB (RANGE low) and 0.346 LSB (RANGE high); mean DNL
+0.082 and 0.151 LSB. The spread is set by the two replica starving units
+of the line bias (nfet_01v8 W=0.42 L=0.15 and pfet_01v8 W=0.84 L=0.15),
+whose threshold error moves every element of the line together, and more
+so on RANGE high, where the units run at a lower overdrive. The mirror and
+line bias chain add 1.2 to 1.8 % and I_REF 2.1 to 2.5 % (reference bench,
+20 seeds, commit 40a7a7a, before the line current was raised). The flip-flop
+offsets within one seed spread by 1.3 to 7.2 ps (sigma). The resistor trim
+code, which follows later, is the remedy for the LSB; it trims one range
+at a time.
 
 6. Limits of the design
 =======================
 
 The LSB is untrimmed, and its spread between dies (section 5) waits for the
-resistor trim code. The 200/100 ratio misses its 2.1 limit at ff_070C_1v90
-(2.1967). The offset search of the linearity bench reaches 611 ps of launch
-lead, which one slow seed on RANGE high exceeds. The converter's benches
-simulate the drawn mirror from its extraction and the line from its
-schematic; the line is extracted in its own configuration only.
+resistor trim code. The range ratio holds its window at the three corners
+by 0.0017 (ss) and 0.0048 (ff) only, and leaves it at the corner crossings:
+the starved share of the element delay moves from 0.55 to 0.66 over the
+corners. The line is sized for the estimated 15 um of wire from each tap to
+its flip-flop (1.5 fF); a tap node holds only a few fF of its own, so each
+fF of wire there lengthens the LSB by about 15 %, and the bank's layout
+must keep to the estimate. The bank, the arm latch and the reference are
+simulated from their schematics with estimated wire loads; only the line
+and the mirror are drawn.

@@ -63,7 +63,11 @@ schematic with estimated wire loads, run through ``signoff sim`` or
        tt_027C_1v80) gave a bisected lsb_100 of 102.0 ps against 101 to
        102 ps from the crossings, but edge 14 lay 75 ps late and moved
        with the conversions before it: the StrongARM's decision depended on
-       its history. It has not been rerun with the double-tail flip-flop.
+       its history. Rerun at commit 0ba75f3 (double-tail flip-flops,
+       extracted line), the bench's own placement check stopped it at
+       batch 8 (STOP placement error spread 834 ps against its 0.5 ps
+       bound), so the bisected edges are still not shown with the final
+       cells; R3 stays open for that comparison.
    * - R4
      - The reference has no headroom at ss, 0 C, 1.7 V with pfet_01v8.
      - high
@@ -107,8 +111,11 @@ schematic with estimated wire loads, run through ``signoff sim`` or
        high R and C at 70 C and 1.7 V give lsb_100 118.47 ps, lsb_200
        259.84 ps (0.16 ps inside its limit) and ratio 2.1933; slow devices
        with low R and C at 0 C and 1.7 V give 101.15 ps, 186.61 ps and
-       ratio 1.845. Both LSB rows hold, and the ratio misses at both
-       crossings as at ff_070C_1v90 (open case, section 4).
+       ratio 1.845. At commit 0ba75f3 (drawn line extracted, line current
+       raised by half, range ratio re-centred): 108.26 ps, 231.84 ps and
+       ratio 2.1415 at the fast crossing; 101.81 ps, 174.53 ps and 1.7143
+       at the slow one. Both LSB rows hold; the ratio misses at both
+       crossings (open case, section 4).
    * - R8
      - CI time was not budgeted.
      - medium
@@ -184,7 +191,10 @@ finding below is entered with the run that covers it.
        under 12 %. The line current moved -1.12 to +1.43 % from 1.7 to
        1.9 V (reference bench, commit 40a7a7a). Loop bench: the replica
        loops keep 53.2 to 65.7 degrees of margin over the corners and
-       ranges, 57.95 at ff_070C_1v90 with the final share.
+       ranges, 57.95 at ff_070C_1v90 with the final share. At commit
+       0ba75f3 (line current raised by half, drawn line extracted): 9.925 %
+       and 5.922 %; linebias margin 54.6 / 55.12 / 60.54 degrees at tt /
+       ss / ff.
    * - R10
      - The model bench cannot bisect through the encoder, since d_cosim
        runs once an ngspice session.
@@ -200,8 +210,11 @@ finding below is entered with the run that covers it.
        each flip-flop's offset its own binary search in one paused
        transient a range.
      - 209 s (tt) and 185 s (ss) of CPU a linearity run at commit e594979,
-       under the 4 core-minute aim. The whole .ci/run is timed in
-       doc/runs.md.
+       under the 4 core-minute aim; 415 to 540 s at commit 0ba75f3 with
+       the larger replica line bias, the extracted line and the double-tail
+       flip-flops, over the aim. A run holds 2.9 GB, so CI runs six at once
+       on 23 GB. The whole .ci/run is timed in doc/runs.md and is over the
+       30-minute aim (open, section 4).
    * - R12
      - Power-up can leave the line armed, so the first conversion reads 15.
      - medium
@@ -220,8 +233,11 @@ finding below is entered with the run that covers it.
        datasheet.
      - Reference bench, 20 seeds at ss_000C_1v70 (commit 40a7a7a): line
        current sigma 2.15 / 2.73 % (low / high) of which the mirror and
-       line bias chain give 1.23 / 1.84 %. The LSB spread over the 30
-       linearity seeds is in the datasheet.
+       line bias chain give 1.23 / 1.84 %. Over the 30 linearity seeds at
+       commit 0ba75f3 (drawn line extracted, 3 I_REF a starving unit) the
+       LSB sigma is 10.5 % (RANGE low) and 27 % (RANGE high), set by the
+       two replica starving units; figures in the datasheet. The 3 % aim
+       is not reached without the trim code.
 
 4. Open rows
 ============
@@ -229,15 +245,15 @@ finding below is entered with the run that covers it.
 Rows still open stand in the project's pending list with their figures and
 reasons. The runs are named in doc/runs.md.
 
-- lsb_ratio: 2.0243 at tt_027C_1v80, 1.9765 at ss_000C_1v70 and 2.1938 at
-  ff_070C_1v90 (limit 1.9 to 2.1), schematic, commit 017a0d4; 2.0268,
-  1.9747 and 2.1967 with the double-tail flip-flops. The starved share of
-  the element delay spreads from 0.63 to 0.76 over the corners, so no unit
-  count of the range share fits the 0.2 window. Three attempts are
-  recorded in the design note on the range ratio spread.
-- The converter's benches still simulate the line's schematic. The line is
-  drawn and signed off alone (signoff/tdc_line.toml), with its mean
-  element delay extracted at every corner.
+- lsb_ratio is met at the three corners with the drawn line extracted
+  (1.9676, 1.9017 and 2.0952, commit 0ba75f3), but without the 0.02 of
+  spare on each side: the starved share of the element delay spreads from
+  0.55 to 0.66, and the spare would need a spread under 0.096 (design note
+  on the range ratio spread). It misses at both crossings (2.1415 and
+  1.7143), which are run outside CI.
+- The whole .ci/run takes over an hour against the 30-minute aim; the
+  33 linearity runs of the mismatch row set it.
+- R3: the bisected edges are not shown with the final cells (finding R3 above).
 - model_100, model_200, logic_bench, logic_reset, flow_setup, flow_hold
   and flow_route, and the faults fault_range_wrong_unit and
   fault_bubble_removed, are not built.

@@ -38,35 +38,34 @@ the plan are kept in doc/design_review.rst.
 ## 2. Results
 
 The table gives the specification's rows with the run behind each figure,
-as listed in doc/runs.md. Run N is `signoff sim ... linearity
---samples 0` at each corner with the cells of commit 0512b09 (double-tail
-flip-flops) and the mirror's schematic. Run S is the supply bench at commit
-017a0d4. Run L is `signoff run signoff/tdc_line.toml` at commit ee33817. All
-figures are from the schematic with estimated wire loads, except the
-mirror, which the converter's benches simulate from its extraction, and
-run L, which is the drawn line alone, extracted. Rows marked open stand in
-signoff/pending with their reason. A stretch row is printed and gates
+as listed in doc/runs.md, section 3. Run X is `signoff sim signoff/tdc.toml
+BENCH --samples 0` at each corner at commit 0ba75f3, where the converter's
+benches simulate the drawn line and the drawn mirror from their
+extractions, with the estimated wires between the line and the bank and the
+other blocks' schematics. Run L is `signoff run signoff/tdc_line.toml` at
+commit 6904a3f (the line bias centred over the row), the drawn line alone,
+extracted. Rows marked open stand
+in signoff/pending with their reason. A stretch row is printed and gates
 nothing.
 
 | Row | Limit | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 | Status | Run |
 |---|---|---|---|---|---|---|
-| lsb_100 | 70 to 130 ps | 101.21 ps | 120.34 ps | 90.188 ps | met | N |
-| lsb_200 | 140 to 260 ps | 205.14 ps | 237.63 ps | 198.12 ps | met | N |
-| lsb_ratio | 1.9 to 2.1 | 2.0268 | 1.9747 | 2.1967 | open at ff | N |
-| lsb_100_tight (stretch) | 85 to 115 ps | 101.21 ps | 120.34 ps | 90.188 ps | stretch | N |
-| lsb_200_tight (stretch) | 170 to 230 ps | 205.14 ps | 237.63 ps | 198.12 ps | stretch | N |
-| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0071 / 0.0149 LSB | | | met | N |
-| supply_100, supply_200 | at most 15 %, typical | 8.468 % / 5.589 % | | | met | S |
-| conversion | 0 wrong codes | 0 | 0 | not run | met where run | commit 9823481 |
-| conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 224.43 uW | | | met | commit 9823481 |
-| line delay, drawn line alone | 70 to 130 ps / 140 to 260 ps | 99.863 / 198.626 ps | 118.841 / 232.693 ps | 88.837 / 190.842 ps | met, extracted | L |
+| lsb_100 | 70 to 130 ps | 95.379 ps | 115.34 ps | 83.864 ps | met, extracted | X |
+| lsb_200 | 140 to 260 ps | 187.67 ps | 219.34 ps | 175.72 ps | met, extracted | X |
+| lsb_ratio | 1.9 to 2.1 | 1.9676 | 1.9017 | 2.0952 | met, extracted (0.0017 and 0.0048 to spare) | X |
+| lsb_100_tight (stretch) | 85 to 115 ps | 95.379 ps | 115.34 ps | 83.864 ps | stretch | X |
+| lsb_200_tight (stretch) | 170 to 230 ps | 187.67 ps | 219.34 ps | 175.72 ps | stretch | X |
+| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0248 / 0.0213 LSB | | | met, extracted | X |
+| conversion | 0 wrong codes | 0 | 0 | 0 | met, extracted | X |
+| conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 262.66 uW | | | met, extracted | X |
+| line delay, drawn line alone | 70 to 130 ps / 140 to 260 ps | 94.906 / 187.542 ps | 114.648 / 219.085 ps | 83.551 / 175.055 ps | met, extracted | L |
 
-The rows startup, bias_loop, bias_margin, linebias_margin, conversion,
-conversion_rate and power, and the mismatch row (open: one seed is out of
-the offset search's reach), are given with their runs in doc/runs.md.
-The model, logic and flow rows are not built yet and stand in
-signoff/pending. Only a `signoff run` that ends in SIGNOFF PASS is signed
-off; the converter stands at SIGNOFF OPEN.
+The rows supply, startup, bias_loop, bias_margin and linebias_margin are
+given with their runs in doc/runs.md, section 3. The mismatch row is met: 30
+of 30 seeds at ss_000C_1v70 monotonic on both ranges, worst DNL 0.173 /
+0.346 LSB (run X with 30 seeds). The model, logic and flow rows are not built yet
+and stand in signoff/pending. Only a `signoff run` that ends in SIGNOFF
+PASS is signed off; the converter stands at SIGNOFF OPEN.
 
 ## 3. Use
 

@@ -67,3 +67,31 @@ only in the cells they list, as said.
 | e80c125 | whole .ci/run on a clean clone, 8 signoff jobs | | stopped: linearity runs of about 2.8 GB each killed for memory (design note on CI memory) |
 | 9823481 | convert | tt_027C_1v80, ss_000C_1v70 | code_errors 0 at both, power-up slot included (ff_070C_1v90 not run with the final cells) |
 | 9823481 | rate | tt_027C_1v80 | code_errors 0, power_uw 224.43 |
+
+## 3. Drawn line in the converter
+
+From commit 0ba75f3 signoff/tdc.toml lists the line by its layout, so every
+bench of the converter simulates the line and the mirror from their
+extractions (the line bias and elements inside the flat extracted line),
+with the estimated wires between line and bank. Each line below is a
+`signoff sim` at the commit named; "extracted" means the line and the
+mirror.
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| 219fc81 cells, line listed by its layout (work before 0ba75f3) | linearity, extracted | tt_027C_1v80 | lsb_100_ps 122.72, lsb_200_ps 251.31, ratio 2.0478, dnl 0.0207 / 0.0114; offsets -198.0 / -199.7 ps; 258 s CPU (design note on the line's tap wire load) |
+| 219fc81 cells | scratch copy of benches/line.sp with 1.5 fF on every tap and mid, signoff/tdc.toml library | tt_027C_1v80 | delay_100_ps 122.13, delay_200_ps 251.22 (99.81 and 198.55 without the capacitors) |
+| 0ba75f3 | linearity, extracted | tt, ss, ff | lsb_100_ps 95.379 / 115.34 / 83.864, lsb_200_ps 187.67 / 219.34 / 175.72, lsb_ratio 1.9676 / 1.9017 / 2.0952, dnl tt 0.0248 / 0.0213, ss 0.0137 / 0.0066, ff 0.0239 / 0.0165; offsets at tt -198.0 / -199.7 ps; 415 to 540 s CPU a run |
+| 0ba75f3 | `signoff sim` of signoff/tdc_line.toml's line bench (scratch copy with the [spice] init lines that signoff already writes) | tt, ss, ff | extracted line alone with the wire estimate: delay_100_ps 94.92 / 114.66 / 83.564, delay_200_ps 187.58 / 219.13 / 175.09 |
+| 6904a3f (line bias centred over the row) | `signoff run signoff/tdc_line.toml` | tt, ss, ff | SIGNOFF PASS: drc, lvs, pex (wiring 1019.6 fF), fault line_contact caught; line.delay_100_ps 94.906 / 114.648 / 83.551, delay_200_ps 187.542 / 219.085 / 175.055 |
+| 0ba75f3 | `make crossings`, extracted line, mirror schematic | ff_070C_1v70_rchigh | lsb_100_ps 108.26, lsb_200_ps 231.84, lsb_ratio 2.1415, dnl 0.0217 / 0.0103 |
+| 0ba75f3 | `make crossings`, extracted line, mirror schematic | ss_000C_1v70_rclow | lsb_100_ps 101.81, lsb_200_ps 174.53, lsb_ratio 1.7143, dnl 0.0181 / 0.0136 |
+| 0ba75f3 | reference (scratch copy of corners/offline.toml with the corners of signoff/tdc.toml added), line bias from its schematic | tt, ss, ff, ss_000C_1v70_rclow, ff_070C_1v70_rchigh | iref_ratio 2.1596 / 2.1581 / 2.1688 / 2.1604 / 2.1731; line_ratio 2.6437 to 2.6876, 2.6611 to 2.684, 2.6518 to 2.6941, 2.6669 to 2.6877, 2.6579 to 2.7004; replica current 30.58 / 29.07 / 32.10 / 39.29 / 23.21 uA on RANGE low; least line bias headroom 128.8 / 61.6 / 89.8 / 20.9 / 34.1 mV |
+| 0ba75f3 | convert, extracted | tt_027C_1v80 | code_errors 0, power-up slot included; 707 s CPU |
+| 0ba75f3 | `make edges` (offline, extracted line, double-tail flip-flops) | tt_027C_1v80 | no figures: the bench's own check stopped it at batch 8 (RANGE low), STOP placement error spread 834.48 ps against its 0.5 ps bound; not investigated in this run; 19.4 min CPU |
+| 0ba75f3 | convert, extracted | ss_000C_1v70, ff_070C_1v90 | code_errors 0 at both, power-up slot included |
+| 0ba75f3 | supply, extracted | tt_027C_1v80 | lsb_100_ps 100.24 / 94.883 / 90.82 at 1.7 / 1.8 / 1.9 V, shift 9.925 %; lsb_200_ps 193.87 / 187.31 / 182.77, shift 5.922 % |
+| 0ba75f3 | loop (line bias loops from the line's own cells, see benches/loop.sp) | tt, ss, ff | gain_peak 0.0783 to 0.0792, 0.0699 to 0.0704, 0.093 to 0.0931; phase_margin_deg 90.35 to 90.72, 89.99 to 90.85, 91.14 to 91.29; linebias_margin_deg 54.6, 55.12, 60.54 |
+| 0ba75f3 | startup, extracted | tt, ss, ff | settle_us with the 1 us ramp at most 1.2466 / 1.688 / 0.87861; 0 with the 100 us ramp |
+| 0ba75f3 | rate, extracted | tt_027C_1v80 | code_errors 0, power_uw 262.66 |
+| 0ba75f3 | `signoff sim signoff/tdc.toml linearity --corner ss_000C_1v70 --samples 30 -j 5`, extracted | ss_000C_1v70, nominal and 30 seeds | mismatch 1 (30 of 30 good); lsb_100_ps 103.38 to 153.29 (mean 116.53, sigma 12.2), lsb_200_ps 156.92 to 403.70 (mean 219.54, sigma 59.7), lsb_ratio 1.518 to 2.634; dnl_100_lsb 0.047 to 0.173, dnl_200_lsb 0.064 to 0.346; offset spread within a seed 1.3 to 7.2 ps; 400.6 CPU-min for the 31 runs, 88 min wall (five at once beside other runs) |

@@ -9,11 +9,16 @@ With the replica line bias, RANGE high doubles R in the reference and adds switc
 | 6 of 22 diode units switched (supply bench at 1.8 V) | 2.19 | | |
 | 4 of 20 switched, commit 017a0d4 | 2.0243 | 1.9765 | 2.1938 |
 | 4 of 20, both switches of the element doubled (scratch cells) | 2.1879 | 2.1543 | 2.3932 |
+| 4 of 20, drawn line extracted, 3 I_REF a starving unit, XR2 l=71.5 (commit 0ba75f3) | 1.9676 | 1.9017 | 2.0952 |
 
 ## 2. Cause
 
 Each element delay is an unstarved part a and a starved part B that scales with 1/I, so the ratio is 1 + (r - 1)·B/(a + B). With r near 2.55 the runs above put B/(a + B) at 0.63 at ss, 0.66 at tt and 0.76 at ff: the unstarved part shrinks at the fast corner, where the replica bias holds the starving current while the switches get faster. The spread of 0.217 between ss and ff is larger than the 0.2 window, so no unit count of the share meets the row at every corner. Larger switches raise the starved share everywhere but widen the spread.
 
-## 3. Status
+## 3. Fourth attempt
 
-Open. The row stands in signoff/pending with the figures of the second attempt, the best of the three. A share that is itself corner-dependent in the opposite sense (larger at ss than at ff), or an element whose unstarved part tracks its starved part, is the next step.
+Raising the line current by half (design note on the line's tap wire load) lowered the starved share to 0.55 at ss, 0.59 at tt and 0.66 at ff (line bench, extracted line), a spread of 0.11. The window then allows a line current ratio r with r - 1 between 0.9/0.55 and 1.1/0.66, that is 1.64 to 1.67. RANGE high now also lengthens R by 12 % more than it doubles it (XR2 l=71.5 against XR1 l=64), which puts r at 2.63 to 2.68. The linearity bench, with the line and mirror extracted, gives 1.9676, 1.9017 and 2.0952: inside the window at all three corners, by 0.0017 at ss and 0.0048 at ff. The 0.02 of spare on each side that the issue asks for would need a spread of the starved share under 0.096; the design does not reach it.
+
+## 4. Status
+
+Met at the three corners since the fourth attempt, without the asked spare of 0.02. A share that is itself corner-dependent in the opposite sense (larger at ss than at ff), or an element whose unstarved part tracks its starved part, would give the spare. The crossings of corners/offline.toml are in doc/runs.md.
