@@ -124,15 +124,14 @@ code edge is part of every code and is not trimmed.
 4. Characteristics
 ==================
 
-The table below gives the specification's rows. Run X is ``signoff sim
-signoff/tdc.toml BENCH --samples 0`` at each corner at commit 0ba75f3,
-where the converter's benches simulate the drawn line and the drawn mirror
-from their extractions, with the estimated wires from the line to the bank
-and the schematics of the other blocks. Run L is ``signoff run
-signoff/tdc_line.toml`` at commit 6904a3f (the line bias centred over the
-row), the drawn line alone, extracted. doc/runs.md, section 3,
-holds every run with its figures. Rows marked open stand in the project's
-pending list.
+The table below gives the specification's rows. Run X is the whole
+``.ci/run`` on a clean clone of commit f1db12c, where the converter's
+benches simulate the drawn line and the drawn mirror from their
+extractions, with the estimated wires from the line to the bank and the
+schematics of the other blocks. Run L is ``signoff run
+signoff/tdc_line.toml`` in the same run, the drawn line alone, extracted.
+doc/runs.md, section 3, holds every run with its figures. Rows marked open
+stand in the project's pending list.
 
 .. list-table::
    :header-rows: 1
@@ -146,35 +145,35 @@ pending list.
      - Run
    * - lsb_100
      - 70 to 130 ps
-     - 95.379 ps
-     - 115.34 ps
-     - 83.864 ps
+     - 95.251 ps
+     - 115.666 ps
+     - 83.843 ps
      - met, extracted
      - X
    * - lsb_200
      - 140 to 260 ps
-     - 187.67 ps
-     - 219.34 ps
-     - 175.72 ps
+     - 187.785 ps
+     - 219.358 ps
+     - 175.738 ps
      - met, extracted
      - X
    * - lsb_ratio
      - 1.9 to 2.1
-     - 1.9676
-     - 1.9017
-     - 2.0952
-     - met, extracted
+     - 1.9715
+     - 1.8965
+     - 2.096
+     - open at ss, extracted
      - X
    * - dnl_100 / dnl_200
      - at most 0.5 LSB, typical
-     - 0.0248 / 0.0213 LSB
-     - 0.0137 / 0.0066 LSB
-     - 0.0239 / 0.0165 LSB
+     - 0.0161 / 0.0152 LSB
+     - 0.0124 / 0.0068 LSB
+     - 0.0244 / 0.0170 LSB
      - met, extracted
      - X
    * - supply_100 / supply_200
      - at most 15 %, typical
-     - 9.925 / 5.922 %
+     - 9.926 / 5.922 %
      -
      -
      - met, extracted
@@ -202,7 +201,7 @@ pending list.
      - X
    * - conversion_rate / power at 10 MS/s
      - 0 wrong codes / at most 300 uW, typical
-     - 0 / 262.66 uW
+     - 0 / 262.65 uW
      -
      -
      - met, extracted
@@ -224,32 +223,36 @@ there, outside 1.9 to 2.1.
 5. Spread between dies
 ======================
 
-The LSB is untrimmed. Over the 30 mismatch seeds at ss_000C_1v70
-(``signoff sim signoff/tdc.toml linearity --corner ss_000C_1v70 --samples
-30`` at commit 0ba75f3, drawn line and mirror extracted), LSB_100 ran from
-103.38 to 153.29 ps (mean 116.53 ps, sigma 12.2 ps, 10.5 %) and LSB_200
-from 156.92 to 403.70 ps (mean 219.54 ps, sigma 59.7 ps, 27 %), around the
-nominal 115.34 and 219.34 ps; the ratio between the ranges ran from 1.518
-to 2.634 (sigma 0.28). All 30 seeds were monotonic on both ranges, with a
-worst DNL of 0.173 LSB (RANGE low) and 0.346 LSB (RANGE high); mean DNL
-0.082 and 0.151 LSB. The spread is set by the two replica starving units
-of the line bias (nfet_01v8 W=0.42 L=0.15 and pfet_01v8 W=0.84 L=0.15),
-whose threshold error moves every element of the line together, and more
-so on RANGE high, where the units run at a lower overdrive. The mirror and
-line bias chain add 1.2 to 1.8 % and I_REF 2.1 to 2.5 % (reference bench,
-20 seeds, commit 40a7a7a, before the line current was raised). The flip-flop
-offsets within one seed spread by 1.3 to 7.2 ps (sigma). The resistor trim
-code, which follows later, is the remedy for the LSB; it trims one range
-at a time.
+The LSB is untrimmed. Over the 30 mismatch seeds at ss_000C_1v70 of run X
+(whole ``.ci/run`` at commit f1db12c, drawn line and mirror extracted),
+LSB_100 ran from 100.34 to 202.33 ps (mean 122.38 ps, sigma 19.7 ps, 16 %)
+and LSB_200 from 142.83 to 710.43 ps (mean 252.49 ps, sigma 107.9 ps,
+43 %), around the nominal 115.67 and 219.36 ps; the ratio between the
+ranges ran from 1.42 to 3.51. All 30 seeds were monotonic on both ranges,
+with a worst DNL of 0.191 LSB (RANGE low) and 0.522 LSB (RANGE high). An
+earlier draw of 30 seeds (``signoff sim signoff/tdc.toml linearity --corner
+ss_000C_1v70 --samples 30`` at commit 0ba75f3, whose extraction orders the
+devices differently, so that each seed is another die) gave LSB_100 sigma
+10.5 % and LSB_200 sigma 27 %, worst DNL 0.173 and 0.346 LSB; the two
+draws together show how far 30 seeds are from a settled sigma. The spread
+is set by the two replica starving units of the line bias (nfet_01v8
+W=0.42 L=0.15 and pfet_01v8 W=0.84 L=0.15), whose threshold error moves
+every element of the line together, and more so on RANGE high, where the
+units run at a lower overdrive. The mirror and line bias chain add 1.2 to
+1.8 % and I_REF 2.1 to 2.5 % (reference bench, 20 seeds, commit 40a7a7a,
+before the line current was raised). The flip-flop offsets within one seed
+spread by 1.5 to 7.0 ps (sigma). The resistor trim code, which follows
+later, is the remedy for the LSB.
 
 6. Limits of the design
 =======================
 
 The LSB is untrimmed, and its spread between dies (section 5) waits for the
-resistor trim code. The range ratio holds its window at the three corners
-by 0.0017 (ss) and 0.0048 (ff) only, and leaves it at the corner crossings:
-the starved share of the element delay moves from 0.55 to 0.66 over the
-corners. The line is sized for the estimated 15 um of wire from each tap to
+resistor trim code. The range ratio spreads over 0.1995 of its 0.2 window
+between ss and ff, so it falls either side of the limit with each
+extraction (1.8965 at ss in run X, 1.9017 with the layout of commit
+0ba75f3), and leaves the window at the corner crossings: the starved share
+of the element delay moves from 0.55 to 0.66 over the corners. The line is sized for the estimated 15 um of wire from each tap to
 its flip-flop (1.5 fF); a tap node holds only a few fF of its own, so each
 fF of wire there lengthens the LSB by about 15 %, and the bank's layout
 must keep to the estimate. The bank, the arm latch and the reference are

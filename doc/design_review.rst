@@ -245,14 +245,15 @@ finding below is entered with the run that covers it.
 Rows still open stand in the project's pending list with their figures and
 reasons. The runs are named in doc/runs.md.
 
-- lsb_ratio is met at the three corners with the drawn line extracted
-  (1.9676, 1.9017 and 2.0952, commit 0ba75f3), but without the 0.02 of
-  spare on each side: the starved share of the element delay spreads from
-  0.55 to 0.66, and the spare would need a spread under 0.096 (design note
-  on the range ratio spread). It misses at both crossings (2.1415 and
-  1.7143), which are run outside CI.
-- The whole .ci/run takes over an hour against the 30-minute aim; the
-  33 linearity runs of the mismatch row set it.
+- lsb_ratio: 1.9715 / 1.8965 / 2.096 at tt / ss / ff in the whole .ci/run
+  at commit f1db12c (drawn line and mirror extracted), open at ss; 1.9676 /
+  1.9017 / 2.0952 with the layout of commit 0ba75f3. The starved share of
+  the element delay spreads from 0.55 to 0.66, which fills the 0.2 window,
+  and the offset search moves the ratio by about 0.005 between
+  extractions (design note on the range ratio spread, four attempts). It
+  misses at both crossings (2.1415 and 1.7143), which are run outside CI.
+- The whole .ci/run takes 74 minutes (commit f1db12c, six jobs on 8 cores)
+  against the 30-minute aim; the 33 linearity runs set it.
 - R3: the bisected edges are not shown with the final cells (finding R3 above).
 - model_100, model_200, logic_bench, logic_reset, flow_setup, flow_hold
   and flow_route, and the faults fault_range_wrong_unit and

@@ -38,32 +38,30 @@ the plan are kept in doc/design_review.rst.
 ## 2. Results
 
 The table gives the specification's rows with the run behind each figure,
-as listed in doc/runs.md, section 3. Run X is `signoff sim signoff/tdc.toml
-BENCH --samples 0` at each corner at commit 0ba75f3, where the converter's
-benches simulate the drawn line and the drawn mirror from their
-extractions, with the estimated wires between the line and the bank and the
-other blocks' schematics. Run L is `signoff run signoff/tdc_line.toml` at
-commit 6904a3f (the line bias centred over the row), the drawn line alone,
-extracted. Rows marked open stand
-in signoff/pending with their reason. A stretch row is printed and gates
-nothing.
+as listed in doc/runs.md, section 3. Run X is the whole `.ci/run` on a clean
+clone of commit f1db12c, where the converter's benches simulate the drawn
+line and the drawn mirror from their extractions, with the estimated wires
+between the line and the bank and the other blocks' schematics. Run L is
+`signoff run signoff/tdc_line.toml` in the same run, the drawn line alone,
+extracted. Rows marked open stand in signoff/pending with their reason. A
+stretch row is printed and gates nothing.
 
 | Row | Limit | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 | Status | Run |
 |---|---|---|---|---|---|---|
-| lsb_100 | 70 to 130 ps | 95.379 ps | 115.34 ps | 83.864 ps | met, extracted | X |
-| lsb_200 | 140 to 260 ps | 187.67 ps | 219.34 ps | 175.72 ps | met, extracted | X |
-| lsb_ratio | 1.9 to 2.1 | 1.9676 | 1.9017 | 2.0952 | met, extracted (0.0017 and 0.0048 to spare) | X |
-| lsb_100_tight (stretch) | 85 to 115 ps | 95.379 ps | 115.34 ps | 83.864 ps | stretch | X |
-| lsb_200_tight (stretch) | 170 to 230 ps | 187.67 ps | 219.34 ps | 175.72 ps | stretch | X |
-| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0248 / 0.0213 LSB | | | met, extracted | X |
+| lsb_100 | 70 to 130 ps | 95.251 ps | 115.666 ps | 83.843 ps | met, extracted | X |
+| lsb_200 | 140 to 260 ps | 187.785 ps | 219.358 ps | 175.738 ps | met, extracted | X |
+| lsb_ratio | 1.9 to 2.1 | 1.9715 | 1.8965 | 2.096 | open at ss, extracted | X |
+| lsb_100_tight (stretch) | 85 to 115 ps | 95.251 ps | 115.666 ps | 83.843 ps | stretch | X |
+| lsb_200_tight (stretch) | 170 to 230 ps | 187.785 ps | 219.358 ps | 175.738 ps | stretch | X |
+| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0161 / 0.0152 LSB | | | met, extracted | X |
 | conversion | 0 wrong codes | 0 | 0 | 0 | met, extracted | X |
-| conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 262.66 uW | | | met, extracted | X |
+| conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 262.65 uW | | | met, extracted | X |
 | line delay, drawn line alone | 70 to 130 ps / 140 to 260 ps | 94.906 / 187.542 ps | 114.648 / 219.085 ps | 83.551 / 175.055 ps | met, extracted | L |
 
 The rows supply, startup, bias_loop, bias_margin and linebias_margin are
 given with their runs in doc/runs.md, section 3. The mismatch row is met: 30
-of 30 seeds at ss_000C_1v70 monotonic on both ranges, worst DNL 0.173 /
-0.346 LSB (run X with 30 seeds). The model, logic and flow rows are not built yet
+of 30 seeds at ss_000C_1v70 monotonic on both ranges, worst DNL 0.191 /
+0.522 LSB (run X). The model, logic and flow rows are not built yet
 and stand in signoff/pending. Only a `signoff run` that ends in SIGNOFF
 PASS is signed off; the converter stands at SIGNOFF OPEN.
 

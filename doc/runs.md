@@ -95,3 +95,7 @@ mirror.
 | 0ba75f3 | startup, extracted | tt, ss, ff | settle_us with the 1 us ramp at most 1.2466 / 1.688 / 0.87861; 0 with the 100 us ramp |
 | 0ba75f3 | rate, extracted | tt_027C_1v80 | code_errors 0, power_uw 262.66 |
 | 0ba75f3 | `signoff sim signoff/tdc.toml linearity --corner ss_000C_1v70 --samples 30 -j 5`, extracted | ss_000C_1v70, nominal and 30 seeds | mismatch 1 (30 of 30 good); lsb_100_ps 103.38 to 153.29 (mean 116.53, sigma 12.2), lsb_200_ps 156.92 to 403.70 (mean 219.54, sigma 59.7), lsb_ratio 1.518 to 2.634; dnl_100_lsb 0.047 to 0.173, dnl_200_lsb 0.064 to 0.346; offset spread within a seed 1.3 to 7.2 ps; 400.6 CPU-min for the 31 runs, 88 min wall (five at once beside other runs) |
+| f1db12c | whole .ci/run on a clean clone, CI=true, empty HOME, six signoff jobs | all rows | 74 min 2 s wall, 426.8 CPU-min; make test 141 passed; signoff/tdc.toml FAIL on lsb_ratio alone (1.8965 at ss, not then in the pending list; now open there), every other row met or open as listed; signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS |
+| f1db12c | linearity in that run, extracted | tt, ss, ff | lsb_100_ps 95.251 / 115.666 / 83.843, lsb_200_ps 187.785 / 219.358 / 175.738, lsb_ratio 1.9715 / 1.8965 / 2.096, dnl tt 0.0161 / 0.0152, ss 0.0124 / 0.0068, ff 0.0244 / 0.0170 |
+| f1db12c | mismatch in that run, extracted | ss_000C_1v70, 30 seeds | mismatch 1 (30 of 30 good); lsb_100_ps 100.34 to 202.33 (mean 122.38, sigma 19.7), lsb_200_ps 142.83 to 710.43 (mean 252.49, sigma 107.9), ratio 1.42 to 3.51; dnl_100 0.041 to 0.191, dnl_200 0.048 to 0.522; offset spread within a seed 1.5 to 7.0 ps |
+| f1db12c | other rows in that run | tt, ss, ff | supply 9.926 / 5.922 %; startup at most 1.2467 / 1.6886 / 0.8787 us; bias_loop at most 0.0931, bias_margin at least 89.99 deg, linebias_margin 54.6 / 55.12 / 60.54 deg; conversion 0 at each corner; conversion_rate 0, power 262.65 uW; tdc_line line_delay_100 94.906 / 114.648 / 83.551 ps, line_delay_200 187.542 / 219.085 / 175.055 ps |

@@ -10,6 +10,7 @@ With the replica line bias, RANGE high doubles R in the reference and adds switc
 | 4 of 20 switched, commit 017a0d4 | 2.0243 | 1.9765 | 2.1938 |
 | 4 of 20, both switches of the element doubled (scratch cells) | 2.1879 | 2.1543 | 2.3932 |
 | 4 of 20, drawn line extracted, 3 I_REF a starving unit, XR2 l=71.5 (commit 0ba75f3) | 1.9676 | 1.9017 | 2.0952 |
+| the same cells, line bias centred over the row (whole .ci/run, commit f1db12c) | 1.9715 | 1.8965 | 2.096 |
 
 ## 2. Cause
 
@@ -21,4 +22,4 @@ Raising the line current by half (design note on the line's tap wire load) lower
 
 ## 4. Status
 
-Met at the three corners since the fourth attempt, without the asked spare of 0.02. A share that is itself corner-dependent in the opposite sense (larger at ss than at ff), or an element whose unstarved part tracks its starved part, would give the spare. The crossings of corners/offline.toml are in doc/runs.md.
+Open. The whole .ci/run at commit f1db12c, whose only change to the circuit is the line bias moved to the middle of the row, read 1.8965 at ss: the ratio moves by about 0.005 from one extraction to the next, through the flip-flop offsets that the search finds to 1 ps at the ends of the span, and a corner spread of 0.1995 leaves no room for that. The row stands in signoff/pending with the whole run's figures. A share that is itself corner-dependent in the opposite sense (larger at ss than at ff), or an element whose unstarved part tracks its starved part, is the next step. The crossings of corners/offline.toml are in doc/runs.md.
