@@ -99,3 +99,4 @@ mirror.
 | f1db12c | linearity in that run, extracted | tt, ss, ff | lsb_100_ps 95.251 / 115.666 / 83.843, lsb_200_ps 187.785 / 219.358 / 175.738, lsb_ratio 1.9715 / 1.8965 / 2.096, dnl tt 0.0161 / 0.0152, ss 0.0124 / 0.0068, ff 0.0244 / 0.0170 |
 | f1db12c | mismatch in that run, extracted | ss_000C_1v70, 30 seeds | mismatch 1 (30 of 30 good); lsb_100_ps 100.34 to 202.33 (mean 122.38, sigma 19.7), lsb_200_ps 142.83 to 710.43 (mean 252.49, sigma 107.9), ratio 1.42 to 3.51; dnl_100 0.041 to 0.191, dnl_200 0.048 to 0.522; offset spread within a seed 1.5 to 7.0 ps |
 | f1db12c | other rows in that run | tt, ss, ff | supply 9.926 / 5.922 %; startup at most 1.2467 / 1.6886 / 0.8787 us; bias_loop at most 0.0931, bias_margin at least 89.99 deg, linebias_margin 54.6 / 55.12 / 60.54 deg; conversion 0 at each corner; conversion_rate 0, power 262.65 uW; tdc_line line_delay_100 94.906 / 114.648 / 83.551 ps, line_delay_200 187.542 / 219.085 / 175.055 ps |
+| 85e70f6 | linearity, extracted (check that the whole run's value repeats) | ss_000C_1v70 | lsb_100_ps 115.67, lsb_200_ps 219.36, lsb_ratio 1.8965 (as in the whole run), dnl 0.0124 / 0.0068; 7 min 33 s wall alone |
