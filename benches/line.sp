@@ -13,6 +13,7 @@ delay line alone, element delay on both ranges
 .include $ROOT/cells/tdc_saff.sp
 .include $ROOT/cells/tdc_bank.sp
 .include $ROOT/cells/tdc_line.sp
+.include $ROOT/cells/tdc_core.sp
 
 .param range = 0
 
@@ -43,44 +44,13 @@ xbank vdd 0 stop
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + tdc_bank
 
-* The wires from the line to the bank, which the line does not draw: the
-* same estimate as in tdc_core (15 um of metal at about 0.1 fF/um on every
-* tap and mid). A tap node holds only a few fF of its own, so these 1.5 fF
+* The wires from the line to the bank, which the line does not draw, as
+* tdc_core carries them. A tap node holds only a few fF of its own, so these
 * lengthen the element delay by about a fifth.
-cw_mid0  mid0  0 1.5f
-cw_tap0  tap0  0 1.5f
-cw_mid1  mid1  0 1.5f
-cw_tap1  tap1  0 1.5f
-cw_mid2  mid2  0 1.5f
-cw_tap2  tap2  0 1.5f
-cw_mid3  mid3  0 1.5f
-cw_tap3  tap3  0 1.5f
-cw_mid4  mid4  0 1.5f
-cw_tap4  tap4  0 1.5f
-cw_mid5  mid5  0 1.5f
-cw_tap5  tap5  0 1.5f
-cw_mid6  mid6  0 1.5f
-cw_tap6  tap6  0 1.5f
-cw_mid7  mid7  0 1.5f
-cw_tap7  tap7  0 1.5f
-cw_mid8  mid8  0 1.5f
-cw_tap8  tap8  0 1.5f
-cw_mid9  mid9  0 1.5f
-cw_tap9  tap9  0 1.5f
-cw_mid10 mid10 0 1.5f
-cw_tap10 tap10 0 1.5f
-cw_mid11 mid11 0 1.5f
-cw_tap11 tap11 0 1.5f
-cw_mid12 mid12 0 1.5f
-cw_tap12 tap12 0 1.5f
-cw_mid13 mid13 0 1.5f
-cw_tap13 tap13 0 1.5f
-cw_mid14 mid14 0 1.5f
-cw_tap14 tap14 0 1.5f
-cw_mid15 mid15 0 1.5f
-cw_tap15 tap15 0 1.5f
-cw_mid16 mid16 0 1.5f
-cw_tap16 tap16 0 1.5f
+xwires 0
++ mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tdc_tap_wires
 
 * The arm latch powers up in either state; start it cleared.
 .ic v(xarm.armed)=0 v(xarm.clear)=1

@@ -42,41 +42,10 @@ cw_start START VSS 5f
 cw_stop  STOP  VSS 5f
 cw_range RANGE VSS 3f
 
-cw_mid0  mid0  VSS 1.5f
-cw_mid1  mid1  VSS 1.5f
-cw_mid2  mid2  VSS 1.5f
-cw_mid3  mid3  VSS 1.5f
-cw_mid4  mid4  VSS 1.5f
-cw_mid5  mid5  VSS 1.5f
-cw_mid6  mid6  VSS 1.5f
-cw_mid7  mid7  VSS 1.5f
-cw_mid8  mid8  VSS 1.5f
-cw_mid9  mid9  VSS 1.5f
-cw_mid10 mid10 VSS 1.5f
-cw_mid11 mid11 VSS 1.5f
-cw_mid12 mid12 VSS 1.5f
-cw_mid13 mid13 VSS 1.5f
-cw_mid14 mid14 VSS 1.5f
-cw_mid15 mid15 VSS 1.5f
-cw_mid16 mid16 VSS 1.5f
-
-cw_tap0  tap0  VSS 1.5f
-cw_tap1  tap1  VSS 1.5f
-cw_tap2  tap2  VSS 1.5f
-cw_tap3  tap3  VSS 1.5f
-cw_tap4  tap4  VSS 1.5f
-cw_tap5  tap5  VSS 1.5f
-cw_tap6  tap6  VSS 1.5f
-cw_tap7  tap7  VSS 1.5f
-cw_tap8  tap8  VSS 1.5f
-cw_tap9  tap9  VSS 1.5f
-cw_tap10 tap10 VSS 1.5f
-cw_tap11 tap11 VSS 1.5f
-cw_tap12 tap12 VSS 1.5f
-cw_tap13 tap13 VSS 1.5f
-cw_tap14 tap14 VSS 1.5f
-cw_tap15 tap15 VSS 1.5f
-cw_tap16 tap16 VSS 1.5f
+xwires VSS
++ mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7 mid8 mid9 mid10 mid11 mid12 mid13 mid14 mid15 mid16
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tdc_tap_wires
 
 cw_q1    Q1    VSS 2f
 cw_q2    Q2    VSS 2f
@@ -95,3 +64,47 @@ cw_q14   Q14   VSS 2f
 cw_q15   Q15   VSS 2f
 
 .ends tdc_core
+
+* ----------------------------------------------------------------------------
+* Wires from the line to the bank
+* ----------------------------------------------------------------------------
+* The line draws none of these, so the line's own bench carries them too.
+.subckt tdc_tap_wires VSS
++ MID0 MID1 MID2 MID3 MID4 MID5 MID6 MID7 MID8 MID9 MID10 MID11 MID12 MID13 MID14 MID15 MID16
++ TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16
+cw_mid0  MID0  VSS 1.5f
+cw_mid1  MID1  VSS 1.5f
+cw_mid2  MID2  VSS 1.5f
+cw_mid3  MID3  VSS 1.5f
+cw_mid4  MID4  VSS 1.5f
+cw_mid5  MID5  VSS 1.5f
+cw_mid6  MID6  VSS 1.5f
+cw_mid7  MID7  VSS 1.5f
+cw_mid8  MID8  VSS 1.5f
+cw_mid9  MID9  VSS 1.5f
+cw_mid10 MID10 VSS 1.5f
+cw_mid11 MID11 VSS 1.5f
+cw_mid12 MID12 VSS 1.5f
+cw_mid13 MID13 VSS 1.5f
+cw_mid14 MID14 VSS 1.5f
+cw_mid15 MID15 VSS 1.5f
+cw_mid16 MID16 VSS 1.5f
+
+cw_tap0  TAP0  VSS 1.5f
+cw_tap1  TAP1  VSS 1.5f
+cw_tap2  TAP2  VSS 1.5f
+cw_tap3  TAP3  VSS 1.5f
+cw_tap4  TAP4  VSS 1.5f
+cw_tap5  TAP5  VSS 1.5f
+cw_tap6  TAP6  VSS 1.5f
+cw_tap7  TAP7  VSS 1.5f
+cw_tap8  TAP8  VSS 1.5f
+cw_tap9  TAP9  VSS 1.5f
+cw_tap10 TAP10 VSS 1.5f
+cw_tap11 TAP11 VSS 1.5f
+cw_tap12 TAP12 VSS 1.5f
+cw_tap13 TAP13 VSS 1.5f
+cw_tap14 TAP14 VSS 1.5f
+cw_tap15 TAP15 VSS 1.5f
+cw_tap16 TAP16 VSS 1.5f
+.ends tdc_tap_wires
