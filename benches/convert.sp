@@ -208,6 +208,10 @@ cc2 c2 0 20f
 cc3 c3 0 20f
 
 
+* KLU solves the extracted circuit's matrix several times faster than
+* ngspice's default solver.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -145,10 +145,17 @@ cc2 c2 0 20f
 cc3 c3 0 20f
 
 
-* The replica loops of the line bias give ngspice's operating point more
-* than one answer under mismatch; these hints hold it at the working one.
+* The reference and the replica loops of the line bias each have more than
+* one operating point; these hints hold ngspice at the working ones (the
+* reference near its typical-corner values, which scale with the supply).
+.nodeset v(xcore.iref)={0.44*vdd} v(xcore.vbp)={vdd-0.75} v(xcore.run)={vdd}
+.nodeset v(xcore.xref.pgate)={vdd-0.7} v(xcore.xref.ngate)={0.78*vdd} v(xcore.xref.xcore.vres)={0.37*vdd}
 .nodeset v(xcore.xline.xb_drainn)={vdd/2} v(xcore.xline.xb_drainp)={vdd/2}
 .nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
+
+* KLU solves the extracted circuit's matrix several times faster than
+* ngspice's default solver.
+.options klu
 
 .control
 set num_threads=1

@@ -50,10 +50,17 @@ cq15 q15 0 2f
 * resetting when START comes, so the latch starts cleared.
 .ic v(xcore.xarm.armed)=0 v(xcore.xarm.clear)=1
 
-* The replica loops of the line bias give ngspice's operating point more
-* than one answer under mismatch; these hints hold it at the working one.
+* The reference and the replica loops of the line bias each have more than
+* one operating point; these hints hold ngspice at the working ones (the
+* reference near its typical-corner values, which scale with the supply).
+.nodeset v(xcore.iref)={0.44*vdd} v(xcore.vbp)={vdd-0.75} v(xcore.run)={vdd}
+.nodeset v(xcore.xref.pgate)={vdd-0.7} v(xcore.xref.ngate)={0.78*vdd} v(xcore.xref.xcore.vres)={0.37*vdd}
 .nodeset v(xcore.xline.xb_drainn)={vdd/2} v(xcore.xline.xb_drainp)={vdd/2}
 .nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
+
+* KLU solves the extracted circuit's matrix several times faster than
+* ngspice's default solver.
+.options klu
 
 .control
 set num_threads=1
@@ -61,7 +68,8 @@ set wr_singlescale
 set wr_vecnames
 save v(xcore.tap1) v(xcore.mid1) v(xcore.tap2) v(xcore.mid2) v(xcore.tap3) v(xcore.mid3) v(xcore.tap4) v(xcore.mid4) v(xcore.tap5) v(xcore.mid5) v(xcore.tap6) v(xcore.mid6) v(xcore.tap7) v(xcore.mid7) v(xcore.tap8) v(xcore.mid8) v(xcore.tap9) v(xcore.mid9) v(xcore.tap10) v(xcore.mid10) v(xcore.tap11) v(xcore.mid11) v(xcore.tap12) v(xcore.mid12) v(xcore.tap13) v(xcore.mid13) v(xcore.tap14) v(xcore.mid14) v(xcore.tap15) v(xcore.mid15)
 
-* one transient for each supply and range
+* one transient for each supply and range; a 5 ps ceiling on the step
+* holds the tap crossings to about 0.05 ps of a 2 ps ceiling's
 foreach supply 1.7 1.8 1.9
   foreach level 0 1
     alter vdd dc = $supply
@@ -69,7 +77,7 @@ foreach supply 1.7 1.8 1.9
     alter vrng dc = $&high
     alter @vstp[pwl] = [ 0 0 0.5n 0 0.55n $supply 1.5n $supply 1.55n 0 ]
     alter @vsta[pulse] = [ 0 $supply 3n 50p 50p 20n 100n ]
-    tran 1p 8n
+    tran 5p 8n
     wrdata supply-{$supply}-{$level}.txt v(xcore.tap1) v(xcore.mid1) v(xcore.tap2) v(xcore.mid2) v(xcore.tap3) v(xcore.mid3) v(xcore.tap4) v(xcore.mid4) v(xcore.tap5) v(xcore.mid5) v(xcore.tap6) v(xcore.mid6) v(xcore.tap7) v(xcore.mid7) v(xcore.tap8) v(xcore.mid8) v(xcore.tap9) v(xcore.mid9) v(xcore.tap10) v(xcore.mid10) v(xcore.tap11) v(xcore.mid11) v(xcore.tap12) v(xcore.mid12) v(xcore.tap13) v(xcore.mid13) v(xcore.tap14) v(xcore.mid14) v(xcore.tap15) v(xcore.mid15)
     destroy all
   end

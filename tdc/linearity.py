@@ -16,6 +16,27 @@ class LinearityError(ValueError):
 
 
 # ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+def check_bias(waves, vdd, vbn, vbp, margin=0.3):
+    """Fail unless the mirror's outputs at time zero are those of a working
+    operating point: VBN above ground and VBP below the supply each by more
+    than margin (V), and neither within margin of the other rail. In the
+    zero-current state that a failed operating point leaves, VBN sits a few
+    tenths of a volt above ground."""
+    for name in (vbn, vbp):
+        if name.lower() not in waves:
+            raise LinearityError(f"no column '{name}'")
+    n = waves[vbn.lower()][0]
+    p = vdd - waves[vbp.lower()][0]
+    if not (margin < n < vdd - margin and margin < p < vdd - margin):
+        raise LinearityError(
+            f"bias at time zero is off ({vbn} {n:.3f} V, {vbp} {vdd - p:.3f} V), "
+            "the operating point probably failed")
+
+
+# ----------------------------------------------------------------------------
 # Crossings of the line
 # ----------------------------------------------------------------------------
 

@@ -225,3 +225,42 @@ def test_search_offset_missing_column():
     del waves["rq1"]
     with pytest.raises(LinearityError):
         linearity.search_offsets(waves, 1.8, count=1)
+
+
+# ----------------------------------------------------------------------------
+# Operating point at time zero
+# ----------------------------------------------------------------------------
+
+def bias_waves(vbn, vbp):
+    return {"time": np.array([0.0, 1e-9]), "vbnr": np.array([vbn, vbn]), "vbpr": np.array([vbp, vbp])}
+
+
+def test_check_bias_passes_the_working_point():
+    # typical corner: VBN 0.758 V, VBP 1.110 V at 1.8 V
+    linearity.check_bias(bias_waves(0.758, 1.110), 1.8, "vbnr", "vbpr")
+
+
+@pytest.mark.parametrize("vbn, vbp", [
+    (0.164, 0.576),     # the zero-current state of a failed operating point
+    (0.164, 1.110),     # VBN low alone
+    (0.758, 1.650),     # VBP at the supply alone
+    (1.600, 1.110),     # VBN at the supply
+    (0.758, 0.100),     # VBP at ground
+])
+def test_check_bias_fails_off_the_working_point(vbn, vbp):
+    with pytest.raises(LinearityError, match="operating point"):
+        linearity.check_bias(bias_waves(vbn, vbp), 1.8, "vbnr", "vbpr")
+
+
+def test_check_bias_reads_time_zero_only():
+    waves = bias_waves(0.758, 1.110)
+    waves["vbnr"] = np.array([0.164, 0.758])
+    with pytest.raises(LinearityError):
+        linearity.check_bias(waves, 1.8, "vbnr", "vbpr")
+
+
+def test_check_bias_missing_column():
+    waves = bias_waves(0.758, 1.110)
+    del waves["vbpr"]
+    with pytest.raises(LinearityError, match="vbpr"):
+        linearity.check_bias(waves, 1.8, "vbnr", "vbpr")

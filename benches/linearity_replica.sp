@@ -1,14 +1,15 @@
-tdc linearity, code edges from tap crossings and flip-flop time offsets
+tdc linearity, part 2: flip-flop time offsets on a replica
 * ============================================================================
-* linearity.sp    code edges from tap crossings and flip-flop offsets
+* linearity_replica.sp    flip-flop time offsets by a search on a replica
 * ============================================================================
+* The second of the two decks of the linearity bench (benches/linearity.py
+* runs them). Each flip-flop's time offset from the TAP/MID crossing that it
+* samples, found on a replica built from the converter's own cells.
 
 .include $ROOT/cells/tdc_reference.sp
-.include $ROOT/cells/tdc_line.sp
 .include $ROOT/cells/tdc_bank.sp
-.include $ROOT/cells/tdc_core.sp
-* The replica below is built from the line's own cells, which the drawn
-* line holds flat.
+* The replica's line elements and line bias are the line's own cells, which
+* the drawn line holds flat.
 .include $ROOT/cells/tdc_linebias.sp
 .include $ROOT/cells/tdc_delay.sp
 
@@ -17,30 +18,18 @@ tdc linearity, code edges from tap crossings and flip-flop time offsets
 * ============================================================================
 .param range = 0
 
+* KLU solves the matrix several times faster than ngspice's default solver.
 * Tight truncation control keeps the active edges finely stepped while the
 * idle stretches take 50 ps steps.
-.options trtol=1
+.options klu trtol=1
 
 * ============================================================================
-* Converter
+* Supply
 * ============================================================================
-* STOP stays low, so the line runs once through and the bank stays in reset.
 VDD    vdd     0 {vdd}
 VSS    vss     0 0
-
-VSTART start_s 0 PULSE(0 {vdd} 0.2n 50p 50p 100n 200n)
-RSTART start_s start 50
-VSTOP  stop_s  0 0
-RSTOP  stop_s  stop  50
 VRANGE range_s 0 {range*vdd}
 RRANGE range_s range 50
-
-XCORE vdd vss start stop range
-+ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc_core
-
-* The arm latch has two stable states at the operating point. Start it
-* cleared, as the power-on clear leaves it.
-.ic v(xcore.xarm.armed)=0 v(xcore.xarm.clear)=1
 
 * ============================================================================
 * Flip-flop offset replica
@@ -49,7 +38,7 @@ XCORE vdd vss start stop range
 * bias, and fifteen channels, each a launch source, a pre-element, the
 * element that flip-flop k samples and a load element. Under mismatch the
 * replica's offsets are a fair sample of a converter's, not the offsets of
-* the converter above.
+* the converter of the first deck.
 XRREF vdd vss range irefr runr tdc_reference
 XRMIR vdd vss range irefr vbnr vbpr tdc_mirror
 XRLB  vdd vss vbnr vbpr vbnlr vbplr tdc_linebias
@@ -171,8 +160,7 @@ XRB vdd vss clk
 * ============================================================================
 * Runs
 * ============================================================================
-* One transient a range. The line's crossings come from its first
-* nanoseconds. Each replica period launches every channel once and clocks
+* One transient a range. Each replica period launches every channel once and clocks
 * the replica bank once. The first period launches every channel at the same
 * lead and measures its propagation from launch to its TAP/MID crossing; the
 * second probes each channel at that propagation plus the expected offset,
@@ -182,17 +170,18 @@ XRB vdd vss clk
 * read 0, and the step halves: eight steps from 128 ps end at 1 ps, and
 * reach 255 ps either side of the expected offset. Each period's decision is
 * read 1.2 ns after its clock, before the earliest next launch.
-* The replica loops of the line bias give ngspice's operating point more
-* than one answer under mismatch; these hints hold it at the working one.
-.nodeset v(xcore.xline.xb_drainn)={vdd/2} v(xcore.xline.xb_drainp)={vdd/2}
-.nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
+* The reference and the replica loops of the line bias each have more than
+* one operating point; these hints hold ngspice at the working ones (the
+* reference near its typical-corner values, which scale with the supply).
+.nodeset v(irefr)={0.44*vdd} v(vbpr)={vdd-0.75} v(runr)={vdd}
+.nodeset v(xrref.pgate)={vdd-0.7} v(xrref.ngate)={0.78*vdd} v(xrref.xcore.vres)={0.37*vdd}
 .nodeset v(xrlb.drainn)={vdd/2} v(xrlb.drainp)={vdd/2} v(vbnlr)={0.55*vdd} v(vbplr)={0.45*vdd}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15 clk rmid1 rtap1 rq1 rmid2 rtap2 rq2 rmid3 rtap3 rq3 rmid4 rtap4 rq4 rmid5 rtap5 rq5 rmid6 rtap6 rq6 rmid7 rtap7 rq7 rmid8 rtap8 rq8 rmid9 rtap9 rq9 rmid10 rtap10 rq10 rmid11 rtap11 rq11 rmid12 rtap12 rq12 rmid13 rtap13 rq13 rmid14 rtap14 rq14 rmid15 rtap15 rq15
+save vdd vbnr vbpr clk rmid1 rtap1 rq1 rmid2 rtap2 rq2 rmid3 rtap3 rq3 rmid4 rtap4 rq4 rmid5 rtap5 rq5 rmid6 rtap6 rq6 rmid7 rtap7 rq7 rmid8 rtap8 rq8 rmid9 rtap9 rq9 rmid10 rtap10 rq10 rmid11 rtap11 rq11 rmid12 rtap12 rq12 rmid13 rtap13 rq13 rmid14 rtap14 rq14 rmid15 rtap15 rq15
 
 * search shape
 let periods    = 10
@@ -266,11 +255,9 @@ while level le 1
   end
 
   if level eq 0
-    wrdata line_low.dat xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
-    wrdata replica_low.dat clk rmid1 rtap1 rq1 rmid2 rtap2 rq2 rmid3 rtap3 rq3 rmid4 rtap4 rq4 rmid5 rtap5 rq5 rmid6 rtap6 rq6 rmid7 rtap7 rq7 rmid8 rtap8 rq8 rmid9 rtap9 rq9 rmid10 rtap10 rq10 rmid11 rtap11 rq11 rmid12 rtap12 rq12 rmid13 rtap13 rq13 rmid14 rtap14 rq14 rmid15 rtap15 rq15
+    wrdata replica_low.dat vbnr vbpr clk rmid1 rtap1 rq1 rmid2 rtap2 rq2 rmid3 rtap3 rq3 rmid4 rtap4 rq4 rmid5 rtap5 rq5 rmid6 rtap6 rq6 rmid7 rtap7 rq7 rmid8 rtap8 rq8 rmid9 rtap9 rq9 rmid10 rtap10 rq10 rmid11 rtap11 rq11 rmid12 rtap12 rq12 rmid13 rtap13 rq13 rmid14 rtap14 rq14 rmid15 rtap15 rq15
   else
-    wrdata line_high.dat xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
-    wrdata replica_high.dat clk rmid1 rtap1 rq1 rmid2 rtap2 rq2 rmid3 rtap3 rq3 rmid4 rtap4 rq4 rmid5 rtap5 rq5 rmid6 rtap6 rq6 rmid7 rtap7 rq7 rmid8 rtap8 rq8 rmid9 rtap9 rq9 rmid10 rtap10 rq10 rmid11 rtap11 rq11 rmid12 rtap12 rq12 rmid13 rtap13 rq13 rmid14 rtap14 rq14 rmid15 rtap15 rq15
+    wrdata replica_high.dat vbnr vbpr clk rmid1 rtap1 rq1 rmid2 rtap2 rq2 rmid3 rtap3 rq3 rmid4 rtap4 rq4 rmid5 rtap5 rq5 rmid6 rtap6 rq6 rmid7 rtap7 rq7 rmid8 rtap8 rq8 rmid9 rtap9 rq9 rmid10 rtap10 rq10 rmid11 rtap11 rq11 rmid12 rtap12 rq12 rmid13 rtap13 rq13 rmid14 rtap14 rq14 rmid15 rtap15 rq15
   end
   let level = level + 1
 end

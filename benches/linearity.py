@@ -1,0 +1,77 @@
+# ============================================================================
+# linearity.py    the linearity bench: LSB, ratio and DNL on both ranges
+# ============================================================================
+# The command of signoff's linearity bench. It runs two decks in the run
+# folder, each with the corner's models and the cells' netlists in front:
+# benches/linearity_line.sp, the converter's line run once a range for its
+# tap crossings, and benches/linearity_replica.sp, the search for the
+# flip-flop time offsets on a replica. The converter's line needs a 5 ps
+# step only for its first few nanoseconds, the replica's search 30 ns a
+# range, so apart the two take about half the time and two thirds of the
+# memory of one deck that holds both. A code edge is a tap crossing plus
+# that flip-flop's offset.
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tdc import linearity, ngspice  # noqa: E402
+from tdc.waves import WaveError, read_wrdata  # noqa: E402
+
+START = 0.2e-9
+RANGES = {"low": "100", "high": "200"}
+DECKS = {
+    "linearity_line": ["line_low.dat", "line_high.dat"],
+    "linearity_replica": ["replica_low.dat", "replica_high.dat"],
+}
+
+
+def range_edges(folder, name, vdd):
+    line = read_wrdata(folder / f"line_{name}.dat")
+    linearity.check_bias(line, vdd, "xcore.vbn", "xcore.vbp")
+    crossings = linearity.tap_crossings(line, "xcore.mid{}", "xcore.tap{}", after=START)
+    replica = read_wrdata(folder / f"replica_{name}.dat")
+    linearity.check_bias(replica, vdd, "vbnr", "vbpr")
+    offsets = linearity.search_offsets(replica, vdd)
+    return crossings + offsets, offsets
+
+
+def simulate(folder, root):
+    for deck, outputs in DECKS.items():
+        ngspice.run(root / "benches" / f"{deck}.sp", folder, root, os.environ["SIGNOFF_HEADER"],
+                    os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]), outputs)
+
+
+def figures(folder, vdd):
+    edges = {}
+    for name, label in RANGES.items():
+        edges[name], offsets = range_edges(folder, name, vdd)
+        print(f"flip-flop offsets {label} (ps):", " ".join(f"{value * 1e12:.1f}" for value in offsets))
+        print(f"offset spread {label} (ps): {np.std(offsets) * 1e12:.2f}")
+
+    lsb_100 = linearity.lsb(edges["low"])
+    lsb_200 = linearity.lsb(edges["high"])
+    print(f"lsb_100_ps = {lsb_100 * 1e12:.3f}")
+    print(f"lsb_200_ps = {lsb_200 * 1e12:.3f}")
+    print(f"lsb_ratio = {lsb_200 / lsb_100:.4f}")
+    print(f"dnl_100_lsb = {linearity.worst_dnl(edges['low']):.4f}")
+    print(f"dnl_200_lsb = {linearity.worst_dnl(edges['high']):.4f}")
+    print(f"good = {linearity.good([edges['low'], edges['high']])}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    simulate(folder, Path(__file__).resolve().parent.parent)
+    figures(folder, float(os.environ["SIGNOFF_VDD"]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (WaveError, linearity.LinearityError, ngspice.SpiceError, KeyError, ValueError) as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,74 @@
+tdc linearity, part 1: tap crossings of the converter's line
+* ============================================================================
+* linearity_line.sp    the converter's line runs once on each range
+* ============================================================================
+* The first of the two decks of the linearity bench (benches/linearity.py
+* runs them). The converter alone: STOP stays low, so the bank stays in
+* reset while the line runs through once after START. Its tap crossings,
+* with the flip-flop offsets of the second deck, give the code edges.
+
+.include $ROOT/cells/tdc_reference.sp
+.include $ROOT/cells/tdc_line.sp
+.include $ROOT/cells/tdc_bank.sp
+.include $ROOT/cells/tdc_core.sp
+
+.param range = 0
+
+* KLU solves the extracted circuit's matrix several times faster than
+* ngspice's default solver.
+.options klu
+
+* ============================================================================
+* Converter
+* ============================================================================
+VDD    vdd     0 {vdd}
+VSS    vss     0 0
+
+VSTART start_s 0 PULSE(0 {vdd} 0.2n 50p 50p 100n 200n)
+RSTART start_s start 50
+VSTOP  stop_s  0 0
+RSTOP  stop_s  stop 50
+VRANGE range_s 0 {range*vdd}
+RRANGE range_s range 50
+
+XCORE vdd vss start stop range
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc_core
+
+* The arm latch has two stable states at the operating point. Start it
+* cleared, as the power-on clear leaves it.
+.ic v(xcore.xarm.armed)=0 v(xcore.xarm.clear)=1
+
+* The reference and the replica loops of the line bias each have more than
+* one operating point; these hints hold ngspice at the working ones (the
+* reference near its typical-corner values, which scale with the supply).
+.nodeset v(xcore.iref)={0.44*vdd} v(xcore.vbp)={vdd-0.75} v(xcore.run)={vdd}
+.nodeset v(xcore.xref.pgate)={vdd-0.7} v(xcore.xref.ngate)={0.78*vdd} v(xcore.xref.xcore.vres)={0.37*vdd}
+.nodeset v(xcore.xline.xb_drainn)={vdd/2} v(xcore.xline.xb_drainp)={vdd/2}
+.nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
+
+* ============================================================================
+* Runs
+* ============================================================================
+* One transient a range. The last tap crosses by about 4.2 ns at slow on
+* RANGE high. A 5 ps ceiling on the step holds the crossings to about
+* 0.05 ps of a 2 ps ceiling's.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
+
+let level = 0
+while level le 1
+  alterparam range=$&level
+  reset
+  tran 5p 6n
+  if level eq 0
+    wrdata line_low.dat xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
+  else
+    wrdata line_high.dat xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
+  end
+  let level = level + 1
+end
+.endc
+.end
