@@ -248,9 +248,11 @@ end
 * ----------------------------------------------------------------------------
 * Run, pausing 90 ns into every slot that decides later STOPs
 * ----------------------------------------------------------------------------
+* Between conversions the step may grow to 5 ns; the sources' corners are
+* breakpoints, so every edge is still stepped finely.
 let stop_at = slot_start[1] + 90n
 stop when time > $&stop_at
-tran 1n 7.3u
+tran 1n 7.3u 0 5n
 let level = v(vdd)[length(v(vdd)) - 1]
 let half = level / 2
 let failed = 0

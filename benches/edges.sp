@@ -75,10 +75,17 @@ cq14 q14 0 2f
 cq15 q15 0 2f
 
 
-* The replica loops of the line bias give ngspice's operating point more
-* than one answer under mismatch; these hints hold it at the working one.
+* The reference and the replica loops of the line bias each have more than
+* one operating point; these hints hold ngspice at the working ones (the
+* reference near its typical-corner values, which scale with the supply).
+.nodeset v(xcore.iref)={0.44*vdd} v(xcore.vbp)={vdd-0.75} v(xcore.run)={vdd}
+.nodeset v(xcore.xref.pgate)={vdd-0.7} v(xcore.xref.ngate)={0.78*vdd} v(xcore.xref.xcore.vres)={0.37*vdd}
 .nodeset v(xcore.xline.xb_drainn)={vdd/2} v(xcore.xline.xb_drainp)={vdd/2}
 .nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
+
+* KLU solves the extracted circuit's matrix several times faster than
+* ngspice's default solver.
+.options klu
 
 .control
 set num_threads=1
@@ -174,6 +181,10 @@ while b lt batches
     meas tran interval trig v(start) val=$&half rise=1 td=$&slot_from targ v(stop) val=$&half rise=1 td=$&slot_from
     let failed = failed + (interval eq -1)
     let placement = interval - probe[j]
+    let placement_ps = placement * 1e12
+    if abs(placement_ps) gt 0.5
+      echo "batch $&b slot $&j: STOP placed $&placement_ps ps from its probe"
+    end
     if j eq 0
       if phase eq 0
         let placed_least = placement
@@ -259,8 +270,13 @@ while b lt batches
 end
 
 * ----------------------------------------------------------------------------
-* Code edges for the post script
+* Code edges for the post script, or the inputs for a look at a failure
 * ----------------------------------------------------------------------------
+if failed gt 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata edges_inputs.dat v(start) v(stop)
+end
 if failed eq 0
   echo "code low_ps high_ps" > edges.txt
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -49,20 +49,25 @@ XCORE vdd vss start stop range
 * ============================================================================
 * Runs
 * ============================================================================
-* One transient a range. The last tap crosses by about 4.2 ns at slow on
-* RANGE high. A 5 ps ceiling on the step holds the crossings to about
-* 0.05 ps of a 2 ps ceiling's.
+* One transient a range, paused once TAP15 is high, which ends it after the
+* last crossing (about 4.2 ns at slow on RANGE high, over 11 ns on some
+* dies under mismatch). A 5 ps ceiling on the step holds the crossings to
+* about 0.05 ps of a 2 ps ceiling's.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdd xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
 
+let supply = @vdd[dc]
+let tap_high = 0.9 * supply
 let level = 0
 while level le 1
   alterparam range=$&level
   reset
-  tran 5p 6n
+  delete all
+  stop when v(xcore.tap15) > $&tap_high
+  tran 5p 30n
   if level eq 0
     wrdata line_low.dat xcore.vbn xcore.vbp xcore.mid1 xcore.tap1 xcore.mid2 xcore.tap2 xcore.mid3 xcore.tap3 xcore.mid4 xcore.tap4 xcore.mid5 xcore.tap5 xcore.mid6 xcore.tap6 xcore.mid7 xcore.tap7 xcore.mid8 xcore.tap8 xcore.mid9 xcore.tap9 xcore.mid10 xcore.tap10 xcore.mid11 xcore.tap11 xcore.mid12 xcore.tap12 xcore.mid13 xcore.tap13 xcore.mid14 xcore.tap14 xcore.mid15 xcore.tap15
   else

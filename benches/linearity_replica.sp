@@ -167,8 +167,10 @@ XRB vdd vss clk
 * so that a die whose replica bias is slow is searched around its own
 * crossings. After every later period each channel's next launch moves by
 * the search step, later where its flip-flop read 1 and earlier where it
-* read 0, and the step halves: eight steps from 128 ps end at 1 ps, and
-* reach 255 ps either side of the expected offset. Each period's decision is
+* read 0, and the step halves: seven steps from 64 ps end at 1 ps, and
+* reach 127 ps either side of the expected offset. The offsets found over
+* the three corners and 30 seeds (-274 to -160 ps) lie within 57 ps of the
+* expected -217 ps. Each period's decision is
 * read 1.2 ns after its clock, before the earliest next launch.
 * The reference and the replica loops of the line bias each have more than
 * one operating point; these hints hold ngspice at the working ones (the
@@ -184,12 +186,12 @@ set wr_vecnames
 save vdd vbnr vbpr clk rmid1 rtap1 rq1 rmid2 rtap2 rq2 rmid3 rtap3 rq3 rmid4 rtap4 rq4 rmid5 rtap5 rq5 rmid6 rtap6 rq6 rmid7 rtap7 rq7 rmid8 rtap8 rq8 rmid9 rtap9 rq9 rmid10 rtap10 rq10 rmid11 rtap11 rq11 rmid12 rtap12 rq12 rmid13 rtap13 rq13 rmid14 rtap14 rq14 rmid15 rtap15 rq15
 
 * search shape
-let periods    = 10
+let periods    = 9
 let tper       = 3n
 let tclk       = 1n
 let first_lead = 0.6n
-let expected   = -230p
-let first_step = 128p
+let expected   = -217p
+let first_step = 64p
 let read_after = 1.2n
 
 let tstop = periods * tper

@@ -21,8 +21,9 @@ bias reference and line bias loop gains, both ranges
 * bias has no resistor left to open. The two line bias loops are therefore
 * built from the line's own cells: the line bias, the eighteen elements of
 * the line at rest (input low) on VBNL and VBPL, and the wiring that the
-* extraction of the drawn line puts on those two nets (162 and 192 fF,
-* build/extracted/tdc_line.spice from `signoff extract`, rounded).
+* extraction of the drawn line puts on those two nets (the sum of the
+* extracted capacitors on each, 167.7 and 205.4 fF at commit a683e2b,
+* rounded).
 .subckt tdc_line_load VDD VSS VBNL VBPL
 X0  VDD VSS VBNL VBPL VSS m0  t0  tdc_delay
 X1  VDD VSS VBNL VBPL VSS m1  t1  tdc_delay
@@ -42,8 +43,8 @@ X14 VDD VSS VBNL VBPL VSS m14 t14 tdc_delay
 X15 VDD VSS VBNL VBPL VSS m15 t15 tdc_delay
 X16 VDD VSS VBNL VBPL VSS m16 t16 tdc_delay
 X17 VDD VSS VBNL VBPL VSS m17 t17 tdc_delay
-CWN VBNL VSS 162f
-CWP VBPL VSS 192f
+CWN VBNL VSS 168f
+CWP VBPL VSS 205f
 .ends tdc_line_load
 
 * ----------------------------------------------------------------------------

@@ -185,9 +185,11 @@ end
 * ----------------------------------------------------------------------------
 * Run, pausing 90 ns into slots 1 to 7
 * ----------------------------------------------------------------------------
+* Between conversions the step may grow to 5 ns; the sources' corners are
+* breakpoints, so every edge is still stepped finely.
 let stop_at = slot_start[1] + 90n
 stop when time > $&stop_at
-tran 1n 4.7u
+tran 1n 4.7u 0 5n
 let level = v(vdd)[0]
 let half = level / 2
 let failed = 0

@@ -11,3 +11,7 @@ The linearity deck holds the converter and its replica, about 3,000 transistors,
 ## 3. Fix
 
 .ci/run gives `signoff run` one job for each 3.5 GB of memory (first 4 GB, before the size was measured), at most one a core: six jobs on this machine of 23 GB.
+
+## 4. Later
+
+From commit a683e2b the linearity bench runs the converter's line and the offset replica as two decks, one after the other (design note on the linearity bench in one deck). The larger, the replica, holds 1.86 GB; .ci/run gives one job for each 2.5 GB, at most one a core: eight on this machine.

@@ -10,4 +10,4 @@ Every channel started its search at the same launch lead (100 ps before the repl
 
 ## 3. Fix
 
-benches/linearity.sp measures each channel's propagation in the first period, where every channel launches 0.6 ns before the clock, and centres the search of the second period on that propagation plus the expected offset (-230 ps). Eight steps from 128 ps follow, which reach 255 ps either side and end at 1 ps, in the same ten periods as before. Each period's decision is read 1.2 ns after its clock, before the earliest next launch, and the first clock moves from 0.8 to 1 ns so that the first launch comes after time zero. The post script is unchanged: it reads every period's crossing and decision from the waveforms.
+The replica deck (then benches/linearity.sp, from commit a683e2b benches/linearity_replica.sp) measures each channel's propagation in the first period, where every channel launches 0.6 ns before the clock, and centres the search of the second period on that propagation plus the expected offset (-230 ps). Eight steps from 128 ps follow, which reach 255 ps either side and end at 1 ps, in the same ten periods as before. Each period's decision is read 1.2 ns after its clock, before the earliest next launch, and the first clock moves from 0.8 to 1 ns so that the first launch comes after time zero. The post script is unchanged: it reads every period's crossing and decision from the waveforms.

@@ -11,6 +11,7 @@ With the replica line bias, RANGE high doubles R in the reference and adds switc
 | 4 of 20, both switches of the element doubled (scratch cells) | 2.1879 | 2.1543 | 2.3932 |
 | 4 of 20, drawn line extracted, 3 I_REF a starving unit, XR2 l=71.5 (commit 0ba75f3) | 1.9676 | 1.9017 | 2.0952 |
 | the same cells, line bias centred over the row (whole .ci/run, commit f1db12c) | 1.9715 | 1.8965 | 2.096 |
+| the same cells, the line's crossings from a deck of its own with a 5 ps step (commit a683e2b, `signoff sim`) | 1.9786 | 1.9111 | 2.0953 |
 
 ## 2. Cause
 
@@ -22,4 +23,4 @@ Raising the line current by half (design note on the line's tap wire load) lower
 
 ## 4. Status
 
-Open. The whole .ci/run at commit f1db12c, whose only change to the circuit is the line bias moved to the middle of the row, read 1.8965 at ss: the ratio moves by about 0.005 from one extraction to the next, through the flip-flop offsets that the search finds to 1 ps at the ends of the span, and a corner spread of 0.1995 leaves no room for that. The row stands in signoff/pending with the whole run's figures. A share that is itself corner-dependent in the opposite sense (larger at ss than at ff), or an element whose unstarved part tracks its starved part, is the next step. The crossings of corners/offline.toml are in doc/runs.md.
+Met at the three corners, without the asked spare. The whole .ci/run at commit f1db12c read 1.8965 at ss; the cause was in the bench, not the circuit: the converter's tap crossings were taken in the same deck as the replica's offset search, with the steps that the search's events set, and LSB_100 came out about 0.4 ps (0.4 %) long at every corner (design note on the linearity bench in one deck). With the line's crossings from a deck of its own and a 5 ps ceiling on the step, the same cells give 1.9786 / 1.9111 / 2.0953 at tt / ss / ff: inside the window by 0.011 at ss and 0.005 at ff. The corner spread is 0.184, so 0.02 on each side is out of reach while the starved share spreads from 0.55 to 0.66; a share that is itself corner-dependent in the opposite sense (larger at ss than at ff), or an element whose unstarved part tracks its starved part, is the next step. The crossings of corners/offline.toml, run before this change of bench, are in doc/runs.md.
