@@ -124,13 +124,13 @@ code edge is part of every code and is not trimmed.
 4. Characteristics
 ==================
 
-The table below gives the specification's rows. Run X is the whole
-``.ci/run`` on a clean clone of commit f1db12c, where the converter's
+The table below gives the specification's rows. Run Y is the whole
+``.ci/run`` on a clean clone of commit ea70bc2, where the converter's
 benches simulate the drawn line and the drawn mirror from their
 extractions, with the estimated wires from the line to the bank and the
 schematics of the other blocks. Run L is ``signoff run
 signoff/tdc_line.toml`` in the same run, the drawn line alone, extracted.
-doc/runs.md, section 3, holds every run with its figures. Rows marked open
+doc/runs.md, section 4, holds every run with its figures. Rows marked open
 stand in the project's pending list.
 
 .. list-table::
@@ -145,67 +145,67 @@ stand in the project's pending list.
      - Run
    * - lsb_100
      - 70 to 130 ps
-     - 95.251 ps
-     - 115.666 ps
-     - 83.843 ps
+     - 94.933 ps
+     - 114.645 ps
+     - 83.542 ps
      - met, extracted
-     - X
+     - Y
    * - lsb_200
      - 140 to 260 ps
-     - 187.785 ps
-     - 219.358 ps
-     - 175.738 ps
+     - 187.837 ps
+     - 219.099 ps
+     - 175.043 ps
      - met, extracted
-     - X
+     - Y
    * - lsb_ratio
      - 1.9 to 2.1
-     - 1.9715
-     - 1.8965
-     - 2.096
-     - open at ss, extracted
-     - X
+     - 1.9786
+     - 1.9111
+     - 2.0953
+     - met, extracted
+     - Y
    * - dnl_100 / dnl_200
      - at most 0.5 LSB, typical
-     - 0.0161 / 0.0152 LSB
-     - 0.0124 / 0.0068 LSB
-     - 0.0244 / 0.0170 LSB
+     - 0.0007 / 0.0011 LSB
+     - 0.0007 / 0.0010 LSB
+     - 0.0007 / 0.0011 LSB
      - met, extracted
-     - X
+     - Y
    * - supply_100 / supply_200
      - at most 15 %, typical
-     - 9.926 / 5.922 %
+     - 9.928 / 5.931 %
      -
      -
      - met, extracted
-     - X
+     - Y
    * - startup (1 us ramp, worst of both ranges)
      - at most 2 us
-     - 1.2466 us
-     - 1.688 us
-     - 0.8786 us
+     - 1.2467 us
+     - 1.6886 us
+     - 0.8787 us
      - met, extracted
-     - X
+     - Y
    * - linebias_margin (project's row)
      - at least 45 deg
-     - 54.6 deg
-     - 55.12 deg
-     - 60.54 deg
+     - 54.66 deg
+     - 55.17 deg
+     - 60.68 deg
      - met, line bias schematic with the line's load
-     - X
+     - Y
    * - conversion
      - 0 wrong codes
      - 0
      - 0
      - 0
      - met, extracted
-     - X
+     - Y
    * - conversion_rate / power at 10 MS/s
      - 0 wrong codes / at most 300 uW, typical
-     - 0 / 262.65 uW
+     - 0 / 262.66 uW
      -
      -
      - met, extracted
-     - X
+     - Y
    * - mean element delay, drawn line, RANGE low / high
      - 70 to 130 / 140 to 260 ps
      - 94.906 / 187.542 ps
@@ -215,21 +215,24 @@ stand in the project's pending list.
      - L
 
 At the corner crossings (``make crossings``, extracted line, mirror
-schematic, commit 0ba75f3) the LSB is 108.26 / 231.84 ps with fast devices
-and high R and C at 70 C and 1.7 V, and 101.81 / 174.53 ps with slow
-devices and low R and C at 0 C and 1.7 V; the ratio is 2.1415 and 1.7143
+schematic, commit ea70bc2) the LSB is 108.23 / 231.29 ps with fast devices
+and high R and C at 70 C and 1.7 V, and 101.11 / 174.63 ps with slow
+devices and low R and C at 0 C and 1.7 V; the ratio is 2.137 and 1.7271
 there, outside 1.9 to 2.1.
 
 5. Spread between dies
 ======================
 
-The LSB is untrimmed. Over the 30 mismatch seeds at ss_000C_1v70 of run X
-(whole ``.ci/run`` at commit f1db12c, drawn line and mirror extracted),
-LSB_100 ran from 100.34 to 202.33 ps (mean 122.38 ps, sigma 19.7 ps, 16 %)
-and LSB_200 from 142.83 to 710.43 ps (mean 252.49 ps, sigma 107.9 ps,
-43 %), around the nominal 115.67 and 219.36 ps; the ratio between the
-ranges ran from 1.42 to 3.51. All 30 seeds were monotonic on both ranges,
-with a worst DNL of 0.191 LSB (RANGE low) and 0.522 LSB (RANGE high). An
+The LSB is untrimmed. Over the 30 mismatch seeds at ss_000C_1v70 of run Y
+(whole ``.ci/run`` at commit ea70bc2, drawn line and mirror extracted),
+LSB_100 ran from 99.56 to 203.09 ps (mean 122.0 ps, sigma 20.4 ps, 17 %)
+and LSB_200 from 142.47 to 709.96 ps (mean 252.6 ps, sigma 109.8 ps,
+43 %), around the nominal 114.65 and 219.10 ps; the ratio between the
+ranges ran from 1.43 to 3.50. All 30 seeds were monotonic on both ranges,
+with a worst DNL of 0.191 LSB (RANGE low) and 0.524 LSB (RANGE high). The
+same seeds in the whole run at commit f1db12c, whose linearity bench took
+the line's crossings in one deck with the replica, gave sigma 16 % and
+43 % and worst DNL 0.191 and 0.522 LSB. An
 earlier draw of 30 seeds (``signoff sim signoff/tdc.toml linearity --corner
 ss_000C_1v70 --samples 30`` at commit 0ba75f3, whose extraction orders the
 devices differently, so that each seed is another die) gave LSB_100 sigma
@@ -241,18 +244,18 @@ every element of the line together, and more so on RANGE high, where the
 units run at a lower overdrive. The mirror and line bias chain add 1.2 to
 1.8 % and I_REF 2.1 to 2.5 % (reference bench, 20 seeds, commit 40a7a7a,
 before the line current was raised). The flip-flop offsets within one seed
-spread by 1.5 to 7.0 ps (sigma). The resistor trim code, which follows
+spread by 1.6 to 7.6 ps (sigma, run Y). The resistor trim code, which follows
 later, is the remedy for the LSB.
 
 6. Limits of the design
 =======================
 
 The LSB is untrimmed, and its spread between dies (section 5) waits for the
-resistor trim code. The range ratio spreads over 0.1995 of its 0.2 window
-between ss and ff, so it falls either side of the limit with each
-extraction (1.8965 at ss in run X, 1.9017 with the layout of commit
-0ba75f3), and leaves the window at the corner crossings: the starved share
-of the element delay moves from 0.55 to 0.66 over the corners. The line is sized for the estimated 15 um of wire from each tap to
+resistor trim code. The range ratio spreads over 0.184 of its 0.2 window
+between ss and ff (1.9111 to 2.0953 in run Y), inside the limits by 0.011
+and 0.005, and leaves the window at the corner crossings: the starved share
+of the element delay moves from 0.55 to 0.66 over the corners. The line
+is sized for the estimated 15 um of wire from each tap to
 its flip-flop (1.5 fF); a tap node holds only a few fF of its own, so each
 fF of wire there lengthens the LSB by about 15 %, and the bank's layout
 must keep to the estimate. The bank, the arm latch and the reference are

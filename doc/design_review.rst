@@ -114,7 +114,9 @@ schematic with estimated wire loads, run through ``signoff sim`` or
        ratio 1.845. At commit 0ba75f3 (drawn line extracted, line current
        raised by half, range ratio re-centred): 108.26 ps, 231.84 ps and
        ratio 2.1415 at the fast crossing; 101.81 ps, 174.53 ps and 1.7143
-       at the slow one. Both LSB rows hold; the ratio misses at both
+       at the slow one. With the line's crossings from a deck of their own
+       (commit ea70bc2): 108.23 ps, 231.29 ps and 2.137; 101.11 ps,
+       174.63 ps and 1.7271. Both LSB rows hold; the ratio misses at both
        crossings (open case, section 4).
    * - R8
      - CI time was not budgeted.
@@ -123,7 +125,8 @@ schematic with estimated wire loads, run through ``signoff sim`` or
        from a ten-period search instead of the first cut's 51-period walk.
      - A linearity run took 209 s of CPU at tt_027C_1v80 and 185 s at
        ss_000C_1v70 (commit e594979), against 373 s and about 680 s in the
-       first cut. The whole .ci/run time is in doc/runs.md.
+       first cut. The whole .ci/run at commit ea70bc2 took 28 min 0 s on
+       8 cores (doc/runs.md, section 4).
 
 2. Findings from a second reading
 =================================
@@ -212,9 +215,15 @@ finding below is entered with the run that covers it.
      - 209 s (tt) and 185 s (ss) of CPU a linearity run at commit e594979,
        under the 4 core-minute aim; 415 to 540 s at commit 0ba75f3 with
        the larger replica line bias, the extracted line and the double-tail
-       flip-flops, over the aim. A run holds 2.9 GB, so CI runs six at once
-       on 23 GB. The whole .ci/run is timed in doc/runs.md and is over the
-       30-minute aim (open, section 4).
+       flip-flops, and a whole .ci/run of 74 minutes at commit f1db12c.
+       From commit a683e2b the bench runs the converter's line and the
+       replica as two decks, with KLU (design note on the linearity bench
+       in one deck): in the whole .ci/run at commit ea70bc2 a linearity
+       run took 174 s wall at tt_027C_1v80 and 256 to 357 s (median
+       290 s) for a mismatch seed, eight runs at once on 8 cores, at most
+       1.9 GB each; the whole .ci/run took 28 min 0 s, under the
+       30-minute aim. A mismatch seed alone is under the 4 core-minute
+       aim only at the nominal corners; under eight-fold load it is not.
    * - R12
      - Power-up can leave the line armed, so the first conversion reads 15.
      - medium
@@ -245,15 +254,11 @@ finding below is entered with the run that covers it.
 Rows still open stand in the project's pending list with their figures and
 reasons. The runs are named in doc/runs.md.
 
-- lsb_ratio: 1.9715 / 1.8965 / 2.096 at tt / ss / ff in the whole .ci/run
-  at commit f1db12c (drawn line and mirror extracted), open at ss; 1.9676 /
-  1.9017 / 2.0952 with the layout of commit 0ba75f3. The starved share of
-  the element delay spreads from 0.55 to 0.66, which fills the 0.2 window,
-  and the offset search moves the ratio by about 0.005 between
-  extractions (design note on the range ratio spread, four attempts). It
-  misses at both crossings (2.1415 and 1.7143), which are run outside CI.
-- The whole .ci/run takes 74 minutes (commit f1db12c, six jobs on 8 cores)
-  against the 30-minute aim; the 33 linearity runs set it.
+- lsb_ratio is met at the three corners in the whole .ci/run at commit
+  ea70bc2 (1.9786 / 1.9111 / 2.0953), but not with the 0.02 of spare that
+  was asked: the corner spread is 0.184 (design note on the range ratio
+  spread). It misses at both crossings (2.137 and 1.7271, ``make
+  crossings`` at commit ea70bc2), which are run outside CI.
 - R3: the bisected edges are not shown with the final cells (finding R3 above).
 - model_100, model_200, logic_bench, logic_reset, flow_setup, flow_hold
   and flow_route, and the faults fault_range_wrong_unit and

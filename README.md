@@ -38,30 +38,31 @@ the plan are kept in doc/design_review.rst.
 ## 2. Results
 
 The table gives the specification's rows with the run behind each figure,
-as listed in doc/runs.md, section 3. Run X is the whole `.ci/run` on a clean
-clone of commit f1db12c, where the converter's benches simulate the drawn
-line and the drawn mirror from their extractions, with the estimated wires
-between the line and the bank and the other blocks' schematics. Run L is
-`signoff run signoff/tdc_line.toml` in the same run, the drawn line alone,
-extracted. Rows marked open stand in signoff/pending with their reason. A
-stretch row is printed and gates nothing.
+as listed in doc/runs.md, section 4. Run Y is the whole `.ci/run` on a clean
+clone of commit ea70bc2 (28 min 0 s, SIGNOFF OPEN), where the converter's
+benches simulate the drawn line and the drawn mirror from their
+extractions, with the estimated wires between the line and the bank and the
+other blocks' schematics. Run L is `signoff run signoff/tdc_line.toml` in
+the same run, the drawn line alone, extracted. Rows marked open stand in
+signoff/pending with their reason. A stretch row is printed and gates
+nothing.
 
 | Row | Limit | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 | Status | Run |
 |---|---|---|---|---|---|---|
-| lsb_100 | 70 to 130 ps | 95.251 ps | 115.666 ps | 83.843 ps | met, extracted | X |
-| lsb_200 | 140 to 260 ps | 187.785 ps | 219.358 ps | 175.738 ps | met, extracted | X |
-| lsb_ratio | 1.9 to 2.1 | 1.9715 | 1.8965 | 2.096 | open at ss, extracted | X |
-| lsb_100_tight (stretch) | 85 to 115 ps | 95.251 ps | 115.666 ps | 83.843 ps | stretch | X |
-| lsb_200_tight (stretch) | 170 to 230 ps | 187.785 ps | 219.358 ps | 175.738 ps | stretch | X |
-| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0161 / 0.0152 LSB | | | met, extracted | X |
-| conversion | 0 wrong codes | 0 | 0 | 0 | met, extracted | X |
-| conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 262.65 uW | | | met, extracted | X |
+| lsb_100 | 70 to 130 ps | 94.933 ps | 114.645 ps | 83.542 ps | met, extracted | Y |
+| lsb_200 | 140 to 260 ps | 187.837 ps | 219.099 ps | 175.043 ps | met, extracted | Y |
+| lsb_ratio | 1.9 to 2.1 | 1.9786 | 1.9111 | 2.0953 | met, extracted (0.011 and 0.005 inside at ss and ff) | Y |
+| lsb_100_tight (stretch) | 85 to 115 ps | 94.933 ps | 114.645 ps | 83.542 ps | stretch, missed at ff | Y |
+| lsb_200_tight (stretch) | 170 to 230 ps | 187.837 ps | 219.099 ps | 175.043 ps | stretch | Y |
+| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0007 / 0.0011 LSB | | | met, extracted | Y |
+| conversion | 0 wrong codes | 0 | 0 | 0 | met, extracted | Y |
+| conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 262.66 uW | | | met, extracted | Y |
 | line delay, drawn line alone | 70 to 130 ps / 140 to 260 ps | 94.906 / 187.542 ps | 114.648 / 219.085 ps | 83.551 / 175.055 ps | met, extracted | L |
 
 The rows supply, startup, bias_loop, bias_margin and linebias_margin are
-given with their runs in doc/runs.md, section 3. The mismatch row is met: 30
+given with their runs in doc/runs.md, section 4. The mismatch row is met: 30
 of 30 seeds at ss_000C_1v70 monotonic on both ranges, worst DNL 0.191 /
-0.522 LSB (run X). The model, logic and flow rows are not built yet
+0.524 LSB (run Y). The model, logic and flow rows are not built yet
 and stand in signoff/pending. Only a `signoff run` that ends in SIGNOFF
 PASS is signed off; the converter stands at SIGNOFF OPEN.
 

@@ -100,3 +100,38 @@ mirror.
 | f1db12c | mismatch in that run, extracted | ss_000C_1v70, 30 seeds | mismatch 1 (30 of 30 good); lsb_100_ps 100.34 to 202.33 (mean 122.38, sigma 19.7), lsb_200_ps 142.83 to 710.43 (mean 252.49, sigma 107.9), ratio 1.42 to 3.51; dnl_100 0.041 to 0.191, dnl_200 0.048 to 0.522; offset spread within a seed 1.5 to 7.0 ps |
 | f1db12c | other rows in that run | tt, ss, ff | supply 9.926 / 5.922 %; startup at most 1.2467 / 1.6886 / 0.8787 us; bias_loop at most 0.0931, bias_margin at least 89.99 deg, linebias_margin 54.6 / 55.12 / 60.54 deg; conversion 0 at each corner; conversion_rate 0, power 262.65 uW; tdc_line line_delay_100 94.906 / 114.648 / 83.551 ps, line_delay_200 187.542 / 219.085 / 175.055 ps |
 | 85e70f6 | linearity, extracted (check that the whole run's value repeats) | ss_000C_1v70 | lsb_100_ps 115.67, lsb_200_ps 219.36, lsb_ratio 1.8965 (as in the whole run), dnl 0.0124 / 0.0068; 7 min 33 s wall alone |
+
+## 4. Linearity in two decks, KLU
+
+From commit a683e2b the linearity bench is a command bench
+(benches/linearity.py) that runs the converter's line
+(benches/linearity_line.sp, 5 ps step ceiling) and the offset replica
+(benches/linearity_replica.sp) as two decks; the converter's transient
+benches use KLU (design note on the linearity bench in one deck). Profiles
+were taken on copies of signoff's run folders of the whole run at f1db12c,
+with ngspice's `rusage all`; "alone" means no other simulation ran.
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| f1db12c run folder, one deck | linearity, profile: Sparse 1.3 (as run) / trtol 7 / trtol 7 and bypass / KLU / KLU and bypass | tt_027C_1v80 | 362 / 255 / 225 / 256 / 211 s wall alone; lsb_100_ps 95.251 / 98.789 / 98.783 / 95.342 / 95.388; 20,339 equations, 2.9 GB |
+| f1db12c run folder, one deck | linearity, KLU and bypass, and bypass alone | ss_000C_1v70 seed 24 | operating point in the reference's zero-current state (VBN 0.164 V); KLU without bypass and with the reference hints: working point (VBN 0.789 V) |
+| f1db12c run folder, the converter alone | line crossings with a 2 / 5 / 10 ps step ceiling | tt_027C_1v80 | LSB_100 94.896 / 94.931 / 95.059 ps, LSB_200 187.744 / 187.833 / 187.836 ps; 46 / 25 / 17 s wall for both ranges, 1.05 GB |
+| f1db12c run folder, the replica alone | offset search, KLU | tt_027C_1v80 | offsets -196.53 / -198.90 ps (-196.86 / -199.58 in the one deck); 116 s wall, 1.89 GB |
+| a683e2b | linearity, extracted | tt, ss, ff | lsb_100_ps 94.932 / 114.64 / 83.542, lsb_200_ps 187.84 / 219.1 / 175.04, lsb_ratio 1.9786 / 1.9111 / 2.0953, dnl tt 0.0007 / 0.0011; 3 min wall at tt (37 s line, 2 min 19 s replica) |
+| a683e2b | linearity, extracted, samples 1 and 2 | ss_000C_1v70 | lsb_100_ps 126.32 to 133.53, lsb_200_ps 264.9 to 302.69, dnl_100 0.071 to 0.098, dnl_200 0.149 to 0.212, both good; 4.7 and 4.8 min wall beside three other runs |
+| a683e2b | supply, extracted (5 ps step ceiling) | tt_027C_1v80 | lsb_100_ps 100.26 / 94.932 / 90.837, shift 9.928 %; lsb_200_ps 194.14 / 187.83 / 183, shift 5.931 %; 152 s wall |
+| a683e2b | convert, extracted | ss_000C_1v70, ff_070C_1v90 | code_errors 0 at both; about 6.5 min wall each, three at once |
+| a683e2b | rate, extracted | tt_027C_1v80 | code_errors 0, power_uw 262.65 |
+| a683e2b | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs | all rows | 29 min 42 s wall; spec 1692 s; FAIL on mismatch: seeds 12, 16 and 18 gave no value, their line on RANGE high still running at the deck's 6 ns end; every other row met or open as listed; signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; offsets over the 33 runs -274 to -160 ps |
+| a683e2b run folders, line deck of commit ea70bc2 | line crossings of seeds 12, 16, 18 | ss_000C_1v70 | last crossing on RANGE high at 7.85, 6.74 and 11.68 ns; the run ends 0.2 ns after it |
+| ea70bc2 | linearity, extracted (nine-period search) | tt_027C_1v80 | lsb_100_ps 94.933, lsb_200_ps 187.84, lsb_ratio 1.9786, dnl 0.0007 / 0.0011; 2.5 min wall beside three other runs |
+| ea70bc2 | convert, rate, extracted (5 ns ceiling between conversions) | tt_027C_1v80 | code_errors 0 at both; power_uw 262.66; 305 and 266 s wall, four at once |
+| ea70bc2 | loop (line bias wiring 168 and 205 fF) | ss_000C_1v70 | gain_peak 0.0699 to 0.0704, phase_margin_deg 89.99 to 90.85, linebias_margin_deg 55.17 |
+| ea70bc2 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs | all rows | 28 min 0 s wall, exit 0; make test 170 passed; signoff/tdc.toml SIGNOFF OPEN (spec 1579 s, faults 35 s: startup_open caught), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; linearity 174 s wall at tt, 256 to 357 s (median 290 s) a mismatch seed, eight at once |
+| ea70bc2 | linearity in that run, extracted | tt, ss, ff | lsb_100_ps 94.933 / 114.645 / 83.542, lsb_200_ps 187.837 / 219.099 / 175.043, lsb_ratio 1.9786 / 1.9111 / 2.0953, dnl tt 0.0007 / 0.0011, ss 0.0007 / 0.0010, ff 0.0007 / 0.0011 |
+| ea70bc2 | mismatch in that run, extracted | ss_000C_1v70, 30 seeds | mismatch 1 (30 of 30 good); lsb_100_ps 99.56 to 203.09 (mean 122.0, sigma 20.4), lsb_200_ps 142.47 to 709.96 (mean 252.6, sigma 109.8), ratio 1.43 to 3.50; dnl_100 0.037 to 0.191, dnl_200 0.086 to 0.524; offset spread within a seed 1.55 to 7.56 ps |
+| ea70bc2 | other rows in that run | tt, ss, ff | supply 9.928 / 5.931 %; startup at most 1.2467 / 1.6886 / 0.8787 us; bias_loop at most 0.0931, bias_margin at least 89.99 deg, linebias_margin 54.66 / 55.17 / 60.68 deg; conversion 0 at each corner; conversion_rate 0, power 262.66 uW; tdc_line line_delay_100 94.906 / 114.648 / 83.551 ps, line_delay_200 187.542 / 219.085 / 175.055 ps |
+| ea70bc2 | `make crossings` (corners/offline.toml: extracted line, mirror schematic) | ff_070C_1v70_rchigh | lsb_100_ps 108.23, lsb_200_ps 231.29, lsb_ratio 2.137, dnl 0.0007 / 0.0011 |
+| ea70bc2 | `make crossings` | ss_000C_1v70_rclow | lsb_100_ps 101.11, lsb_200_ps 174.63, lsb_ratio 1.7271, dnl 0.0013 / 0.0009 |
+| ea70bc2 | `signoff sim signoff/tdc.toml linearity --corner ss_000C_1v70 --samples 2` under /usr/bin/time, three runs at once beside `make edges` | ss_000C_1v70, nominal and seeds 1, 2 | 690 s user CPU for the three: 164 s wall nominal (line 23 s, replica 73 / 68 s on RANGE low / high), 269 and 263 s a seed (line 26 s, replica 113 / 130 s); 1.89 GB at most. Under mismatch the fifteen replica channels launch at their own times, so the search steps through fifteen edges where the nominal replica has one |
+| ea70bc2 run folders of that CI run | replica deck alone with trtol 1 / 2 / 3 | tt_027C_1v80; ss_000C_1v70 seed 1 | 132 / 115 / 106 s; 231 / 213 / 212 s wall, six at once: looser truncation control gains little under mismatch and was not taken |

@@ -23,4 +23,4 @@ Raising the line current by half (design note on the line's tap wire load) lower
 
 ## 4. Status
 
-Met at the three corners, without the asked spare. The whole .ci/run at commit f1db12c read 1.8965 at ss; the cause was in the bench, not the circuit: the converter's tap crossings were taken in the same deck as the replica's offset search, with the steps that the search's events set, and LSB_100 came out about 0.4 ps (0.4 %) long at every corner (design note on the linearity bench in one deck). With the line's crossings from a deck of its own and a 5 ps ceiling on the step, the same cells give 1.9786 / 1.9111 / 2.0953 at tt / ss / ff: inside the window by 0.011 at ss and 0.005 at ff. The corner spread is 0.184, so 0.02 on each side is out of reach while the starved share spreads from 0.55 to 0.66; a share that is itself corner-dependent in the opposite sense (larger at ss than at ff), or an element whose unstarved part tracks its starved part, is the next step. The crossings of corners/offline.toml, run before this change of bench, are in doc/runs.md.
+Met at the three corners, without the asked spare. The whole .ci/run at commit f1db12c read 1.8965 at ss; the cause was in the bench, not the circuit: the converter's tap crossings were taken in the same deck as the replica's offset search, with the steps that the search's events set, and LSB_100 came out about 0.4 ps (0.4 %) long at every corner (design note on the linearity bench in one deck). With the line's crossings from a deck of its own and a 5 ps ceiling on the step, the same cells give 1.9786 / 1.9111 / 2.0953 at tt / ss / ff: inside the window by 0.011 at ss and 0.005 at ff. The corner spread is 0.184, so 0.02 on each side is out of reach while the starved share spreads from 0.55 to 0.66; a share that is itself corner-dependent in the opposite sense (larger at ss than at ff), or an element whose unstarved part tracks its starved part, is the next step. The crossings of corners/offline.toml give 2.137 (fast devices, high R and C, 70 C, 1.7 V) and 1.7271 (slow devices, low R and C, 0 C, 1.7 V) with the new bench at commit ea70bc2 (doc/runs.md).
