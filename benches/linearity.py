@@ -52,6 +52,7 @@ def figures(folder, vdd):
         edges[name], offsets = range_edges(folder, name, vdd)
         print(f"flip-flop offsets {label} (ps):", " ".join(f"{value * 1e12:.1f}" for value in offsets))
         print(f"offset spread {label} (ps): {np.std(offsets) * 1e12:.2f}")
+        print(f"code edges {label} (ps):", " ".join(f"{value * 1e12:.2f}" for value in edges[name]))
 
     lsb_100 = linearity.lsb(edges["low"])
     lsb_200 = linearity.lsb(edges["high"])

@@ -222,8 +222,11 @@ finding below is entered with the run that covers it.
        run took 174 s wall at tt_027C_1v80 and 256 to 357 s (median
        290 s) for a mismatch seed, eight runs at once on 8 cores, at most
        1.9 GB each; the whole .ci/run took 28 min 0 s, under the
-       30-minute aim. A mismatch seed alone is under the 4 core-minute
-       aim only at the nominal corners; under eight-fold load it is not.
+       30-minute aim. Timed with three runs at once at ss_000C_1v70
+       (doc/runs.md, section 4), the nominal run took 164 s of CPU, under
+       the 4 core-minute aim, and a mismatch seed about 265 s (4.4
+       core-minutes), over it: the fifteen replica channels of an
+       independent draw switch at their own times (open, section 4).
    * - R12
      - Power-up can leave the line armed, so the first conversion reads 15.
      - medium
@@ -259,6 +262,11 @@ reasons. The runs are named in doc/runs.md.
   was asked: the corner spread is 0.184 (design note on the range ratio
   spread). It misses at both crossings (2.137 and 1.7271, ``make
   crossings`` at commit ea70bc2), which are run outside CI.
+- A linearity run under mismatch takes about 4.4 core-minutes against the
+  4 core-minute aim of finding R11. Four changes were tried and are
+  recorded in doc/runs.md, section 4: two decks in place of one, KLU,
+  device bypass (dropped: wrong operating points under mismatch) and
+  looser truncation control (8 % faster, not taken).
 - R3: the bisected edges are not shown with the final cells (finding R3 above).
 - model_100, model_200, logic_bench, logic_reset, flow_setup, flow_hold
   and flow_route, and the faults fault_range_wrong_unit and
