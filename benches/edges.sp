@@ -6,8 +6,12 @@ whole converter, every code edge bisected at Q1 to Q15 on both ranges
 * once in an ngspice session. Conversions come in batches of 15, one a slot.
 * On each range two batches scan STOP in steady steps, which brackets every
 * edge between two simulated conversions, and each later batch halves the
-* bracket of every edge once (slot j of the batch probes edge j + 1). The
-* transient pauses after each batch to place the next STOPs.
+* bracket of every edge once (slot j of the batch probes edge j + 1). Two
+* last batches on each range confirm every edge: STOP 3 ps before it must
+* leave Q_k low and 3 ps after it must set Q_k. A decision against the
+* bisected edge is listed in confirm.txt and fails the post script, which
+* still prints every edge. The transient pauses after each batch to place
+* the next STOPs.
 
 .include $ROOT/cells/tdc_core.sp
 .include $ROOT/cells/tdc_reference.sp
@@ -18,11 +22,11 @@ whole converter, every code edge bisected at Q1 to Q15 on both ranges
 * Schedule
 * ----------------------------------------------------------------------------
 * Slots are 100 ns apart (10 MS/s) and START rises 1 ns into each. RANGE low
-* has 9 batches from t_low, RANGE high 10 batches from t_high, 2 us after
+* has 11 batches from t_low, RANGE high 12 batches from t_high, 2 us after
 * RANGE rises. The control section repeats these times.
 .param t_low   = 2u
-.param t_range = 15.6u
-.param t_high  = 17.6u
+.param t_range = 18.6u
+.param t_high  = 20.6u
 .param slot    = 100n
 
 * ----------------------------------------------------------------------------
@@ -35,8 +39,8 @@ RRNG  range_s range 50
 * ----------------------------------------------------------------------------
 * START, one pulse in every slot of each range
 * ----------------------------------------------------------------------------
-VSAL  sa_low  0       PULSE(0 {vdd} {t_low + 1n} 50p 50p 10n {slot} 135)
-VSAH  start_s sa_low  PULSE(0 {vdd} {t_high + 1n} 50p 50p 10n {slot} 150)
+VSAL  sa_low  0       PULSE(0 {vdd} {t_low + 1n} 50p 50p 10n {slot} 165)
+VSAH  start_s sa_low  PULSE(0 {vdd} {t_high + 1n} 50p 50p 10n {slot} 180)
 RSTA  start_s start 50
 
 * ----------------------------------------------------------------------------
@@ -84,8 +88,12 @@ cq15 q15 0 2f
 .nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
 
 * KLU solves the extracted circuit's matrix several times faster than
-* ngspice's default solver.
-.options klu
+* ngspice's default solver. At the default truncation control (trtol 7)
+* the line's run of 2 ns on RANGE low takes about 40 time points and a
+* tap's crossing moved by up to 37 ps from slot to slot at one STOP. With
+* trtol 1 it moved by up to 10 ps on RANGE high; with trtol 1 and reltol
+* 3e-4 by at most 1.2 ps (design note on the edges bench's time steps).
+.options klu trtol=1 reltol=3e-4
 
 .control
 set num_threads=1
@@ -97,11 +105,12 @@ save v(start) v(stop) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
 * ----------------------------------------------------------------------------
 * side 0 is RANGE low, side 1 RANGE high
 let t_low = 2u
-let t_high = 17.6u
+let t_high = 20.6u
 let slot = 100n
 let span = 15 * slot
-let batches_low = 9
-let batches = 19
+let batches_low = 11
+let batches = 23
+let confirm_step = 3p
 let scan_first = vector(2) * 0
 let scan_step = vector(2)
 let scan_step[0] = 100p
@@ -116,17 +125,25 @@ let probe = vector(15) * 0
 let edge_low = vector(16) * 0
 let edge_high = vector(16) * 0
 let failed = 0
+let misses = 0
+let miss_side = vector(60) * 0
+let miss_edge = vector(60) * 0
+let miss_stop = vector(60) * 0
+let miss_set = vector(60) * 0
 
 * ----------------------------------------------------------------------------
 * Run, one pause before each batch
 * ----------------------------------------------------------------------------
 stop when time > 1u
-tran 1n 32.6u
+tran 1n 38.6u
 
 let b = 0
 while b lt batches
   let side = b ge batches_low
   let phase = b - side * batches_low
+  * the range's last bisection batch, then the two that confirm its edges
+  let last_halving = batches_low - 3 + side
+  let confirm = (phase gt last_halving) * (phase - last_halving)
   let first = t_low + b * span
   if side eq 1
     let first = t_high + phase * span
@@ -139,6 +156,12 @@ while b lt batches
       let probe[j] = scan_first[side] + (15 * phase + j) * scan_step[side]
     else
       let probe[j] = (low[j + 1] + high[j + 1]) / 2
+      if confirm eq 1
+        let probe[j] = probe[j] - confirm_step
+      end
+      if confirm eq 2
+        let probe[j] = probe[j] + confirm_step
+      end
     end
     let j = j + 1
   end
@@ -206,10 +229,23 @@ while b lt batches
       let k = j + 1
       let q = -1
       meas tran q find v(q$&k) at=$&read_at
-      if q gt half
-        let high[k] = probe[j]
+      let is_set = q gt half
+      if confirm eq 0
+        if is_set
+          let high[k] = probe[j]
+        else
+          let low[k] = probe[j]
+        end
       else
-        let low[k] = probe[j]
+        if is_set ne (confirm eq 2)
+          let probe_ps = probe[j] * 1e12
+          echo "edge $&k on range $&side: Q$&k is $&is_set with STOP at $&probe_ps ps, against the bisected edge"
+          let miss_side[misses] = side
+          let miss_edge[misses] = k
+          let miss_stop[misses] = probe_ps
+          let miss_set[misses] = is_set
+          let misses = misses + 1
+        end
       end
     end
     let j = j + 1
@@ -245,9 +281,9 @@ while b lt batches
     end
   end
 
-  * edges at the end of each range, moved by the mean STOP placement error
-  let last = (b eq batches_low - 1) + (b eq batches - 1)
-  if last gt 0
+  * edges after each range's last halving, moved by the mean STOP placement
+  * error
+  if phase eq last_halving
     let slots = 15 * (phase + 1)
     let placed_mean = placed_sum / slots
     let spread_ps = (placed_most - placed_least) * 1e12
@@ -285,6 +321,17 @@ if failed eq 0
     echo "$k $&low_ps $&high_ps" >> edges.txt
   end
   echo "end 15" >> edges.txt
+  echo "misses $&misses" > confirm.txt
+  let i = 0
+  while i lt misses
+    let miss_range = miss_side[i]
+    let miss_k = miss_edge[i]
+    let miss_ps = miss_stop[i]
+    let miss_q = miss_set[i]
+    echo "$&miss_range $&miss_k $&miss_ps $&miss_q" >> confirm.txt
+    let i = i + 1
+  end
+  echo "end $&misses" >> confirm.txt
 end
 .endc
 .end

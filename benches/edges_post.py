@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tdc.codes import read_edges  # noqa: E402
+from tdc.codes import read_edges, read_misses  # noqa: E402
 from tdc.linearity import lsb, worst_dnl  # noqa: E402
 
 RANGES = [("low", "100"), ("high", "200")]
@@ -29,6 +29,14 @@ def main():
         print(f"lsb_{nominal}_ps = {lsb(edges[name]) * 1e12:.3f}")
         print(f"dnl_{nominal}_lsb = {worst_dnl(edges[name]):.4f}")
 
+    # STOP 3 ps either side of each bisected edge must give the same side
+    misses = read_misses(folder / "confirm.txt")
+    for side, edge, stop, decision in misses:
+        print(f"edge {edge} on RANGE {RANGES[side][0]}: Q{edge} read {decision} "
+              f"with STOP {stop * 1e12:.2f} ps after START, against the bisected edge")
+    print(f"confirm_misses = {len(misses)}")
+    return 1 if misses else 0
+
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

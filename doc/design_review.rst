@@ -55,7 +55,8 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - Each replica flip-flop samples its own element, driven by its own
        launch source and pre-element at the real slope and common mode, and
        its time offset is found by its own binary search in one paused
-       transient a range (nine steps from 256 ps to 1 ps over ten periods).
+       transient a range (seven steps from 64 ps to 1 ps over nine periods,
+       the first of which measures each channel's propagation).
        ``make edges`` bisects every code edge of the whole converter.
      - ``signoff sim signoff/tdc.toml linearity`` at commit e594979: the
        15 offsets agree to 0.2 ps at tt_027C_1v80 and ss_000C_1v70 without
@@ -122,7 +123,7 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - CI time was not budgeted.
      - medium
      - One ngspice session a bench and corner. The flip-flop offsets come
-       from a ten-period search instead of the first cut's 51-period walk.
+       from a nine-period search instead of the first cut's 51-period walk.
      - A linearity run took 209 s of CPU at tt_027C_1v80 and 185 s at
        ss_000C_1v70 (commit e594979), against 373 s and about 680 s in the
        first cut. The whole .ci/run at commit ea70bc2 took 28 min 0 s on

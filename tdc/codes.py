@@ -142,6 +142,34 @@ def read_edges(path, count=15):
     return edges
 
 
+def read_misses(path):
+    """Decisions against the bisected edges that a bench deck wrote: a line
+    'misses N', N lines 'RANGE EDGE STOP_PS Q' (RANGE 0 low, 1 high; Q the
+    flip-flop's decision, 0 or 1) and a last line 'end N'. Returns a list of
+    (range, edge, STOP in seconds, Q)."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise CodeError(f"{path}: {error}") from error
+    if not lines or len(lines[0]) != 2 or lines[0][0] != "misses" or not lines[0][1].isdigit():
+        raise CodeError(f"{path}: no 'misses N' line")
+    count = int(lines[0][1])
+    if lines[-1] != ["end", str(count)] or len(lines) != count + 2:
+        raise CodeError(f"{path}: expected {count} misses and an end line")
+    misses = []
+    for fields in lines[1:-1]:
+        if len(fields) != 4:
+            raise CodeError(f"{path}: garbled miss line {' '.join(fields)}")
+        try:
+            side, edge, stop, decision = int(fields[0]), int(fields[1]), float(fields[2]), int(fields[3])
+        except ValueError as error:
+            raise CodeError(f"{path}: miss unparsed ({error})") from error
+        if side not in (0, 1) or not 1 <= edge <= 15 or decision not in (0, 1):
+            raise CodeError(f"{path}: miss out of range: {' '.join(fields)}")
+        misses.append((side, edge, stop * 1e-12, decision))
+    return misses
+
+
 def slot_interval(time, start, stop, level, after, before):
     """Time from the first rising START to the first rising STOP at `level`
     within (after, before). STOP must follow START."""

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from tdc.codes import (CodeError, codes_for_interval, count_errors, read_cases, read_codes,
-                       read_edges, sample_code, slot_interval)
+                       read_edges, read_misses, sample_code, slot_interval)
 from tdc.waves import WaveError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -263,6 +263,43 @@ def test_garbled_edge_list_fails(tmp_path, text):
 def test_missing_edge_list_fails(tmp_path):
     with pytest.raises(CodeError):
         read_edges(tmp_path / "absent.txt")
+
+
+def test_miss_list(tmp_path):
+    path = tmp_path / "confirm.txt"
+    path.write_text("misses 2\n1 6 1234.89 1\n0 13 2552.08 0\nend 2\n")
+    misses = read_misses(path)
+    assert [(side, edge, decision) for side, edge, _, decision in misses] == [(1, 6, 1), (0, 13, 0)]
+    assert misses[0][2] == pytest.approx(1234.89e-12)
+    assert misses[1][2] == pytest.approx(2552.08e-12)
+
+
+def test_empty_miss_list(tmp_path):
+    path = tmp_path / "confirm.txt"
+    path.write_text("misses 0\nend 0\n")
+    assert read_misses(path) == []
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "misses 1\nend 1\n",
+    "misses 1\n1 6 1234.89 1\nend 0\n",
+    "misses 1\n1 6 1234.89\nend 1\n",
+    "misses 1\n2 6 1234.89 1\nend 1\n",
+    "misses 1\n1 16 1234.89 1\nend 1\n",
+    "misses 1\n1 6 late 1\nend 1\n",
+    "misses two\nend 2\n",
+])
+def test_garbled_miss_list_fails(tmp_path, text):
+    path = tmp_path / "confirm.txt"
+    path.write_text(text)
+    with pytest.raises(CodeError):
+        read_misses(path)
+
+
+def test_missing_miss_list_fails(tmp_path):
+    with pytest.raises(CodeError):
+        read_misses(tmp_path / "absent.txt")
 
 
 # ----------------------------------------------------------------------------

@@ -11,3 +11,7 @@ Every channel started its search at the same launch lead (100 ps before the repl
 ## 3. Fix
 
 The replica deck (then benches/linearity.sp, from commit a683e2b benches/linearity_replica.sp) measures each channel's propagation in the first period, where every channel launches 0.6 ns before the clock, and centres the search of the second period on that propagation plus the expected offset (-230 ps). Eight steps from 128 ps follow, which reach 255 ps either side and end at 1 ps, in the same ten periods as before. Each period's decision is read 1.2 ns after its clock, before the earliest next launch, and the first clock moves from 0.8 to 1 ns so that the first launch comes after time zero. The post script is unchanged: it reads every period's crossing and decision from the waveforms.
+
+## 4. Later change
+
+From commit ea70bc2 the search is centred on the propagation plus -217 ps, the middle of the offsets that the whole .ci/run at commit a683e2b found over the three corners and 30 seeds (-274 to -160 ps), and takes seven steps from 64 ps, which reach 127 ps either side and end at 1 ps, in nine periods. In the whole .ci/run at commit ea70bc2 every seed gave a value (mismatch 30 of 30 good).
