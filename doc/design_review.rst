@@ -67,8 +67,20 @@ schematic with estimated wire loads, run through ``signoff sim`` or
        its history. Rerun at commit 0ba75f3 (double-tail flip-flops,
        extracted line), the bench's own placement check stopped it at
        batch 8 (STOP placement error spread 834 ps against its 0.5 ps
-       bound), so the bisected edges are still not shown with the final
-       cells; R3 stays open for that comparison.
+       bound). At commit ea70bc2 it ran to its end, but at ngspice's
+       default truncation control its edges lay up to 70 ps (RANGE low)
+       and 390 ps (high) from the crossing-based edges: integration error,
+       not converter history (design note on the edges bench's time
+       steps). At trtol 1 the bisected edges lay within 4.6 ps (low) and
+       8.4 ps (high) of the crossing-based edges, but the bench's
+       confirmation 3 ps either side of each edge failed at two RANGE high
+       edges. With trtol 1 and reltol 3e-4 (commit 840364f; extracted line,
+       mirror schematic), ``make edges`` confirmed every edge on both ranges: bisected LSB_100
+       95.313 ps and LSB_200 188.504 ps against 94.933 and 187.837 ps
+       from the crossings (linearity bench, line and mirror extracted), DNL 0.0082 / 0.0053 LSB, and the largest
+       difference from the crossing-based edges +4.02 ps (edge 15, RANGE
+       low) and +8.31 ps (edge 15, RANGE high), 0.04 LSB (doc/runs.md,
+       section 5). Closed.
    * - R4
      - The reference has no headroom at ss, 0 C, 1.7 V with pfet_01v8.
      - high
@@ -223,7 +235,11 @@ finding below is entered with the run that covers it.
        run took 174 s wall at tt_027C_1v80 and 256 to 357 s (median
        290 s) for a mismatch seed, eight runs at once on 8 cores, at most
        1.9 GB each; the whole .ci/run took 28 min 0 s, under the
-       30-minute aim. Timed with three runs at once at ss_000C_1v70
+       30-minute aim. Repeated at commit 840364f with the same figures, it
+       took 41 min 42 s, over the aim: the spec check took 2372 s against
+       1579 s, and each linearity run about 1.5 times as long (261 s at
+       tt_027C_1v80, 401 to 529 s a mismatch seed) on that session's
+       machine, with the same benches. Timed with three runs at once at ss_000C_1v70
        (doc/runs.md, section 4), the nominal run took 164 s of CPU, under
        the 4 core-minute aim, and a mismatch seed about 265 s (4.4
        core-minutes), over it: the fifteen replica channels of an
@@ -263,12 +279,16 @@ reasons. The runs are named in doc/runs.md.
   was asked: the corner spread is 0.184 (design note on the range ratio
   spread). It misses at both crossings (2.137 and 1.7271, ``make
   crossings`` at commit ea70bc2), which are run outside CI.
+- The whole .ci/run took 28 min 0 s at commit ea70bc2 and 41 min 42 s at
+  commit 840364f on a slower machine, against the 30-minute aim of
+  finding R11: it met the aim where a mismatch seed's linearity run took
+  a median of 290 s, eight at once, and missed it where the median was
+  458 s (the row below).
 - A linearity run under mismatch takes about 4.4 core-minutes against the
   4 core-minute aim of finding R11. Four changes were tried and are
   recorded in doc/runs.md, section 4: two decks in place of one, KLU,
   device bypass (dropped: wrong operating points under mismatch) and
   looser truncation control (8 % faster, not taken).
-- R3: the bisected edges are not shown with the final cells (finding R3 above).
 - model_100, model_200, logic_bench, logic_reset, flow_setup, flow_hold
   and flow_route, and the faults fault_range_wrong_unit and
   fault_bubble_removed, are not built.

@@ -135,3 +135,24 @@ with ngspice's `rusage all`; "alone" means no other simulation ran.
 | ea70bc2 | `make crossings` | ss_000C_1v70_rclow | lsb_100_ps 101.11, lsb_200_ps 174.63, lsb_ratio 1.7271, dnl 0.0013 / 0.0009 |
 | ea70bc2 | `signoff sim signoff/tdc.toml linearity --corner ss_000C_1v70 --samples 2` under /usr/bin/time, three runs at once beside `make edges` | ss_000C_1v70, nominal and seeds 1, 2 | 690 s user CPU for the three: 164 s wall nominal (line 23 s, replica 73 / 68 s on RANGE low / high), 269 and 263 s a seed (line 26 s, replica 113 / 130 s); 1.89 GB at most. Under mismatch the fifteen replica channels launch at their own times, so the search steps through fifteen edges where the nominal replica has one |
 | ea70bc2 run folders of that CI run | replica deck alone with trtol 1 / 2 / 3 | tt_027C_1v80; ss_000C_1v70 seed 1 | 132 / 115 / 106 s; 231 / 213 / 212 s wall, six at once: looser truncation control gains little under mismatch and was not taken |
+| 840364f | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, with `make edges` at nice 19 beside it | all rows | 41 min 42 s wall (2502 s), exit 0; make test 181 passed; signoff/tdc.toml SIGNOFF OPEN (spec 2372 s, faults 44 s: startup_open caught), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; every row's figures as at ea70bc2 (mismatch 30 of 30 good, lsb_100_ps 99.561 to 203.091 and lsb_200_ps 142.470 to 709.962 over the seeds); linearity 261 s wall at tt_027C_1v80 and 401 to 529 s (median 458 s) a mismatch seed, about 1.5 times the times at ea70bc2 with the same benches; a tt linearity run beside four other simulations earlier in the session took 205 s against 150 s at ea70bc2 beside three |
+
+## 5. Bisected code edges (finding R3)
+
+`make edges` runs benches/edges.sp from corners/offline.toml at
+tt_027C_1v80, outside CI: the whole converter with the extracted line, one
+conversion every 100 ns, Q1 to Q15 read without the encoder. The
+crossing-based edges are those that the linearity bench prints (flip-flop
+offsets from the replica added to the tap crossings), less the 225 ps from
+time zero to START at 50 %; the bisected edges are STOP after START at
+50 %. Scratch decks are copies of the edges bench's run folder with STOP
+fixed (design note on the edges bench's time steps).
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| ea70bc2 | `make edges` (trtol 7, 19 batches) | tt_027C_1v80 | finished, 16 min wall; placement spread 0.163 / 0.112 ps, widest bracket 0.78 ps; bisected LSB_100 90.12 ps (DNL 0.445) and LSB_200 159.21 ps (DNL 0.671); against the crossing-based edges up to -70.2 ps (edge 15, RANGE low) and -390.1 ps (edge 15, RANGE high); four RANGE low edges at scan points |
+| cda86cc | `signoff sim signoff/tdc.toml linearity --samples 0`, extracted | tt_027C_1v80 | crossing-based code edges RANGE low 372.20, 467.12 ... 1701.25 ps, RANGE high 526.61, 714.38 ... 3156.33 ps from time zero; lsb_100_ps 94.933, lsb_200_ps 187.84 (as at ea70bc2) |
+| cda86cc | scratch decks, STOP fixed, trtol 7 / trtol 1 / 5 ps step ceiling | tt_027C_1v80, RANGE low | largest slot-to-slot move of a tap crossing 37 / 2.9 / 0.0 ps; 107 s / 142 s / 99 min wall |
+| cda86cc | scratch decks, STOP fixed, trtol 1 / trtol 1 and reltol 3e-4 / trtol 0.3 | tt_027C_1v80, RANGE high | 9.7 / 1.2 / 2.1 ps; 212 / 286 / 271 s wall |
+| cda86cc and the bench of 840364f without reltol | `make edges` (trtol 1, 23 batches with confirmation) | tt_027C_1v80 | stopped by the bench at batch 21: Q6 and Q13 on RANGE high set with STOP 3 ps before their bisected edges; RANGE low confirmed. Edges read from the STOPs of the first confirming batches (LSB_100 94.64 ps, DNL 0.032; LSB_200 187.44 ps, DNL 0.038): against the crossing-based edges -4.60 to 1.85 ps on RANGE low, -8.42 to 0.30 ps on RANGE high; 65 min wall |
+| 840364f | `make edges` (trtol 1 and reltol 3e-4, 23 batches with confirmation; extracted line, mirror schematic) | tt_027C_1v80 | finished, confirm_misses 0 (every edge held 3 ps either side on both ranges); placement spread 0.047 / 0.054 ps, widest bracket 0.78 ps; bisected lsb_100_ps 95.313, dnl_100_lsb 0.0082, lsb_200_ps 188.504, dnl_200_lsb 0.0053; edges RANGE low 145.89, 241.21 ... 1480.27 ps, RANGE high 300.58, 488.08 ... 2939.64 ps; against the crossing-based edges -1.31 to +4.02 ps on RANGE low and -1.30 to +8.31 ps on RANGE high, largest at edge 15 of each range, growing along the line (0.4 % on the LSB; the crossing-based edges come from the extracted mirror, this run from its schematic); 118.6 min wall, the first 42 min at nice 19 beside the whole .ci/run |

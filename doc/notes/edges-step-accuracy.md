@@ -22,3 +22,7 @@ With trtol 1 alone, `make edges` (the bench of section 3 without reltol, on comm
 ## 3. Fix
 
 benches/edges.sp runs with trtol 1 and reltol 3e-4, and two more batches on each range confirm every bisected edge: STOP 3 ps before the edge must leave Q_k low and 3 ps after it must set Q_k. A decision against the edge is listed and fails the post script, which still prints every edge. The run takes several times as long as before, so its time-out in corners/offline.toml is 180 minutes.
+
+## 4. Result
+
+`make edges` at commit 840364f confirmed every edge on both ranges (no misses) and bisected LSB_100 95.313 ps and LSB_200 188.504 ps, against 94.933 and 187.837 ps from the crossings of the linearity bench; the largest difference from the crossing-based edges was +4.02 ps on RANGE low and +8.31 ps on RANGE high, both at edge 15 (doc/runs.md, section 5). The run took 118.6 min wall, 42 min of it at low priority beside the whole .ci/run.
