@@ -104,15 +104,28 @@ def read_cases(path):
     return cases
 
 
+def _split_lines(path):
+    """The non-blank lines of a list that a bench deck wrote, split into
+    fields; a file that can't be read raises CodeError."""
+    try:
+        return [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise CodeError(f"{path}: {error}") from error
+
+
+def _check_end(path, lines, count, what):
+    """A list holds a header line, `count` entries and a last line 'end
+    COUNT'."""
+    if lines[-1] != ["end", str(count)] or len(lines) != count + 2:
+        raise CodeError(f"{path}: expected {count} {what} and an end line")
+
+
 def read_edges(path, count=15):
     """Code edges that a bench deck wrote: a header line 'code NAME_ps ...',
     one line per code edge 1 to count, and a last line 'end COUNT'. Returns a
     dict of arrays in seconds keyed by NAME (for example 'low'). Each column
     must rise strictly from edge to edge."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise CodeError(f"{path}: {error}") from error
+    lines = _split_lines(path)
     if not lines or lines[0][0] != "code" or len(lines[0]) < 2:
         raise CodeError(f"{path}: no header line")
     names = []
@@ -120,8 +133,7 @@ def read_edges(path, count=15):
         if not field.endswith("_ps") or len(field) == 3:
             raise CodeError(f"{path}: column '{field}' is not NAME_ps")
         names.append(field[:-3])
-    if lines[-1] != ["end", str(count)] or len(lines) != count + 2:
-        raise CodeError(f"{path}: expected {count} edges and an end line")
+    _check_end(path, lines, count, "edges")
 
     rows = []
     for number, fields in enumerate(lines[1:-1], start=1):
@@ -147,15 +159,11 @@ def read_misses(path):
     'misses N', N lines 'RANGE EDGE STOP_PS Q' (RANGE 0 low, 1 high; Q the
     flip-flop's decision, 0 or 1) and a last line 'end N'. Returns a list of
     (range, edge, STOP in seconds, Q)."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise CodeError(f"{path}: {error}") from error
+    lines = _split_lines(path)
     if not lines or len(lines[0]) != 2 or lines[0][0] != "misses" or not lines[0][1].isdigit():
         raise CodeError(f"{path}: no 'misses N' line")
     count = int(lines[0][1])
-    if lines[-1] != ["end", str(count)] or len(lines) != count + 2:
-        raise CodeError(f"{path}: expected {count} misses and an end line")
+    _check_end(path, lines, count, "misses")
     misses = []
     for fields in lines[1:-1]:
         if len(fields) != 4:

@@ -260,9 +260,10 @@ def test_garbled_edge_list_fails(tmp_path, text):
         read_edges(path)
 
 
-def test_missing_edge_list_fails(tmp_path):
+@pytest.mark.parametrize("reader", [read_edges, read_misses])
+def test_missing_list_fails(tmp_path, reader):
     with pytest.raises(CodeError):
-        read_edges(tmp_path / "absent.txt")
+        reader(tmp_path / "absent.txt")
 
 
 def test_miss_list(tmp_path):
@@ -295,11 +296,6 @@ def test_garbled_miss_list_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(CodeError):
         read_misses(path)
-
-
-def test_missing_miss_list_fails(tmp_path):
-    with pytest.raises(CodeError):
-        read_misses(tmp_path / "absent.txt")
 
 
 # ----------------------------------------------------------------------------
