@@ -125,8 +125,8 @@ code edge is part of every code and is not trimmed.
 ==================
 
 The table below gives the specification's rows. Run Y is the whole
-``.ci/run`` on a clean clone of commit ea70bc2, repeated at commit
-840364f with the same figures, where the converter's
+``.ci/run`` on a clean clone of commit ea70bc2, repeated at commits
+840364f and 870715b with the same figures, where the converter's
 benches simulate the drawn line and the drawn mirror from their
 extractions, with the estimated wires from the line to the bank and the
 schematics of the other blocks. Run L is ``signoff run

@@ -279,8 +279,9 @@ reasons. The runs are named in doc/runs.md.
   was asked: the corner spread is 0.184 (design note on the range ratio
   spread). It misses at both crossings (2.137 and 1.7271, ``make
   crossings`` at commit ea70bc2), which are run outside CI.
-- The whole .ci/run took 28 min 0 s at commit ea70bc2 and 41 min 42 s at
-  commit 840364f on a slower machine, against the 30-minute aim of
+- The whole .ci/run took 28 min 0 s at commit ea70bc2, and 41 min 42 s at
+  commit 840364f and 38 min 1 s at commit 870715b on a slower machine,
+  against the 30-minute aim of
   finding R11: it met the aim where a mismatch seed's linearity run took
   a median of 290 s, eight at once, and missed it where the median was
   458 s (the row below).

@@ -40,9 +40,9 @@ the plan are kept in doc/design_review.rst.
 The table gives the specification's rows with the run behind each figure,
 as listed in doc/runs.md, section 4. Run Y is the whole `.ci/run` on a clean
 clone of commit ea70bc2 (28 min 0 s, SIGNOFF OPEN), repeated at commit
-840364f with the same figures (41 min 42 s: every bench took about 1.5
-times as long on that session's machine; doc/runs.md, section 4), where
-the converter's
+840364f and 870715b with the same figures (41 min 42 s and 38 min 1 s:
+every bench took about 1.5 times as long on that session's machine;
+doc/runs.md, section 4), where the converter's
 benches simulate the drawn line and the drawn mirror from their
 extractions, with the estimated wires between the line and the bank and the
 other blocks' schematics. Run L is `signoff run signoff/tdc_line.toml` in

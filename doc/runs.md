@@ -136,6 +136,7 @@ with ngspice's `rusage all`; "alone" means no other simulation ran.
 | ea70bc2 | `signoff sim signoff/tdc.toml linearity --corner ss_000C_1v70 --samples 2` under /usr/bin/time, three runs at once beside `make edges` | ss_000C_1v70, nominal and seeds 1, 2 | 690 s user CPU for the three: 164 s wall nominal (line 23 s, replica 73 / 68 s on RANGE low / high), 269 and 263 s a seed (line 26 s, replica 113 / 130 s); 1.89 GB at most. Under mismatch the fifteen replica channels launch at their own times, so the search steps through fifteen edges where the nominal replica has one |
 | ea70bc2 run folders of that CI run | replica deck alone with trtol 1 / 2 / 3 | tt_027C_1v80; ss_000C_1v70 seed 1 | 132 / 115 / 106 s; 231 / 213 / 212 s wall, six at once: looser truncation control gains little under mismatch and was not taken |
 | 840364f | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, with `make edges` at nice 19 beside it | all rows | 41 min 42 s wall (2502 s), exit 0; make test 181 passed; signoff/tdc.toml SIGNOFF OPEN (spec 2372 s, faults 44 s: startup_open caught), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; every row's figures as at ea70bc2 (mismatch 30 of 30 good, lsb_100_ps 99.561 to 203.091 and lsb_200_ps 142.470 to 709.962 over the seeds); linearity 261 s wall at tt_027C_1v80 and 401 to 529 s (median 458 s) a mismatch seed, about 1.5 times the times at ea70bc2 with the same benches; a tt linearity run beside four other simulations earlier in the session took 205 s against 150 s at ea70bc2 beside three |
+| 870715b | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing else running | all rows | 38 min 1 s wall (2281 s), exit 0; make test 181 passed; signoff/tdc.toml SIGNOFF OPEN (spec 2161 s, faults 42 s: startup_open caught), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; every row's figures as at ea70bc2 and 840364f; linearity 253 s wall at tt_027C_1v80 and 371 to 499 s (median 429 s) a mismatch seed |
 
 ## 5. Bisected code edges (finding R3)
 

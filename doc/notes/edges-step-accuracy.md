@@ -6,7 +6,7 @@
 
 ## 2. Cause
 
-The bench ran at ngspice's default truncation control (trtol 7) with a 1 ns step ceiling. Scratch decks of the same converter at 10 MS/s with STOP fixed after START (1.25 ns on RANGE low, 2.5 ns on RANGE high) were run at three step settings; the line bias held at 1.0329 V (low) and 0.8849 V (high) in every slot, so the converter had no history and the moves below are the integration's:
+The bench ran at ngspice's default truncation control (trtol 7) with a 1 ns step ceiling. Scratch decks (commit cda86cc, copies of the edges bench's run folder: extracted line, mirror and other blocks schematic; doc/runs.md, section 5) of the same converter at 10 MS/s with STOP fixed after START (1.25 ns on RANGE low, 2.5 ns on RANGE high) were run at three step settings; the line bias held at 1.0329 V (low) and 0.8849 V (high) in every slot, so the converter had no history and the moves below are the integration's:
 
 | Setting | Range | Points over the line's run | Largest move of a tap crossing from slot to slot | Wall time of the deck |
 |---|---|---|---|---|
