@@ -7,7 +7,7 @@ TYPICAL := tt_027C_1v80
 RTL     := rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
 VVP     := build/tdc_encoder.vvp
 
-.PHONY: all run edges crossings test rtl layout pictures signoff clean
+.PHONY: all run edges crossings flow test rtl layout pictures signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole converter at the typical corner
@@ -26,6 +26,10 @@ crossings: layout
 # Every code edge bisected at Q1 to Q15 on both ranges, outside CI
 edges: rtl layout
 	signoff sim corners/offline.toml edges --corner $(TYPICAL) --samples 0 --out build/edges
+
+# The encoder through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	python3 flow/run.py --out build/flow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,176 @@
+# ============================================================================
+# model.py    the model bench: model LSB against the transistors
+# ============================================================================
+# The command of signoff's model bench, run in the corner's run folder. The
+# converter's line (benches/linearity_line.sp) gives the arm delay and the
+# element delays, the offset replica (benches/linearity_replica.sp) each
+# flip-flop's sampling offset. They go into the model's timing file, the
+# model finds its first and last code edges in Icarus, and
+# benches/model.sp bisects the same two edges of the whole transistor
+# converter from brackets around the model's prediction.
+
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tdc import linearity, model, ngspice  # noqa: E402
+from tdc.waves import WaveError, crossing, difference_crossing, read_wrdata  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+NOMINAL = {"low": "100", "high": "200"}
+BLOCK_DECKS = {
+    "linearity_line": ["line_low.dat", "line_high.dat"],
+    "linearity_replica": ["replica_low.dat", "replica_high.dat"],
+}
+SOURCES = ["benches/model_edges.sv", "model/tdc_model.sv", "rtl/tdc_encoder.sv"]
+
+HALF_WIDTH = 1.5        # bracket half-width, in model LSB
+GUIDE = 0.13            # guides either side of the model's edge, in model LSB
+FINAL_SHARE = 0.005     # final bracket against the 14-LSB span
+PLACEMENT = 0.5e-12     # widest spread of STOP placement errors
+
+
+class Clock:
+    """Wall and child CPU time of each part of the run."""
+
+    def __init__(self):
+        self.wall, self.cpu = time.monotonic(), self.children()
+
+    @staticmethod
+    def children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self, part):
+        wall, cpu = time.monotonic(), self.children()
+        print(f"{part}: {wall - self.wall:.0f} s wall, {cpu - self.cpu:.0f} s CPU")
+        self.wall, self.cpu = wall, cpu
+
+
+def spice(deck, folder, outputs):
+    ngspice.run(ROOT / "benches" / f"{deck}.sp", folder, ROOT, os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]), outputs)
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def range_timing(folder, name, vdd):
+    line = read_wrdata(folder / f"line_{name}.dat")
+    linearity.check_bias(line, vdd, "xcore.vbn", "xcore.vbp")
+    start = crossing(line["time"], line["start"], vdd / 2, "rise")
+    crossings = [difference_crossing(line["time"], line[f"xcore.tap{k}"], line[f"xcore.mid{k}"], "rise", after=start)
+                 for k in range(model.TAPS + 1)]
+    replica = read_wrdata(folder / f"replica_{name}.dat")
+    linearity.check_bias(replica, vdd, "vbnr", "vbpr")
+    offsets = linearity.search_offsets(replica, vdd)
+    return model.block_timing(start, crossings, offsets)
+
+
+def block_runs(folder, vdd):
+    for deck, outputs in BLOCK_DECKS.items():
+        spice(deck, folder, outputs)
+    timing = {name: range_timing(folder, name, vdd) for name in model.RANGES}
+    for name in model.RANGES:
+        arm, delays, offsets = timing[name]
+        label = NOMINAL[name]
+        print(f"arm delay {label} (ps): {arm * 1e12:.2f}")
+        print(f"element delays {label} (ps):", " ".join(f"{value * 1e12:.2f}" for value in delays))
+        print(f"flip-flop offsets {label} (ps):", " ".join(f"{value * 1e12:.2f}" for value in offsets))
+    (folder / "tdc_model.txt").write_text(model.timing_text(timing))
+
+
+# ----------------------------------------------------------------------------
+# The model in Icarus
+# ----------------------------------------------------------------------------
+
+def model_edges(folder):
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_edges", "-o", "model_edges.vvp",
+                            *[str(ROOT / source) for source in SOURCES]],
+                           cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise model.ModelError(f"iverilog: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", "model_edges.vvp"], cwd=folder, capture_output=True, text=True)
+    (folder / "model_edges.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise model.ModelError(f"vvp exited with {run.returncode}: {run.stdout.strip()} {run.stderr.strip()}")
+    return model.read_model_edges(run.stdout)
+
+
+# ----------------------------------------------------------------------------
+# Bisection of the transistor converter
+# ----------------------------------------------------------------------------
+
+def transistor_edges(folder, predicted):
+    # The bracket is wide enough to hold an edge one element away from the
+    # model's. The guides catch the edge near the model's, where two more
+    # halvings take it under the final width; the most batches allow for an
+    # edge outside the guides.
+    widths = {}
+    for name in model.RANGES:
+        width = model.lsb(predicted[(name, 1)], predicted[(name, 15)])
+        widths[name] = (HALF_WIDTH * width, GUIDE * width, FINAL_SHARE * (model.TAPS - 1) * width)
+    batches = 4 + max(model.halvings(half, final) for half, _, final in widths.values())
+    (folder / "model_brackets.inc").write_text(model.brackets_text(predicted, widths, batches))
+    try:
+        spice("model", folder, ["model_bisect.txt"])
+    except ngspice.SpiceError:
+        log = (folder / "model.log").read_text(errors="replace")
+        for line in log.splitlines():
+            if line.startswith("edge ") or "bisection failed" in line:
+                print(line)
+        raise
+
+    brackets = model.read_bisect(folder / "model_bisect.txt")
+    edges = {}
+    for (name, edge), bracket in brackets.items():
+        below, above, _, spread, decided, slowest = bracket
+        if spread > PLACEMENT:
+            raise model.ModelError(f"STOP placement spread {spread * 1e12:.2f} ps on RANGE {name}")
+        edges[(name, edge)] = model.bisected_edge(bracket)
+        print(f"edge {edge} {NOMINAL[name]} (ps): bracket {below * 1e12:.2f} to {above * 1e12:.2f}, "
+              f"edge {edges[(name, edge)] * 1e12:.2f}, model {predicted[(name, edge)] * 1e12:.2f}; "
+              f"STOP to Q{edge} {decided * 1e12:.1f} at the bracket's high end, {slowest * 1e12:.1f} at most")
+    for name in model.RANGES:
+        span = edges[(name, 15)] - edges[(name, 1)]
+        for edge in model.EDGES:
+            below, above = brackets[(name, edge)][:2]
+            if above - below >= FINAL_SHARE * span:
+                raise model.ModelError(f"edge {edge} on RANGE {name}: final bracket "
+                                       f"{(above - below) * 1e12:.2f} ps, not under {FINAL_SHARE:.1%} of the span")
+    return edges
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    clock = Clock()
+
+    block_runs(folder, vdd)
+    clock.lap("block runs")
+    predicted = model_edges(folder)
+    clock.lap("model")
+    measured = transistor_edges(folder, predicted)
+    clock.lap("bisection")
+
+    for name in model.RANGES:
+        label = NOMINAL[name]
+        model_lsb = model.lsb(predicted[(name, 1)], predicted[(name, 15)])
+        transistor_lsb = model.lsb(measured[(name, 1)], measured[(name, 15)])
+        print(f"model_lsb_{label}_ps = {model_lsb * 1e12:.3f}")
+        print(f"transistor_lsb_{label}_ps = {transistor_lsb * 1e12:.3f}")
+        print(f"lsb_{label}_error_pct = {model.error_pct(model_lsb, transistor_lsb):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (WaveError, linearity.LinearityError, model.ModelError, ngspice.SpiceError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
