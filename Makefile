@@ -7,14 +7,14 @@ TYPICAL := tt_027C_1v80
 RTL     := rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
 VVP     := build/tdc_encoder.vvp
 
-.PHONY: all run edges crossings flow test rtl layout pictures signoff clean
+.PHONY: all deps run edges crossings flow test rtl layout pictures signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole converter at the typical corner
 # ----------------------------------------------------------------------------
 all: run
 
-run: rtl layout
+run: deps rtl layout
 	signoff sim $(CONFIG) convert --corner $(TYPICAL) --samples 0
 
 # Linearity at the two corner crossings, outside CI
@@ -34,8 +34,11 @@ flow:
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: rtl
+# Python packages of the measurement code, the tests and the layout scripts
+deps:
 	python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout
+
+test: deps rtl
 	python3 -m pytest -q tests
 
 signoff: rtl layout

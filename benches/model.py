@@ -135,8 +135,10 @@ def transistor_edges(folder, predicted):
             raise model.ModelError(f"STOP placement spread {spread * 1e12:.2f} ps on RANGE {name}")
         edges[(name, edge)] = model.bisected_edge(bracket)
         print(f"edge {edge} {NOMINAL[name]} (ps): bracket {below * 1e12:.2f} to {above * 1e12:.2f}, "
-              f"edge {edges[(name, edge)] * 1e12:.2f}, model {predicted[(name, edge)] * 1e12:.2f}; "
-              f"STOP to Q{edge} {decided * 1e12:.1f} at the bracket's high end, {slowest * 1e12:.1f} at most")
+              f"edge {edges[(name, edge)] * 1e12:.2f}, model {predicted[(name, edge)] * 1e12:.2f}")
+        if edge == model.TAPS:
+            print(f"STOP to Q15 {NOMINAL[name]} (ps): {decided * 1e12:.1f} at the bracket's high end, "
+                  f"{slowest * 1e12:.1f} at the slowest probe")
     for name in model.RANGES:
         span = edges[(name, 15)] - edges[(name, 1)]
         for edge in model.EDGES:
@@ -144,6 +146,10 @@ def transistor_edges(folder, predicted):
             if above - below >= FINAL_SHARE * span:
                 raise model.ModelError(f"edge {edge} on RANGE {name}: final bracket "
                                        f"{(above - below) * 1e12:.2f} ps, not under {FINAL_SHARE:.1%} of the span")
+        # the brackets bound the transistors' LSB
+        least = model.lsb(brackets[(name, 1)][1], brackets[(name, 15)][0])
+        most = model.lsb(brackets[(name, 1)][0], brackets[(name, 15)][1])
+        print(f"transistor LSB {NOMINAL[name]} (ps): {least * 1e12:.3f} to {most * 1e12:.3f} from the brackets")
     return edges
 
 

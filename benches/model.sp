@@ -122,9 +122,8 @@ let above = vector(4)
 let placed = vector(2)
 let spread = vector(2)
 let used = vector(2)
-let decided = vector(4)
-let slowest = vector(4)
-let was_set = vector(2)
+let decided = vector(2) * 0
+let slowest = vector(2) * 0
 
 let side = 0
 while side lt 2
@@ -138,7 +137,6 @@ while side lt 2
   let placed_sum = 0
   let placed_least = 1
   let placed_most = -1
-  let was_set = vector(2) * 0
   let t_end = t_first + 2 * batches * slot
   stop when time > 0.4u
   tran 1n $&t_end
@@ -221,22 +219,18 @@ while side lt 2
       let is_set = q gt half
       let k = 1 + 14 * j
 
-      * STOP to Q where Q rises, at the bracket's high end and at the worst
-      * probe; the output latch holds Q between conversions
-      if is_set * (was_set[j] eq 0)
+      * STOP to Q15, at the bracket's high end and at the slowest probe.
+      * Each Q15 slot follows a Q1 slot, whose STOP near edge 1 leaves Q15
+      * low, so every set Q15 rises. Q1 stays set from the Q15 slot.
+      if is_set * j
         let delay = -1
-        if j eq 0
-          meas tran delay trig v(stop) val=$&half rise=1 td=$&slot_from targ v(q1) val=$&half rise=1 td=$&slot_from
-        else
-          meas tran delay trig v(stop) val=$&half rise=1 td=$&slot_from targ v(q15) val=$&half rise=1 td=$&slot_from
-        end
+        meas tran delay trig v(stop) val=$&half rise=1 td=$&slot_from targ v(q15) val=$&half rise=1 td=$&slot_from
         let failed = failed + (delay eq -1)
         if b eq 1
-          let decided[2 * side + j] = delay
+          let decided[side] = delay
         end
-        let slowest[2 * side + j] = (delay gt slowest[2 * side + j]) * delay + (delay le slowest[2 * side + j]) * slowest[2 * side + j]
+        let slowest[side] = (delay gt slowest[side]) * delay + (delay le slowest[side]) * slowest[side]
       end
-      let was_set[j] = is_set
       let probe_ps = probe[j] * 1e12
       if b eq 0
         if is_set
@@ -287,7 +281,8 @@ end
 * ----------------------------------------------------------------------------
 * Each line: range (0 low, 1 high), edge, bracket low and high end, the
 * range's mean STOP placement error and its spread, the range's batches,
-* and STOP to Q at the bracket's high end and at its slowest, times in ps.
+* and its STOP to Q15 at the bracket's high end and at the slowest probe,
+* times in ps.
 * The bench script checks the final widths.
 if failed eq 0
   echo "range edge below_ps above_ps placed_ps spread_ps batches decided_ps slowest_ps" > model_bisect.txt
@@ -300,8 +295,8 @@ if failed eq 0
     let placed_ps = placed[r] * 1e12
     let spread_ps = spread[r] * 1e12
     let count = used[r]
-    let decided_ps = decided[i] * 1e12
-    let slowest_ps = slowest[i] * 1e12
+    let decided_ps = decided[r] * 1e12
+    let slowest_ps = slowest[r] * 1e12
     echo "$&r $&k $&below_ps $&above_ps $&placed_ps $&spread_ps $&count $&decided_ps $&slowest_ps" >> model_bisect.txt
     let i = i + 1
   end

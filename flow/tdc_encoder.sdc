@@ -2,8 +2,10 @@
 # tdc_encoder.sdc    timing constraints of the encoder
 # ============================================================================
 
-# STOP to Q of the flip-flop bank at ss_000C_1v70, in ns
-set stop_to_q 0.8
+# STOP to Q of the flip-flop bank at ss_000C_1v70, in ns: the model bench
+# measures 0.400 ns at STOP 1.5 LSB past the last code edge and 0.430 ns
+# at its probe closest to the edge
+set stop_to_q 0.45
 
 # ----------------------------------------------------------------------------
 # Clock and derate

@@ -118,8 +118,8 @@ def brackets_text(edges, widths, batches):
 def read_bisect(path):
     """{(range, edge): (below, above, placed, spread, decided, slowest)} in
     seconds from the deck's model_bisect.txt, whose lines also give each
-    range's batches. decided and slowest are STOP to Q at the bracket's
-    high end and at the slowest probe."""
+    range's batches. decided and slowest are the range's STOP to Q15 at
+    the bracket's high end and at the slowest probe."""
     try:
         lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except OSError as error:
