@@ -3,9 +3,9 @@
 # ============================================================================
 
 # STOP to Q of the flip-flop bank at ss_000C_1v70, in ns: the model bench
-# measures 0.400 ns at STOP 1.5 LSB past the last code edge and 0.430 ns
-# at its probe closest to the edge
-set stop_to_q 0.45
+# measures 0.400 ns at STOP 1.5 LSB past the last code edge, and up to
+# 0.493 ns at its probes a few ps from the edge
+set stop_to_q 0.5
 
 # ----------------------------------------------------------------------------
 # Clock and derate
