@@ -7,7 +7,7 @@ TYPICAL := tt_027C_1v80
 RTL     := rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
 VVP     := build/tdc_encoder.vvp
 
-.PHONY: all deps run edges crossings flow test rtl layout pictures signoff clean
+.PHONY: all deps run edges crossings power flow test rtl layout pictures plots signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole converter at the typical corner
@@ -27,6 +27,10 @@ crossings: layout
 edges: rtl layout
 	signoff sim corners/offline.toml edges --corner $(TYPICAL) --samples 0 --out build/edges
 
+# Supply power of each block at 10 MS/s, RANGE low, outside CI
+power: layout
+	signoff sim corners/offline.toml power --corner $(TYPICAL) --samples 0 --out build/power
+
 # The encoder through the stock OpenROAD flow, as the flow bench runs it
 flow:
 	python3 flow/run.py --out build/flow
@@ -36,7 +40,7 @@ flow:
 # ----------------------------------------------------------------------------
 # Python packages of the measurement code, the tests and the layout scripts
 deps:
-	python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout matplotlib
 
 test: deps rtl
 	python3 -m pytest -q tests
@@ -67,6 +71,11 @@ $(DRAWN:%=build/gds/%.gds): layout/painter.py
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	python3 $< $@
+
+# Datasheet plots from a whole run, for example
+# make plots RUN=build/signoff/tdc COMMIT=abc1234
+plots: deps
+	python3 doc/plots.py $(RUN) --run "whole .ci/run at commit $(COMMIT)"
 
 pictures: layout
 	python3 layout/render.py build/gds/tdc_line.gds doc/tdc_line.png 1200 600

@@ -2,64 +2,91 @@
 .. datasheet.rst    tdc converter datasheet
 .. ===========================================================================
 
-==========================================
+===============================================
 tdc, 4-bit delay-line time-to-digital converter
-==========================================
+===============================================
 
 1. Description
 ==============
 
 tdc measures the interval from a START edge to a STOP edge with a 100 ps LSB
-over 15 codes, or a 200 ps LSB when RANGE is high. It is built for SKY130 at
+over 15 codes, or a 200 ps LSB when RANGE is high. It is built in SKY130 for
 1.7 to 1.9 V and 0 to 70 C, and serves the optical channel of a wrist-worn
 health monitor, where START is the laser pulse and STOP the photodiode
 comparator's output.
 
 The rising edge of START sets an arm latch, whose output runs down a line of
 delay elements. Each element is a non-inverting pair of current-starved
-inverters. Their starving currents are set by a replica line bias: for each
-polarity an amplifier makes a replica starving unit, its drain held at half
-the supply, carry a mirrored copy of a threshold-referenced current,
-I_REF = V_GS(MN1)/R. The element delay then follows R·C and moves little
+inverters. A replica line bias sets their starving currents: for each
+polarity an amplifier holds the drain of a replica starving unit at half the
+supply while it carries a mirrored copy of a threshold-referenced current,
+I_REF = V_GS(MN1)/R. The element delay therefore follows R·C and moves little
 with the supply. RANGE high puts a second res_high_po unit, 12 % longer, in
-series with R and adds 4 switched units to the mirror's 16-unit VBN diode,
-so the line current falls by 2.63 to 2.68 and the LSB doubles. On the rising edge of STOP
-fifteen double-tail flip-flops each compare element k's output TAP_k with
-its inner node MID_k, which cross once at the same common mode for every
-element. The encoder counts the ones of the thermometer code, so a single
-bubble moves the code by one LSB at most, and registers the count on the
-falling edge of STOP. The falling edge of STOP also clears the arm latch and
-lets the line reset. The reference's RUN output holds the arm latch cleared
-until the reference has started, so the first conversion after power-up is
-valid.
+series with R and adds 4 switched units to the 16-unit VBN diode of the
+mirror, so the line current falls by 2.63 to 2.68 and the LSB doubles.
 
-Element 0 drives element 1 with a starved ramp, and elements 16 and 17
-follow element 15, so every element sees the same drive and load. Two dummy
-flip-flops, clocked like the rest, sit on element 0's and element 16's
-nodes. The delay line with its line bias and the bias mirror are drawn
-(doc/tdc_line.png, doc/tdc_mirror.png).
+On the rising edge of STOP fifteen double-tail flip-flops each compare the
+output of element k (TAP_k) with its inner node MID_k. The two cross once,
+at the same common mode for every element. The encoder counts the ones of
+the thermometer code, so a single bubble moves the code by one LSB at most,
+and registers the count on the falling edge of STOP. The falling edge of
+STOP also clears the arm latch, and the line resets behind it. The RUN
+output of the reference holds the arm latch cleared until the reference has
+started, so the first conversion after power-up is valid.
 
-The block diagram is shown below.
+Element 0 turns the arm latch's sharp edge into a starved ramp for element 1,
+and elements 16 and 17 follow element 15, so every element sees the same
+drive and load. Two dummy flip-flops, clocked like the rest, sit on the
+nodes of element 0 and element 16.
+
+2. Block diagram
+================
+
+The converter is an analog macro (tdc_core) followed by a synthesisable
+encoder (tdc_encoder).
 
 ::
 
-   START --> arm latch --> pre-element --> element 1 ... element 15 --> dummy
-   STOP  --^ (clear)                          | MID_k, TAP_k
-                                              v
-   STOP  --> STOP buffer --> 15 flip-flops (TAP_k against MID_k) --> Q1..Q15
-                                                                       |
-   STOP, RST_N -------------------------------------> encoder --> CODE[3:0]
+   START --> arm latch --> element 0 --> element 1 ... element 15 --> 16 --> 17
+   STOP  --^ (clear)  ^ RUN                      | MID_k, TAP_k
+                      |                          v
+   STOP  --> STOP buffer --> 17 flip-flops (TAP_k against MID_k) --> Q1..Q15
+                      |                                               |
+   STOP, rst_n -------+--------------------------------> encoder --> code[3:0]
+                      |
+   RANGE --> reference (I_REF = V_GS/R) --> bias mirror --> VBN, VBP
+                                               --> line bias --> line
 
-   RANGE --> reference (I_REF = V_GS/R) --> bias mirror --> VBN, VBP --> line
+The blocks are listed below with the view in which the benches simulate
+them. Only the line and the mirror are drawn.
 
-2. Ports
-========
+===========  =======================================================  ===========================
+Block        Contents                                                 View in the benches
+===========  =======================================================  ===========================
+Reference    threshold-referenced I_REF, start-up, RUN                schematic
+Bias mirror  VBN and VBP diodes with the range share                  extracted
+Line         line bias (two replica amplifiers) and elements 0 to 17  extracted, one drawn block
+Arm latch    START set pulse, STOP clear pulse, NAND latch            schematic
+Bank         STOP buffer, clock fan-out, 17 flip-flops                schematic
+Tap wires    15 um from each tap and mid to its flip-flop             estimate, 1.5 fF a net
+Encoder      ones count with registered output                        SystemVerilog (d_cosim)
+===========  =======================================================  ===========================
 
-The analog macro (tdc_core) and the encoder (tdc_encoder) have the ports
-below.
+The drawn line, with its line bias, and the drawn mirror are shown below.
+
+.. image:: tdc_line.png
+   :alt: layout of the delay line with its line bias
+
+.. image:: tdc_mirror.png
+   :alt: layout of the bias mirror
+
+3. Pins
+=======
+
+The analog macro and the encoder have the pins below.
 
 =========  =========  =====  ==============================================
-Port       Block      Dir    Function
+Pin        Block      Dir    Function
 =========  =========  =====  ==============================================
 VDD        core       in     supply, 1.7 to 1.9 V
 VSS        core       in     ground
@@ -70,11 +97,251 @@ RANGE      core       in     low: 100 ps LSB, high: 200 ps LSB (static)
 Q1..Q15    core       out    thermometer code, to the encoder's q[15:1]
 rst_n      encoder    in     asynchronous reset, active low
 code[3:0]  encoder    out    number of flip-flops that saw their element
-                             switched before STOP rose
+                             switched when STOP rose
 =========  =========  =====  ==============================================
 
-3. Operation
-============
+4. Operating conditions
+=======================
+
+The figures of this datasheet were simulated under the conditions below.
+
+===========================  ==========================================
+Condition                    Value
+===========================  ==========================================
+Supply VDD                   1.7 to 1.9 V (1.8 V typical)
+Temperature                  0 to 70 C (27 C typical)
+RANGE                        static, 2 us settling after a change
+START, STOP, RANGE drive     50 ohm source, 50 ps edges, 0 V to VDD
+Q1..Q15 load                 2 fF each (encoder input gate)
+Conversion rate              10 MS/s, the rate simulated
+===========================  ==========================================
+
+The corners are tt_027C_1v80 (typical), ss_000C_1v70 (slow devices with
+high R and C) and ff_070C_1v90 (fast devices with low R and C).
+
+5. Electrical characteristics
+=============================
+
+The runs behind the figures are the following. The commands and every
+figure are kept in Runs behind the figures, sections 4 and 5.
+
+===  ========================================================================
+Run  Command and commit
+===  ========================================================================
+Y    whole ``.ci/run`` on a clean clone at commit 870715b (SIGNOFF OPEN),
+     whose figures repeat those of the whole runs at ea70bc2 and 840364f
+L    ``signoff run signoff/tdc_line.toml`` in the same run (SIGNOFF PASS)
+E    ``signoff sim signoff/tdc.toml linearity`` at each corner, this
+     landing, for the code edges (LSB and DNL as in run Y)
+M    model bench at typical, this landing
+P    power bench at typical, this landing (``signoff sim
+     corners/offline.toml power``)
+X    ``make crossings`` at commit ea70bc2
+===  ========================================================================
+
+The table below gives the least, typical and greatest figure over the three
+corners. The view says what was simulated. The converter benches take the
+line and the mirror from their extractions and the other blocks from their
+schematics with the estimated tap wires, written "extracted line and
+mirror, other blocks schematic". A dash marks a corner that the run did not
+cover, and "(whole run)" a figure that the next whole run gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 9 9 9 6 11 22 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - View
+     - Run
+   * - LSB, RANGE low
+     - 83.542
+     - 94.933
+     - 114.645
+     - ps
+     - 70 to 130
+     - extracted line and mirror, other blocks schematic
+     - Y
+   * - LSB, RANGE high
+     - 175.043
+     - 187.837
+     - 219.099
+     - ps
+     - 140 to 260
+     - extracted line and mirror, other blocks schematic
+     - Y
+   * - LSB ratio, high over low
+     - 1.9111
+     - 1.9786
+     - 2.0953
+     -
+     - 1.9 to 2.1
+     - extracted line and mirror, other blocks schematic
+     - Y
+   * - Worst DNL, RANGE low
+     - 0.0007
+     - 0.0007
+     - 0.0007
+     - LSB
+     - 0.5 at typical
+     - extracted line and mirror, other blocks schematic
+     - Y
+   * - Worst DNL, RANGE high
+     - 0.0010
+     - 0.0011
+     - 0.0011
+     - LSB
+     - 0.5 at typical
+     - extracted line and mirror, other blocks schematic
+     - Y
+   * - LSB change from 1.7 to 1.9 V, RANGE low / high
+     - \-
+     - 9.928 / 5.931
+     - \-
+     - %
+     - 15 at typical
+     - extracted line and mirror, other blocks schematic
+     - Y
+   * - Wrong codes, both ranges, power-up slot included
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - extracted line and mirror, other blocks schematic
+     - Y
+   * - Wrong codes at 10 MS/s, RANGE low
+     - \-
+     - 0
+     - \-
+     -
+     - 0 at typical
+     - extracted line and mirror, other blocks schematic
+     - Y
+   * - Supply power at 10 MS/s, RANGE low (by block in section 8)
+     - \-
+     - 262.66
+     - \-
+     - uW
+     - 300 at typical
+     - extracted line and mirror, other blocks schematic
+     - Y
+   * - Bias settling after the end of a 1 us supply ramp, worst of both ranges
+     - 0.8787
+     - 1.2467
+     - 1.6886
+     - us
+     - 2
+     - extracted line and mirror, reference schematic
+     - Y
+   * - Reference loop gain peak, both ranges
+     - \-
+     - \-
+     - 0.0931
+     -
+     - 0.5
+     - schematic
+     - Y
+   * - Reference loop phase margin, both ranges
+     - 89.99
+     - \-
+     - \-
+     - deg
+     - 45
+     - schematic
+     - Y
+   * - Line bias loop phase margin
+     - 54.66
+     - 54.66
+     - 60.68
+     - deg
+     - 45
+     - line bias schematic with the line's load
+     - Y
+   * - Mean element delay, RANGE low
+     - 83.551
+     - 94.906
+     - 114.648
+     - ps
+     - 70 to 130
+     - extracted line alone, with the tap wire estimate
+     - L
+   * - Mean element delay, RANGE high
+     - 175.055
+     - 187.542
+     - 219.085
+     - ps
+     - 140 to 260
+     - extracted line alone, with the tap wire estimate
+     - L
+   * - Model LSB, RANGE low
+     - (whole run)
+     - 94.933
+     - (whole run)
+     - ps
+     -
+     - model
+     - M
+   * - Model LSB, RANGE high
+     - (whole run)
+     - 187.837
+     - (whole run)
+     - ps
+     -
+     - model
+     - M
+   * - Model error against the bisected converter (95.568 ps at typical), RANGE low
+     - (whole run)
+     - 0.665
+     - (whole run)
+     - %
+     - 3
+     - model against extracted line and mirror, other blocks schematic
+     - M
+   * - Model error against the bisected converter (189.095 ps at typical), RANGE high
+     - (whole run)
+     - 0.665
+     - (whole run)
+     - %
+     - 3
+     - model against extracted line and mirror, other blocks schematic
+     - M
+
+The LSB is shortest at ff_070C_1v90 and longest at ss_000C_1v70 on both
+ranges. The plots below are drawn from the whole run named on each, with the
+line and the mirror extracted and the other blocks schematic.
+
+.. image:: lsb_corners.png
+   :alt: LSB on both ranges at the three corners with the limits shaded
+
+The transfer characteristic at tt_027C_1v80 is drawn from the code edges of
+the linearity bench. Each edge is a tap crossing plus the time offset of its
+flip-flop, taken from START to STOP at half the supply. The first code edge
+lies 147 ps after START on RANGE low and 302 ps on RANGE high (run E,
+extracted line and mirror, other blocks schematic), since the sampling
+delay from START is part of every code and is not trimmed.
+
+.. image:: transfer.png
+   :alt: code against the START to STOP interval on both ranges
+
+The DNL of each code at typical, and over the mismatch seeds at
+ss_000C_1v70 (section 7), is plotted below.
+
+.. image:: dnl.png
+   :alt: DNL per code at typical and over the mismatch seeds
+
+At the corner crossings (run X, extracted line, mirror and other blocks
+schematic) the LSB is 108.23 / 231.29 ps with fast devices and high R and C
+at 70 C and 1.7 V, and 101.11 / 174.63 ps with slow devices and low R and C
+at 0 C and 1.7 V. The range ratio there is 2.137 and 1.7271, outside 1.9 to
+2.1 (section 9).
+
+6. Timing
+=========
 
 One conversion runs as listed below. The times are those of the convert and
 rate benches at 10 MS/s.
@@ -82,15 +349,16 @@ rate benches at 10 MS/s.
 =====================  ====================================================
 Time                   Event
 =====================  ====================================================
-0                      START rises, the arm latch sets, the edge enters
+0                      START rises, the arm latch sets and the edge enters
                        the line
-0 to 1.5 ns (RANGE     STOP rises, code k for an interval of k LSB plus
-low), 3 ns (high)      the sampling delay
-STOP + 0.3 ns          flip-flops resolved, Q1..Q15 valid at ss, 0 C,
-                       1.7 V, except within about 3 ps (RANGE low) and
-                       6 ps (RANGE high) of a flip-flop's flip point
-                       (design note on the double-tail flip-flop,
-                       schematic)
+0 to 3.43 ns           STOP rises. The last code edge lies 1.48 ns (RANGE
+                       low) and 2.93 ns (RANGE high) after START at
+                       typical, and 1.79 and 3.43 ns at ss (run E). A later
+                       STOP reads 15.
+STOP + 0.3 ns          flip-flops resolved at ss, 0 C, 1.7 V, except within
+                       about 3 ps (RANGE low) and 6 ps (RANGE high) of a
+                       flip point, where they take up to about 1 ns (design
+                       note on the double-tail flip-flop, schematic)
 STOP + 5 ns            STOP falls, the code is registered, the arm latch
                        clears and the line resets
 100 ns                 next START
@@ -98,167 +366,139 @@ STOP + 5 ns            STOP falls, the code is registered, the arm latch
 
 The timing rules below must hold for a valid code.
 
-=================================  ========  ==============================
-Parameter                          Value     Reason
-=================================  ========  ==============================
-STOP high time                     5 ns min  the flip-flops resolve and the
-                                             encoder's ones count settles
-                                             before STOP falls
-START high time                    any       the arm latch turns START's
-                                             edge into a pulse
-STOP after STOP falling edge       10 ns min the line resets in up to 9 ns
-                                             at RANGE high
-Conversion rate                    10 MS/s   rate bench
-Settling after power-up or RANGE   2 us      startup bench
-=================================  ========  ==============================
-
-A STOP that finds the line unarmed gives code 0, so a STOP before START reads
-0. A START with no STOP leaves the line armed, and the next STOP reads code
-15 and clears it. The arm latch is held cleared until the reference runs, so
-the first conversion after power-up is valid (convert bench, first slot).
-
-The code edge k lies at the time at which TAP_k crosses MID_k, plus the time
-that flip-flop k takes to sample. The sampling delay from START to the first
-code edge is part of every code and is not trimmed.
-
-4. Characteristics
-==================
-
-The table below gives the specification's rows. Run Y is the whole
-``.ci/run`` on a clean clone of commit ea70bc2, repeated at commits
-840364f and 870715b with the same figures, where the converter's
-benches simulate the drawn line and the drawn mirror from their
-extractions, with the estimated wires from the line to the bank and the
-schematics of the other blocks. Run L is ``signoff run
-signoff/tdc_line.toml`` in the same run, the drawn line alone, extracted.
-doc/runs.md, section 4, holds every run with its figures. Rows marked open
-stand in the project's pending list.
-
 .. list-table::
    :header-rows: 1
+   :widths: 22 10 38 30
 
-   * - Row
-     - Limit
-     - tt_027C_1v80
-     - ss_000C_1v70
-     - ff_070C_1v90
-     - Status
-     - Run
-   * - lsb_100
-     - 70 to 130 ps
-     - 94.933 ps
-     - 114.645 ps
-     - 83.542 ps
-     - met, extracted
-     - Y
-   * - lsb_200
-     - 140 to 260 ps
-     - 187.837 ps
-     - 219.099 ps
-     - 175.043 ps
-     - met, extracted
-     - Y
-   * - lsb_ratio
-     - 1.9 to 2.1
-     - 1.9786
-     - 1.9111
-     - 2.0953
-     - met, extracted
-     - Y
-   * - dnl_100 / dnl_200
-     - at most 0.5 LSB, typical
-     - 0.0007 / 0.0011 LSB
-     - 0.0007 / 0.0010 LSB
-     - 0.0007 / 0.0011 LSB
-     - met, extracted
-     - Y
-   * - supply_100 / supply_200
-     - at most 15 %, typical
-     - 9.928 / 5.931 %
-     -
-     -
-     - met, extracted
-     - Y
-   * - startup (1 us ramp, worst of both ranges)
-     - at most 2 us
-     - 1.2467 us
-     - 1.6886 us
-     - 0.8787 us
-     - met, extracted
-     - Y
-   * - linebias_margin (project's row)
-     - at least 45 deg
-     - 54.66 deg
-     - 55.17 deg
-     - 60.68 deg
-     - met, line bias schematic with the line's load
-     - Y
-   * - conversion
-     - 0 wrong codes
-     - 0
-     - 0
-     - 0
-     - met, extracted
-     - Y
-   * - conversion_rate / power at 10 MS/s
-     - 0 wrong codes / at most 300 uW, typical
-     - 0 / 262.66 uW
-     -
-     -
-     - met, extracted
-     - Y
-   * - mean element delay, drawn line, RANGE low / high
-     - 70 to 130 / 140 to 260 ps
-     - 94.906 / 187.542 ps
-     - 114.648 / 219.085 ps
-     - 83.551 / 175.055 ps
-     - met, extracted
-     - L
+   * - Parameter
+     - Min
+     - Reason
+     - Shown by
+   * - STOP high time
+     - 5 ns
+     - The flip-flops must have decided, and the encoder's count settled,
+       before STOP falls and registers the code.
+     - convert bench, 5 ns STOP at the three corners, 0 wrong codes (run
+       Y); design note on the stalled decision (1 ns at most near the flip
+       point, schematic)
+   * - START high time
+     - 2 ns
+     - The arm latch turns the edge of START into a set pulse of about
+       200 ps, so START may fall before STOP rises.
+     - convert bench slot 32, a 2 ns START (run Y)
+   * - Recovery, STOP falling edge to the next STOP
+     - 10 ns
+     - The arm latch clears, and the line must run back to rest before
+       the next START. The falling edge passes the same elements as the
+       rising one, which reaches the last code edge 3.43 ns after START on
+       RANGE high at ss (run E).
+     - not simulated below the 95 ns of the convert and rate benches
+       (section 9)
+   * - Settling after a RANGE change
+     - 2 us
+     - The reference and the line bias settle on the new current.
+     - convert bench, first RANGE high conversion 2 us after RANGE rises,
+       0 wrong codes at the three corners (run Y)
+   * - Settling after power-up
+     - 2 us
+     - The reference starts and the bias settles; RUN holds the arm latch
+       cleared meanwhile.
+     - start-up bench, 1.6886 us at most after a 1 us ramp (run Y)
 
-At the corner crossings (``make crossings``, extracted line, mirror
-schematic, commit ea70bc2) the LSB is 108.23 / 231.29 ps with fast devices
-and high R and C at 70 C and 1.7 V, and 101.11 / 174.63 ps with slow
-devices and low R and C at 0 C and 1.7 V; the ratio is 2.137 and 1.7271
-there, outside 1.9 to 2.1.
+A STOP that finds the line unarmed gives code 0, so a STOP before START
+reads 0. A START with no STOP leaves the line armed, and the next STOP reads
+code 15 and clears it (convert bench, slots 29 to 31, run Y).
 
-5. Spread between dies
+7. Spread between dies
 ======================
 
-The LSB is untrimmed. Over the 30 mismatch seeds at ss_000C_1v70 of run Y
-(whole ``.ci/run`` at commit ea70bc2, drawn line and mirror extracted),
-LSB_100 ran from 99.56 to 203.09 ps (mean 122.0 ps, sigma 20.4 ps, 17 %)
-and LSB_200 from 142.47 to 709.96 ps (mean 252.6 ps, sigma 109.8 ps,
-43 %), around the nominal 114.65 and 219.10 ps; the ratio between the
-ranges ran from 1.43 to 3.50. All 30 seeds were monotonic on both ranges,
-with a worst DNL of 0.191 LSB (RANGE low) and 0.524 LSB (RANGE high). The
-same seeds in the whole run at commit f1db12c, whose linearity bench took
-the line's crossings in one deck with the replica, gave sigma 16 % and
-43 % and worst DNL 0.191 and 0.522 LSB. An
-earlier draw of 30 seeds (``signoff sim signoff/tdc.toml linearity --corner
-ss_000C_1v70 --samples 30`` at commit 0ba75f3, whose extraction orders the
-devices differently, so that each seed is another die) gave LSB_100 sigma
-10.5 % and LSB_200 sigma 27 %, worst DNL 0.173 and 0.346 LSB; the two
-draws together show how far 30 seeds are from a settled sigma. The spread
-is set by the two replica starving units of the line bias (nfet_01v8
-W=0.42 L=0.15 and pfet_01v8 W=0.84 L=0.15), whose threshold error moves
-every element of the line together, and more so on RANGE high, where the
-units run at a lower overdrive. The mirror and line bias chain add 1.2 to
-1.8 % and I_REF 2.1 to 2.5 % (reference bench, 20 seeds, commit 40a7a7a,
-before the line current was raised). The flip-flop offsets within one seed
-spread by 1.6 to 7.6 ps (sigma, run Y). The resistor trim code, which follows
-later, is the remedy for the LSB.
+The LSB is untrimmed, so each die has its own. The 30 mismatch seeds at
+ss_000C_1v70 of run Y (extracted line and mirror, other blocks schematic)
+spread as below, around the nominal 114.645 and 219.099 ps. All 30 seeds
+were monotonic on both ranges, which meets the mismatch row (29 of 30 within
+0.8 LSB).
 
-6. Limits of the design
+================================  =======================  ========  ==============
+Figure over 30 seeds              Range                    Mean      Sigma
+================================  =======================  ========  ==============
+LSB, RANGE low                    99.56 to 203.09 ps       122.0 ps  20.4 ps, 17 %
+LSB, RANGE high                   142.47 to 709.96 ps      252.6 ps  109.8 ps, 43 %
+LSB ratio                         1.43 to 3.50
+Worst DNL, RANGE low              0.037 to 0.191 LSB
+Worst DNL, RANGE high             0.086 to 0.524 LSB
+Flip-flop offsets within a seed   1.55 to 7.56 ps (sigma)
+================================  =======================  ========  ==============
+
+The spread is set by the two replica starving units of the line bias
+(nfet_01v8 W=0.42 L=0.15 and pfet_01v8 W=0.84 L=0.15), whose threshold error
+moves every element of the line together, and more so on RANGE high, where
+the units run at a lower overdrive. The mirror and line bias chain add 1.2
+to 1.8 % and I_REF 2.1 to 2.5 % (reference bench, 20 seeds, commit 40a7a7a,
+schematic, before the line current was raised). The same seeds in the whole
+run at commit f1db12c, whose linearity bench took the line's crossings in
+one deck with the replica, gave sigma 16 % and 43 % and worst DNL 0.191 and
+0.522 LSB. An earlier draw of 30 seeds (``signoff sim signoff/tdc.toml
+linearity --corner ss_000C_1v70 --samples 30`` at commit 0ba75f3, extracted
+line, whose extraction ordered the devices differently, so each seed is
+another die) gave LSB_100 sigma 10.5 % and LSB_200 sigma 27 %, with worst
+DNL 0.173 and 0.346 LSB. The two draws together show how far 30 seeds are
+from a settled sigma.
+
+8. Power by block
+=================
+
+The supply power of each block at 10 MS/s on RANGE low, at tt_027C_1v80,
+is given below (run P). The power bench repeats the wiring of tdc_core with
+one supply a block and STOP 0.86 ns after every START, near mid-scale, and
+averages over twenty conversions from 2.7 us, which read code 7 or 8. It
+simulates the line from its extraction, and the mirror and the other blocks
+from their schematics (corners/offline.toml keeps the mirror as a
+schematic).
+
+================  ===============================================  ==========  ======
+Block             Contents                                         Power (uW)  Share
+================  ===============================================  ==========  ======
+Reference         reference with start-up and RUN                  54.04       20.7 %
+Bias mirror       VBN and VBP diodes, range share                  18.26       7.0 %
+Line              line bias and elements 0 to 17                   142.36      54.7 %
+Arm latch         set and clear pulses, latch, output buffer       2.57        1.0 %
+Bank              17 flip-flops, STOP buffer and clock fan-out     43.24       16.6 %
+Total                                                              260.47      100 %
+================  ===============================================  ==========  ======
+
+The total lies 2.19 uW (0.8 %) below the 262.66 uW of the rate bench (run
+Y), whose STOPs step through the codes, so that its flip-flop outputs and
+encoder inputs switch between conversions. The gap was not split further.
+The reference's figure includes I_REF, which it sources into the VBN diode
+of the mirror, so the mirror's own figure is the current of its VBP diode.
+The line bias and the elements are one drawn block and are given together.
+
+9. Limits of the design
 =======================
 
-The LSB is untrimmed, and its spread between dies (section 5) waits for the
-resistor trim code. The range ratio spreads over 0.184 of its 0.2 window
-between ss and ff (1.9111 to 2.0953 in run Y), inside the limits by 0.011
-and 0.005, and leaves the window at the corner crossings: the starved share
-of the element delay moves from 0.55 to 0.66 over the corners. The line
-is sized for the estimated 15 um of wire from each tap to
-its flip-flop (1.5 fF); a tap node holds only a few fF of its own, so each
-fF of wire there lengthens the LSB by about 15 %, and the bank's layout
+The LSB is untrimmed. Its spread between dies (section 7) and the centring
+of both ranges wait for the resistor trim code, and intervals longer than 15
+LSB wait for the cyclic coarse counter. Until then an interval past the last
+code edge reads 15.
+
+The range ratio spreads over 0.184 of its 0.2 window between ss and ff
+(1.9111 to 2.0953, run Y), inside the limits by 0.011 and 0.005, and leaves
+the window at the corner crossings (2.137 and 1.7271, run X). The starved
+share of the element delay moves from 0.55 to 0.66 over the corners, and
+the two ranges carry it differently.
+
+The line is sized for the estimated 15 um of wire from each tap and mid to
+its flip-flop (1.5 fF). A tap node holds only a few fF of its own, so each
+fF of wire there lengthens the LSB by about 15 %, and the layout of the bank
 must keep to the estimate. The bank, the arm latch and the reference are
-simulated from their schematics with estimated wire loads; only the line
-and the mirror are drawn.
+simulated from their schematics with estimated wire loads, and only the
+line and the mirror are drawn.
+
+The recovery after STOP falls has not been simulated below 95 ns. Under
+mismatch at ss_000C_1v70 the slowest dies take about 11.5 ns to run their
+line through on RANGE high (seed 18 of the whole run at commit a683e2b,
+last crossing 11.68 ns after the bench's time zero), more than the 10 ns
+minimum of section 6, so such a die needs a longer recovery.
+
+Power is simulated at typical on RANGE low only, and the supply sensitivity
+at typical only.
