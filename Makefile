@@ -7,7 +7,7 @@ TYPICAL := tt_027C_1v80
 RTL     := rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
 VVP     := build/tdc_encoder.vvp
 
-.PHONY: all deps run edges crossings power flow test rtl layout pictures plots signoff clean
+.PHONY: all deps run edges crossings power recovery flow test rtl layout pictures plots signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole converter at the typical corner
@@ -30,6 +30,12 @@ edges: rtl layout
 # Supply power of each block at 10 MS/s, RANGE low, outside CI
 power: layout
 	signoff sim corners/offline.toml power --corner $(TYPICAL) --samples 0 --out build/power
+
+# Conversions at shrinking gaps after STOP falls, three corners, outside CI
+recovery: layout
+	for corner in tt_027C_1v80 ss_000C_1v70 ff_070C_1v90; do \
+	    signoff sim corners/offline.toml recovery --corner $$corner --samples 0 --out build/recovery-$$corner; \
+	done
 
 # The encoder through the stock OpenROAD flow, as the flow bench runs it
 flow:

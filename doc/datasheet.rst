@@ -137,6 +137,8 @@ M    model bench at typical, this landing
 P    power bench at typical, this landing (``signoff sim
      corners/offline.toml power``)
 X    ``make crossings`` at commit ea70bc2
+R    ``make recovery`` at commit 0d18a04 (offline, extracted line, mirror
+     and other blocks schematic)
 ===  ========================================================================
 
 The table below gives the least, typical and greatest figure over the three
@@ -386,14 +388,16 @@ The timing rules below must hold for a valid code.
      - The arm latch turns the edge of START into a set pulse of about
        200 ps, so START may fall before STOP rises.
      - convert bench slot 32, a 2 ns START (run Y)
-   * - Recovery, STOP falling edge to the next STOP
-     - 10 ns
+   * - Recovery, STOP falling edge to the next START
+     - 20 ns
      - The arm latch clears, and the line must run back to rest before
-       the next START. The falling edge passes the same elements as the
-       rising one, which reaches the last code edge 3.43 ns after START on
-       RANGE high at ss (run E).
-     - not simulated below the 95 ns of the convert and rate benches
-       (section 9)
+       the next START, or upper taps still high read as ones.
+     - recovery bench (run R): the shortest gap after which every
+       conversion read its code was 10 / 6 ns (RANGE low / high) at
+       ss_000C_1v70, 6 / 4 ns at tt_027C_1v80 and 3 / 2 ns at
+       ff_070C_1v90; at ss a 6 ns gap on RANGE low read code 9 for 7.
+       The minimum keeps a factor of 2 over ss for slow dies, which
+       were not run (section 9).
    * - Settling after a RANGE change
      - 2 us
      - The reference and the line bias settle on the new current.
@@ -494,11 +498,12 @@ must keep to the estimate. The bank, the arm latch and the reference are
 simulated from their schematics with estimated wire loads, and only the
 line and the mirror are drawn.
 
-The recovery after STOP falls has not been simulated below 95 ns. Under
-mismatch at ss_000C_1v70 the slowest dies take about 11.5 ns to run their
-line through on RANGE high (seed 18 of the whole run at commit a683e2b,
-last crossing 11.68 ns after the bench's time zero), more than the 10 ns
-minimum of section 6, so such a die needs a longer recovery.
+The recovery after STOP falls was simulated at the three corners on the
+nominal die only (run R). Under mismatch at ss_000C_1v70 the slowest dies
+take about 11.5 ns to run their line through on RANGE high (seed 18 of the
+whole run at commit a683e2b, last crossing 11.68 ns after the bench's time
+zero), over three times the nominal 3.43 ns, so the 20 ns minimum of
+section 6 is an allowance for such dies and is not shown on them.
 
 Power is simulated at typical on RANGE low only, and the supply sensitivity
 at typical only.

@@ -293,3 +293,84 @@ reasons. The runs are named in doc/runs.md.
 - model_100, model_200, logic_bench, logic_reset, flow_setup, flow_hold
   and flow_route, and the faults fault_range_wrong_unit and
   fault_bubble_removed, are not built.
+
+5. Findings on the drawn line and the third edition
+===================================================
+
+The landing that drew the line and the mirror was read against its whole
+run (commit 00b40d2) and its mismatch seeds, and the plan's third edition
+was read against its budgets. The findings below are open: their fixes
+change the line bias and the range switch, and none of them is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and its result
+   * - R14
+     - The LSB is not held between dies: over the whole run's 30 seeds at
+       ss_000C_1v70 LSB_100 spreads 16.7 % (6 seeds outside 70 to 130 ps)
+       and LSB_200 43.5 % (9 outside 140 to 260 ps). One minimum-size
+       replica unit a polarity sets the gate of all 162 starving units of
+       that polarity.
+     - high
+     - Every die inside its LSB windows (29 of 30 seeds), every seed's line
+       reaching TAP16 on both ranges, from a table of each device group's
+       share of the sigma and variants of the line bias measured side by
+       side.
+     - Open. The linearity bench prints each seed's LSB on both ranges;
+       the spread stands in the datasheet, section 7.
+   * - R15
+     - The range ratio holds by 0.005 at ff and 0.011 at ss, and RANGE
+       lengthens R 2.12 times, not twice.
+     - medium
+     - R doubled by two equal res_high_po units, the rest of the ratio made
+       up by a share of equal bias units with a step under 1 % of the line
+       current ratio.
+     - Open. Whole run: 1.9786 / 1.9111 / 2.0953 at tt / ss / ff; make
+       crossings: 2.137 and 1.7271.
+   * - R16
+     - The README and datasheet called the LSB rows extracted, where only
+       the line and the mirror are drawn.
+     - medium
+     - Each figure says which blocks run from their extraction and which
+       from their schematics. The bank is the next block to be drawn.
+     - The datasheet names the view of every row (extracted line and
+       mirror, other blocks schematic); the bank's layout is open.
+   * - R17
+     - No share of bias units holds the ratio to 1.92 to 2.08 at both ss
+       and ff: the starved share of the element moves from 0.55 to 0.66.
+     - high
+     - The share only centres the ratio; margin and the crossings need an
+       element whose starved share moves less.
+     - Open, with R15.
+   * - R18
+     - A 5 % LSB sigma does not hold the ratio between dies.
+     - high
+     - The ratio between dies is printed, not budgeted.
+     - The linearity bench prints each seed's ratio (1.43 to 3.50 in the
+       whole run at commit ea70bc2).
+   * - R19
+     - The replica current that a 5 % budget needs does not fit the power
+       row.
+     - high
+     - The budget follows from the LSB windows, sized on RANGE high after
+       the other device groups; a lower I_REF is not a way to pay for it.
+     - Open, with R14.
+   * - R20
+     - Starving units on the output side of the switch lengthen the LSB by
+       about 25 % at minimum length.
+     - medium
+     - Dropped from the plan.
+     - None needed (design note on the starving charge).
+   * - R21
+     - A longer replica lowers its loop's phase margin, and compensation
+       can break start-up.
+     - medium
+     - Every variant runs the loop, start-up and supply benches, with its
+       compensation budgeted.
+     - Open, with R14.
