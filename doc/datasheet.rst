@@ -123,18 +123,16 @@ high R and C) and ff_070C_1v90 (fast devices with low R and C).
 =============================
 
 The runs behind the figures are the following. The commands and every
-figure are kept in Runs behind the figures, sections 4 and 5.
+figure are kept in Runs behind the figures, sections 4 to 6.
 
 ===  ========================================================================
 Run  Command and commit
 ===  ========================================================================
-Y    whole ``.ci/run`` on a clean clone at commit 870715b (SIGNOFF OPEN),
-     whose figures repeat those of the whole runs at ea70bc2 and 840364f
+W    whole ``.ci/run`` on a clean clone at commit 92c3773 (every row met;
+     the rows built before repeat the whole runs at ea70bc2, 840364f and
+     870715b)
 L    ``signoff run signoff/tdc_line.toml`` in the same run (SIGNOFF PASS)
-E    ``signoff sim signoff/tdc.toml linearity`` at each corner, this
-     landing, for the code edges (LSB and DNL as in run Y)
-M    model bench at typical, this landing
-P    power bench at typical, this landing (``signoff sim
+P    ``make power`` at the decks of commit 0d18a04 (``signoff sim
      corners/offline.toml power``)
 X    ``make crossings`` at commit ea70bc2
 R    ``make recovery`` at commit 0d18a04 (offline, extracted line, mirror
@@ -146,7 +144,7 @@ corners. The view says what was simulated. The converter benches take the
 line and the mirror from their extractions and the other blocks from their
 schematics with the estimated tap wires, written "extracted line and
 mirror, other blocks schematic". A dash marks a corner that the run did not
-cover, and "(whole run)" a figure that the next whole run gives.
+cover.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +165,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      - ps
      - 70 to 130
      - extracted line and mirror, other blocks schematic
-     - Y
+     - W
    * - LSB, RANGE high
      - 175.043
      - 187.837
@@ -175,7 +173,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      - ps
      - 140 to 260
      - extracted line and mirror, other blocks schematic
-     - Y
+     - W
    * - LSB ratio, high over low
      - 1.9111
      - 1.9786
@@ -183,7 +181,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      -
      - 1.9 to 2.1
      - extracted line and mirror, other blocks schematic
-     - Y
+     - W
    * - Worst DNL, RANGE low
      - 0.0007
      - 0.0007
@@ -191,7 +189,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      - LSB
      - 0.5 at typical
      - extracted line and mirror, other blocks schematic
-     - Y
+     - W
    * - Worst DNL, RANGE high
      - 0.0010
      - 0.0011
@@ -199,7 +197,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      - LSB
      - 0.5 at typical
      - extracted line and mirror, other blocks schematic
-     - Y
+     - W
    * - LSB change from 1.7 to 1.9 V, RANGE low / high
      - \-
      - 9.928 / 5.931
@@ -207,7 +205,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      - %
      - 15 at typical
      - extracted line and mirror, other blocks schematic
-     - Y
+     - W
    * - Wrong codes, both ranges, power-up slot included
      - 0
      - 0
@@ -215,7 +213,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      -
      - 0
      - extracted line and mirror, other blocks schematic
-     - Y
+     - W
    * - Wrong codes at 10 MS/s, RANGE low
      - \-
      - 0
@@ -223,7 +221,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      -
      - 0 at typical
      - extracted line and mirror, other blocks schematic
-     - Y
+     - W
    * - Supply power at 10 MS/s, RANGE low (by block in section 8)
      - \-
      - 262.66
@@ -231,7 +229,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      - uW
      - 300 at typical
      - extracted line and mirror, other blocks schematic
-     - Y
+     - W
    * - Bias settling after the end of a 1 us supply ramp, worst of both ranges
      - 0.8787
      - 1.2467
@@ -239,7 +237,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      - us
      - 2
      - extracted line and mirror, reference schematic
-     - Y
+     - W
    * - Reference loop gain peak, both ranges
      - \-
      - \-
@@ -247,7 +245,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      -
      - 0.5
      - schematic
-     - Y
+     - W
    * - Reference loop phase margin, both ranges
      - 89.99
      - \-
@@ -255,7 +253,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      - deg
      - 45
      - schematic
-     - Y
+     - W
    * - Line bias loop phase margin
      - 54.66
      - 54.66
@@ -263,7 +261,7 @@ cover, and "(whole run)" a figure that the next whole run gives.
      - deg
      - 45
      - line bias schematic with the line's load
-     - Y
+     - W
    * - Mean element delay, RANGE low
      - 83.551
      - 94.906
@@ -281,41 +279,56 @@ cover, and "(whole run)" a figure that the next whole run gives.
      - extracted line alone, with the tap wire estimate
      - L
    * - Model LSB, RANGE low
-     - (whole run)
+     - 83.542
      - 94.933
-     - (whole run)
+     - 114.645
      - ps
      -
-     - model
-     - M
+     - model, from block runs of the line and the offset replica
+     - W
    * - Model LSB, RANGE high
-     - (whole run)
+     - 175.043
      - 187.837
-     - (whole run)
+     - 219.099
      - ps
      -
-     - model
-     - M
-   * - Model error against the bisected converter (95.568 ps at typical), RANGE low
-     - (whole run)
-     - 0.665
-     - (whole run)
+     - model, from block runs of the line and the offset replica
+     - W
+   * - Model error against the bisected converter, RANGE low
+     - 0.000
+     - 0.462
+     - 0.462
      - %
      - 3
      - model against extracted line and mirror, other blocks schematic
-     - M
-   * - Model error against the bisected converter (189.095 ps at typical), RANGE high
-     - (whole run)
-     - 0.665
-     - (whole run)
+     - W
+   * - Model error against the bisected converter, RANGE high
+     - 0.000
+     - 0.462
+     - 0.462
      - %
      - 3
      - model against extracted line and mirror, other blocks schematic
-     - M
+     - W
+   * - Encoder setup and hold slack, slow and fast standard-cell corners
+     - \-
+     - 0.7305 / 5.539
+     - \-
+     - ns
+     - 0
+     - routed encoder, 5 % derate
+     - W
+
+The bisection of the converter's first and last code edges resolves the
+model's error to about 0.46 %: its brackets put the transistors' LSB within
+94.932 to 95.814 ps at typical (RANGE low), and bound the error at 0.93 %
+at every corner and range (run W). The model's LSB equals the linearity
+bench's, since both take the same line and replica runs.
 
 The LSB is shortest at ff_070C_1v90 and longest at ss_000C_1v70 on both
-ranges. The plots below are drawn from the whole run named on each, with the
-line and the mirror extracted and the other blocks schematic.
+ranges. The plots below are drawn by doc/plots.py (make plots) from the
+whole run named on each, with the line and the mirror extracted and the
+other blocks schematic.
 
 .. image:: lsb_corners.png
    :alt: LSB on both ranges at the three corners with the limits shaded
@@ -323,7 +336,7 @@ line and the mirror extracted and the other blocks schematic.
 The transfer characteristic at tt_027C_1v80 is drawn from the code edges of
 the linearity bench. Each edge is a tap crossing plus the time offset of its
 flip-flop, taken from START to STOP at half the supply. The first code edge
-lies 147 ps after START on RANGE low and 302 ps on RANGE high (run E,
+lies 147 ps after START on RANGE low and 302 ps on RANGE high (run W,
 extracted line and mirror, other blocks schematic), since the sampling
 delay from START is part of every code and is not trimmed.
 
@@ -355,7 +368,7 @@ Time                   Event
                        the line
 0 to 3.43 ns           STOP rises. The last code edge lies 1.48 ns (RANGE
                        low) and 2.93 ns (RANGE high) after START at
-                       typical, and 1.79 and 3.43 ns at ss (run E). A later
+                       typical, and 1.79 and 3.43 ns at ss (run W). A later
                        STOP reads 15.
 STOP + 0.3 ns          flip-flops resolved at ss, 0 C, 1.7 V, except within
                        about 3 ps (RANGE low) and 6 ps (RANGE high) of a
@@ -387,7 +400,7 @@ The timing rules below must hold for a valid code.
      - 2 ns
      - The arm latch turns the edge of START into a set pulse of about
        200 ps, so START may fall before STOP rises.
-     - convert bench slot 32, a 2 ns START (run Y)
+     - convert bench slot 32, a 2 ns START (run W)
    * - Recovery, STOP falling edge to the next START
      - 20 ns
      - The arm latch clears, and the line must run back to rest before
@@ -402,22 +415,22 @@ The timing rules below must hold for a valid code.
      - 2 us
      - The reference and the line bias settle on the new current.
      - convert bench, first RANGE high conversion 2 us after RANGE rises,
-       0 wrong codes at the three corners (run Y)
+       0 wrong codes at the three corners (run W)
    * - Settling after power-up
      - 2 us
      - The reference starts and the bias settles; RUN holds the arm latch
        cleared meanwhile.
-     - start-up bench, 1.6886 us at most after a 1 us ramp (run Y)
+     - start-up bench, 1.6886 us at most after a 1 us ramp (run W)
 
 A STOP that finds the line unarmed gives code 0, so a STOP before START
 reads 0. A START with no STOP leaves the line armed, and the next STOP reads
-code 15 and clears it (convert bench, slots 29 to 31, run Y).
+code 15 and clears it (convert bench, slots 29 to 31, run W).
 
 7. Spread between dies
 ======================
 
 The LSB is untrimmed, so each die has its own. The 30 mismatch seeds at
-ss_000C_1v70 of run Y (extracted line and mirror, other blocks schematic)
+ss_000C_1v70 of run W (extracted line and mirror, other blocks schematic)
 spread as below, around the nominal 114.645 and 219.099 ps. All 30 seeds
 were monotonic on both ranges, which meets the mismatch row (29 of 30 within
 0.8 LSB).
@@ -486,7 +499,7 @@ LSB wait for the cyclic coarse counter. Until then an interval past the last
 code edge reads 15.
 
 The range ratio spreads over 0.184 of its 0.2 window between ss and ff
-(1.9111 to 2.0953, run Y), inside the limits by 0.011 and 0.005, and leaves
+(1.9111 to 2.0953, run W), inside the limits by 0.011 and 0.005, and leaves
 the window at the corner crossings (2.137 and 1.7271, run X). The starved
 share of the element delay moves from 0.55 to 0.66 over the corners, and
 the two ranges carry it differently.

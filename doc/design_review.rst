@@ -139,7 +139,11 @@ schematic with estimated wire loads, run through ``signoff sim`` or
      - A linearity run took 209 s of CPU at tt_027C_1v80 and 185 s at
        ss_000C_1v70 (commit e594979), against 373 s and about 680 s in the
        first cut. The whole .ci/run at commit ea70bc2 took 28 min 0 s on
-       8 cores (doc/runs.md, section 4).
+       8 cores (doc/runs.md, section 4). The model bench takes 7.7 to 8.9
+       core-minutes a corner (whole run at commit 92c3773), and its
+       planted fault runs it again at each corner after the other rows,
+       so the whole run with the model is over the 30-minute aim (open,
+       section 4).
 
 2. Findings from a second reading
 =================================
@@ -164,12 +168,18 @@ it applies to the current design.
        simulated first, and the bench fails unless the code edge lies
        between them. The bracket is narrow enough to resolve a 3 % error in
        the LSB.
-     - The model and its bench are not built. The rule stands in the pending
-       rows model_100 and model_200.
+     - Built. The model's edge k is the arm delay (arm latch and element
+       0) plus elements 1 to k plus offset k. Its brackets are 1.5 model
+       LSB either side of each predicted edge, both ends simulated first;
+       two guides 0.13 LSB either side and halvings take them under 0.5 %
+       of the 14-LSB span, so the error is resolved to about 0.46 %. The
+       planted fault ff15_wrong_tap (flip-flop 15 on element 14) reads
+       7.18 / 6.79 % at tt_027C_1v80 and 7.47 / 7.12 % at ff_070C_1v90
+       (doc/runs.md, section 6).
    * - 2
      - The supply figure taken as two deviations from 1.8 V reports about
        half the specified change (110, 100 and 92 ps read 10 % against 18 %).
-     - Each supply figure is 100·|LSB(1.7 V) - LSB(1.9 V)|/LSB(1.8 V).
+     - Each supply figure is ``100·|LSB(1.7 V) - LSB(1.9 V)|/LSB(1.8 V)``.
      - Fixed in the supply post script. tests/test_supply.py checks the
        values 110, 100 and 92 ps against 18 %.
    * - 3
@@ -178,8 +188,12 @@ it applies to the current design.
      - The datasheet gives a minimum STOP high time of 5 ns. The flow is to
        be constrained with that high phase, q launched by STOP's rising
        edge plus the slow flip-flop delay and captured by the falling edge.
-     - The minimum is in the datasheet. The flow is not built, and the rule
-       stands in the pending row flow_setup.
+     - Built. flow/tdc_encoder.sdc clocks STOP at 100 ns with a 5 ns high
+       phase, launches q 0.5 ns after STOP rises (the model bench's slowest
+       STOP to Q15 at ss_000C_1v70, 493 ps) and captures it on the falling
+       edge, with a 5 % derate at the kit's slow and fast corners. Whole
+       .ci/run at commit 92c3773: setup slack 0.7305 ns, hold slack
+       5.539 ns, no route violations.
 
 3. Findings on the second edition
 =================================
@@ -217,8 +231,13 @@ finding below is entered with the run that covers it.
      - high
      - The model bench and make edges read Q1 and Q15 (Q_k) without the
        encoder, in one transient with pauses.
-     - make edges is built this way (commit e119452). The model bench is
-       not built; its rows stand in the pending list.
+     - make edges is built this way (commit e119452), and so is the model
+       bench (benches/model.sp): a transient a range after alterparam and
+       reset, paused after each pair of conversions to place the next
+       STOPs. In the whole .ci/run at commit 92c3773 (line and mirror
+       extracted) the model's LSB is within 0.462 % of the transistors' at
+       every corner on both ranges, and within 0.93 % by the bounds of the
+       final brackets (doc/runs.md, section 6).
    * - R11
      - The CI budget was a third of the measured cost.
      - medium
@@ -268,11 +287,12 @@ finding below is entered with the run that covers it.
        two replica starving units; figures in the datasheet. The 3 % aim
        is not reached without the trim code.
 
-4. Open rows
-============
+4. Open cases
+==============
 
-Rows still open stand in the project's pending list with their figures and
-reasons. The runs are named in doc/runs.md.
+Every row of the specification is met in the whole .ci/run at commit
+92c3773, and the project's pending list is empty. The aims and cases below
+are missed or open. The runs are named in doc/runs.md.
 
 - lsb_ratio is met at the three corners in the whole .ci/run at commit
   ea70bc2 (1.9786 / 1.9111 / 2.0953), but not with the 0.02 of spare that
@@ -281,18 +301,27 @@ reasons. The runs are named in doc/runs.md.
   crossings`` at commit ea70bc2), which are run outside CI.
 - The whole .ci/run took 28 min 0 s at commit ea70bc2, and 41 min 42 s at
   commit 840364f and 38 min 1 s at commit 870715b on a slower machine,
-  against the 30-minute aim of
-  finding R11: it met the aim where a mismatch seed's linearity run took
-  a median of 290 s, eight at once, and missed it where the median was
-  458 s (the row below).
+  against the 30-minute aim of finding R11. With the model bench, its
+  planted fault and the flow it took 52 min 38 s at commit 92c3773, with
+  three offline runs beside it for 10 minutes: the spec check 1868 s and
+  the faults 1226 s, where signoff runs the fault ff15_wrong_tap's three
+  corners two at a time after the spec check, and each takes 11 to 12
+  minutes because the faulty edge lies outside the model's guides.
 - A linearity run under mismatch takes about 4.4 core-minutes against the
   4 core-minute aim of finding R11. Four changes were tried and are
   recorded in doc/runs.md, section 4: two decks in place of one, KLU,
   device bypass (dropped: wrong operating points under mismatch) and
   looser truncation control (8 % faster, not taken).
-- model_100, model_200, logic_bench, logic_reset, flow_setup, flow_hold
-  and flow_route, and the faults fault_range_wrong_unit and
-  fault_bubble_removed, are not built.
+- The model bench takes 8.9 core-minutes at ss_000C_1v70 against its
+  8 core-minute budget (7.9 at tt_027C_1v80, 7.7 at ff_070C_1v90; whole
+  run at commit 92c3773). Tried: a bracket halved six times (9.5 minutes
+  at typical), shorter conversion slots (no gain), looser truncation
+  control between conversions (3 % less CPU, not taken) and guides either
+  side of the model's edge (kept).
+- The recovery after STOP falls was measured at the three corners on the
+  nominal die (``make recovery``, doc/runs.md, section 6): 10 ns at
+  ss_000C_1v70 on RANGE low, where a 6 ns gap gave a wrong code. The
+  datasheet's minimum is 20 ns; slow dies under mismatch were not run.
 
 5. Findings on the drawn line and the third edition
 ===================================================

@@ -146,7 +146,7 @@ def plot_transfer(typical, run, path):
     axes.legend(loc="lower right")
     axes.set_title(f"Transfer at {TYPICAL}\n{run}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py, generated", "Title": run})
     plt.close(figure)
 
 
@@ -168,7 +168,7 @@ def plot_dnl(typical, seeds, run, path):
     panels[0].legend(loc="lower left", fontsize=7)
     figure.suptitle(f"DNL per code\n{run}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py, generated", "Title": run})
     plt.close(figure)
 
 
@@ -193,7 +193,7 @@ def plot_lsb_corners(corners, run, path):
         axes.legend(loc="upper right", fontsize=7)
     figure.suptitle(f"LSB at {', '.join(CORNERS)}\n{run}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py, generated", "Title": run})
     plt.close(figure)
 
 

@@ -33,50 +33,59 @@ the plan are kept in doc/design_review.rst.
 | Double-tail sampling flip-flop | cells/tdc_saff.sp | |
 | Bank of 17 flip-flops with STOP fan-out | cells/tdc_bank.sp | |
 | Core with estimated wire loads | cells/tdc_core.sp | |
-| Encoder | rtl/tdc_encoder.sv (rtl/tdc_encoder_cosim.sv wraps it for ngspice's d_cosim) | |
+| Encoder | rtl/tdc_encoder.sv (rtl/tdc_encoder_cosim.sv wraps it for ngspice's d_cosim) | flow/run.py, the kit's stock OpenROAD flow |
+| Real-number model of the converter | model/tdc_model.sv | |
 
 ## 2. Results
 
-The table gives the specification's rows with the run behind each figure,
-as listed in doc/runs.md, section 4. Run Y is the whole `.ci/run` on a clean
-clone of commit ea70bc2 (28 min 0 s, SIGNOFF OPEN), repeated at commit
-840364f and 870715b with the same figures (41 min 42 s and 38 min 1 s:
-every bench took about 1.5 times as long on that session's machine;
-doc/runs.md, section 4), where the converter's
-benches simulate the drawn line and the drawn mirror from their
-extractions, with the estimated wires between the line and the bank and the
-other blocks' schematics. Run L is `signoff run signoff/tdc_line.toml` in
-the same run, the drawn line alone, extracted. Rows marked open stand in
-signoff/pending with their reason. A stretch row is printed and gates
-nothing.
+The table gives the specification's rows at the three corners. Run W is the
+whole `.ci/run` on a clean clone of commit 92c3773 (doc/runs.md, section
+6). Its converter benches simulate the drawn line and the drawn mirror from
+their extractions and the flip-flops, the arm latch and the reference from
+their schematics, with the estimated wires between the line and the bank,
+which the view column writes "line and mirror extracted". signoff's own
+table calls these rows "met on the schematic", since not every block is
+drawn. Run L is `signoff run signoff/tdc_line.toml` in the same run, the
+drawn line alone. A stretch row is printed and gates nothing.
 
-| Row | Limit | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 | Status | Run |
+| Row | Limit | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 | Status, view | Run |
 |---|---|---|---|---|---|---|
-| lsb_100 | 70 to 130 ps | 94.933 ps | 114.645 ps | 83.542 ps | met, extracted | Y |
-| lsb_200 | 140 to 260 ps | 187.837 ps | 219.099 ps | 175.043 ps | met, extracted | Y |
-| lsb_ratio | 1.9 to 2.1 | 1.9786 | 1.9111 | 2.0953 | met, extracted (0.011 and 0.005 inside at ss and ff) | Y |
-| lsb_100_tight (stretch) | 85 to 115 ps | 94.933 ps | 114.645 ps | 83.542 ps | stretch, missed at ff | Y |
-| lsb_200_tight (stretch) | 170 to 230 ps | 187.837 ps | 219.099 ps | 175.043 ps | stretch | Y |
-| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0007 / 0.0011 LSB | | | met, extracted | Y |
-| conversion | 0 wrong codes | 0 | 0 | 0 | met, extracted | Y |
-| conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 262.66 uW | | | met, extracted | Y |
+| lsb_100 | 70 to 130 ps | 94.933 ps | 114.645 ps | 83.542 ps | met, line and mirror extracted | W |
+| lsb_200 | 140 to 260 ps | 187.837 ps | 219.099 ps | 175.043 ps | met, line and mirror extracted | W |
+| lsb_ratio | 1.9 to 2.1 | 1.9786 | 1.9111 | 2.0953 | met, line and mirror extracted | W |
+| lsb_100_tight (stretch) | 85 to 115 ps | 94.933 ps | 114.645 ps | 83.542 ps | stretch, missed at ff | W |
+| lsb_200_tight (stretch) | 170 to 230 ps | 187.837 ps | 219.099 ps | 175.043 ps | stretch | W |
+| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0007 / 0.0011 LSB | | | met, line and mirror extracted | W |
+| mismatch | 29 of 30 seeds good | | 30 of 30 | | met, line and mirror extracted | W |
+| supply_100, supply_200 | at most 15 %, typical | 9.928 / 5.931 % | | | met, line and mirror extracted | W |
+| startup | at most 2 us | 1.2467 us | 1.6885 us | 0.8787 us | met, line and mirror extracted | W |
+| bias_loop, bias_margin | at most 0.5, at least 45 deg | 0.0792 / 90.35 deg | 0.0704 / 89.99 deg | 0.0931 / 91.14 deg | met, schematic | W |
+| conversion | 0 wrong codes | 0 | 0 | 0 | met, line and mirror extracted | W |
+| conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 262.66 uW | | | met, line and mirror extracted | W |
+| model_100 | at most 3 % | 0.462 % | 0.462 % | 0.000 % | met, model against line and mirror extracted | W |
+| model_200 | at most 3 % | 0.462 % | 0.000 % | 0.000 % | met, model against line and mirror extracted | W |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met, RTL in Icarus | W |
+| flow_setup, flow_hold, flow_route | at least 0 ns, 0 violations | 0.7305 ns, 5.539 ns, 0 | | | met, routed encoder at the kit's slow and fast corners | W |
+| linebias_margin (project's row) | at least 45 deg | 54.66 deg | 55.17 deg | 60.68 deg | met, line bias schematic with the line's load | W |
 | line delay, drawn line alone | 70 to 130 ps / 140 to 260 ps | 94.906 / 187.542 ps | 114.648 / 219.085 ps | 83.551 / 175.055 ps | met, extracted | L |
 
-The rows supply, startup, bias_loop, bias_margin and linebias_margin are
-given with their runs in doc/runs.md, section 4. The mismatch row is met: 30
-of 30 seeds at ss_000C_1v70 monotonic on both ranges, worst DNL 0.191 /
-0.524 LSB (run Y). The model, logic and flow rows are not built yet
-and stand in signoff/pending. Only a `signoff run` that ends in SIGNOFF
-PASS is signed off; the converter stands at SIGNOFF OPEN.
+The model's error is resolved to about 0.46 % by its bisection brackets,
+which bound it at 0.93 % at most over the corners and ranges. Over the 30
+mismatch seeds at ss_000C_1v70 the LSB spreads 16 % (RANGE low) and 43 %
+(RANGE high) between dies, untrimmed (datasheet, section 7). The run ended
+in SIGNOFF PASS for signoff/tdc_line.toml and signoff/tdc_mirror.toml.
+Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 
 ## 3. Use
 
 The project needs ngspice, Icarus Verilog, Magic and Netgen (for signoff's
-DRC, LVS and extraction), Python 3 with NumPy, pytest and KLayout's Python
-module, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that
-judges every figure against the specification's limits. Only a `signoff run`
-that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item stands in signoff/pending.
+DRC, LVS and extraction), OpenROAD-flow-scripts under `$FLOW_HOME` with
+OpenROAD and Yosys, Python 3 (NumPy, pytest, matplotlib and KLayout's
+Python module, which both commands below install from PyPI), the SKY130 kit
+under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every
+figure against the specification's limits. Only a `signoff run` that ends
+in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item
+stands in signoff/pending.
 
 The main job runs the whole converter with its encoder at the typical corner
 and prints its codes and figures:
@@ -85,8 +94,8 @@ and prints its codes and figures:
 make
 ```
 
-The tests of the measurement code in tdc/ install pytest and NumPy from PyPI
-where they are missing, build the encoder, and run with:
+The tests of the measurement code, the model and the encoder's benches
+build the encoder and run with:
 
 ```
 make test
@@ -95,5 +104,7 @@ make test
 CI runs `.ci/run`, which calls `make test`, draws the layouts (`make
 layout`, GDS in build/gds) and then runs `signoff run` whole on every
 configuration in signoff/, and prints signoff/pending. Runs outside CI
-(`make crossings`, `make edges`) use corners/offline.toml, and `make
-pictures` redraws the layout pictures in doc/.
+(`make crossings`, `make edges`, `make power`, `make recovery`) use
+corners/offline.toml. `make flow` runs the encoder's flow alone, `make
+plots RUN=build/signoff/tdc COMMIT=...` draws the datasheet's plots from a
+whole run, and `make pictures` redraws the layout pictures in doc/.

@@ -157,3 +157,49 @@ fixed (design note on the edges bench's time steps).
 | cda86cc | scratch decks, STOP fixed, trtol 1 / trtol 1 and reltol 3e-4 / trtol 0.3 | tt_027C_1v80, RANGE high | 9.7 / 1.2 / 2.1 ps; 212 / 286 / 271 s wall |
 | cda86cc and the bench of 840364f without reltol | `make edges` (trtol 1, 23 batches with confirmation) | tt_027C_1v80 | stopped by the bench at batch 21: Q6 and Q13 on RANGE high set with STOP 3 ps before their bisected edges; RANGE low confirmed. Edges read from the STOPs of the first confirming batches (LSB_100 94.64 ps, DNL 0.032; LSB_200 187.44 ps, DNL 0.038): against the crossing-based edges -4.60 to 1.85 ps on RANGE low, -8.42 to 0.30 ps on RANGE high; 65 min wall |
 | 840364f | `make edges` (trtol 1 and reltol 3e-4, 23 batches with confirmation; extracted line, mirror schematic) | tt_027C_1v80 | finished, confirm_misses 0 (every edge held 3 ps either side on both ranges); placement spread 0.047 / 0.054 ps, widest bracket 0.78 ps; bisected lsb_100_ps 95.313, dnl_100_lsb 0.0082, lsb_200_ps 188.504, dnl_200_lsb 0.0053; edges RANGE low 145.89, 241.21 ... 1480.27 ps, RANGE high 300.58, 488.08 ... 2939.64 ps; against the crossing-based edges -1.31 to +4.02 ps on RANGE low and -1.30 to +8.31 ps on RANGE high, largest at edge 15 of each range, growing along the line (0.4 % on the LSB; the crossing-based edges come from the extracted mirror, this run from its schematic); 118.6 min wall, the first 42 min at nice 19 beside the whole .ci/run |
+
+## 6. Model, encoder logic and flow
+
+From commit 47f0efd the model bench (benches/model.py), the encoder's logic
+and reset benches (benches/logic.py) and its OpenROAD flow (flow/run.py)
+run in signoff/tdc.toml. The model bench simulates the converter's line
+and the offset replica from their decks, writes the model's timing file,
+runs the model (model/tdc_model.sv) in Icarus, and bisects edges 1 and 15
+of the whole converter at Q1 and Q15 in one ngspice session, with the line
+and the mirror extracted and the other blocks from their schematics.
+"Bracket" is the transistors' LSB that the final brackets allow.
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| 47f0efd decks, brackets of 1.5 model LSB halved six times (work before the guides) | model | tt_027C_1v80 | model_lsb 94.933 / 187.837 ps, transistor 95.568 / 189.095 ps, error 0.665 / 0.665 %; block runs 125 s, bisection 443 s wall (32 conversions of about 14 s) |
+| 47f0efd decks with tests/faults/ff15_wrong_tap.patch applied to a copy | model | tt_027C_1v80 | model 95.099 / 188.15 ps, transistor 88.731 / 176.18 ps, error 7.177 / 6.794 %: the fault is caught |
+| scratch copy of the first model deck with 40 ns slots | model deck alone | tt_027C_1v80 | 447 s wall against 443 s with 100 ns slots: the idle stretches take steps of about 20 ns and cost little, so the slots stay 100 ns |
+| 827cec9 decks with the fault applied to a copy | model | ff_070C_1v90 | model 83.671 / 175.34 ps, transistor 77.856 / 163.69 ps, error 7.469 / 7.117 %: caught |
+| 92c3773 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, with the three runs of `make recovery` beside it for 10 minutes | all rows | 52 min 38 s wall, 13954 s user CPU, exit 1; make test 277 passed; signoff/tdc.toml SIGNOFF FAIL only because the pending rows model_100 and model_200 had nothing failing under them (removed at commit 563850a), spec 1868 s, faults 1226 s (startup_open, ff15_wrong_tap and bubble_removed caught); signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS |
+| 92c3773 | fault ff15_wrong_tap in that run | tt, ss, ff | lsb_100_error_pct 7.335 / 7.202 / 7.469, lsb_200_error_pct 6.984 / 7.688 / 7.117: caught at every corner; each corner 11 to 12 min (nine batches a range, edge 15 outside the guides), signoff running two corners at once and then the third |
+| 92c3773 | model in that run | tt, ss, ff | model_lsb_100 94.933 / 114.645 / 83.542 ps against transistor 95.373 / 115.178 / 83.542 ps, error 0.462 / 0.462 / 0.000 %; model_lsb_200 187.837 / 219.099 / 175.043 ps against 188.709 / 219.098 / 175.043 ps, error 0.462 / 0.000 / 0.000 %; from the brackets the transistors' LSB lies within 94.932 to 95.814, 114.645 to 115.710 and 83.154 to 83.930 ps (RANGE low) and 187.837 to 189.581, 218.081 to 220.116 and 174.230 to 175.855 ps (RANGE high), so the error is at most 0.93 %; six batches of two conversions a range at each corner; CPU 471 / 531 / 463 s (7.9 / 8.9 / 7.7 core-minutes against the 8 of the budget) |
+| 92c3773 | model in that run, STOP to Q15 | tt, ss, ff | 307.6 / 400.3 / 250.7 ps at STOP 1.5 LSB past edge 15 (RANGE low), at most 350.5 / 493.4 / 279.3 ps at the probes a few ps from the edge; the flow's constraints take 0.5 ns |
+| 92c3773 run folder, scratch copy of the model deck with reltol 1e-3 and trtol 7 from STOP + 3 ns to the next START | model deck alone | tt_027C_1v80 | the same brackets, 337 s CPU against 348 s in the whole run: the cost lies in the conversions themselves, not taken |
+| 92c3773 | logic, reset and flow in that run | one run each | logic.failures 0 (2151 checks), reset.unknown_outputs 0, flow setup_slack_ns 0.7305, hold_slack_ns 5.539, route_violations 0 |
+| 92c3773 | other rows in that run | tt, ss, ff | every figure of the linearity, supply, startup, loop, convert and rate benches as at ea70bc2 (section 4), the mismatch seeds included |
+| 47f0efd (scratch configuration, flow bench alone) | `signoff sim` flow, stop_to_q 0.8 ns | | setup_slack_ns 0.5673, hold_slack_ns 5.5397, route_violations 0; 60 s wall, 1.27 core-minutes; 138 cells at 79 % utilisation (design note on the ones count at the slow corner) |
+| 47f0efd (scratch configuration) | logic bench on a copy with tests/faults/bubble_removed.patch | | failures 156 of 2151 checks, all on the two bubbled lines: caught |
+
+Conversions at shrinking gaps after STOP falls (`make recovery`, offline,
+extracted line, mirror and other blocks schematic), at the decks of commit
+0d18a04. Each figure is the shortest gap after STOP's falling edge from
+which every conversion read the code of a conversion after a long rest.
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| 0d18a04 | recovery | tt_027C_1v80 | recovery_low_ns 6, recovery_high_ns 4 |
+| 0d18a04 | recovery | ss_000C_1v70 | recovery_low_ns 10, recovery_high_ns 6; on RANGE low a 6 ns gap read code 9, 4 ns 13, 3 and 2 ns 15 for the reference 7 |
+| 0d18a04 | recovery | ff_070C_1v90 | recovery_low_ns 3, recovery_high_ns 2 |
+
+Supply power by block (`make power`, offline, extracted line, mirror and
+other blocks schematic), STOP 0.86 ns after every START, twenty conversions
+at 10 MS/s on RANGE low.
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| 0d18a04 decks | power | tt_027C_1v80 | power_reference_uw 54.04, power_mirror_uw 18.26, power_line_uw 142.36, power_arm_uw 2.57, power_bank_uw 43.24, power_total_uw 260.47 (rate bench 262.66); codes 7 or 8 over the twenty slots; 2 min 24 s wall |
