@@ -30,13 +30,17 @@ DECKS = {
 }
 
 
+def replica_offsets(folder, name, vdd):
+    replica = read_wrdata(folder / f"replica_{name}.dat")
+    linearity.check_bias(replica, vdd, "vbnr", "vbpr")
+    return linearity.search_offsets(replica, vdd)
+
+
 def range_edges(folder, name, vdd):
     line = read_wrdata(folder / f"line_{name}.dat")
     linearity.check_bias(line, vdd, "xcore.vbn", "xcore.vbp")
     crossings = linearity.tap_crossings(line, "xcore.mid{}", "xcore.tap{}", after=START)
-    replica = read_wrdata(folder / f"replica_{name}.dat")
-    linearity.check_bias(replica, vdd, "vbnr", "vbpr")
-    offsets = linearity.search_offsets(replica, vdd)
+    offsets = replica_offsets(folder, name, vdd)
     return crossings + offsets, offsets
 
 

@@ -2,9 +2,10 @@
 # model.py    the model bench: model LSB against the transistors
 # ============================================================================
 # The command of signoff's model bench, run in the corner's run folder. The
-# converter's line (benches/linearity_line.sp) gives the arm delay and the
-# element delays, the offset replica (benches/linearity_replica.sp) each
-# flip-flop's sampling offset. They go into the model's timing file, the
+# linearity bench's two decks give the block runs: the converter's line
+# (benches/linearity_line.sp) the arm delay and the element delays, the
+# offset replica (benches/linearity_replica.sp) each flip-flop's sampling
+# offset. They go into the model's timing file, the
 # model finds its first and last code edges in Icarus, and
 # benches/model.sp bisects the same two edges of the whole transistor
 # converter from brackets around the model's prediction.
@@ -18,15 +19,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import linearity as linearity_bench  # noqa: E402
 from tdc import linearity, model, ngspice  # noqa: E402
 from tdc.waves import WaveError, crossing, difference_crossing, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL = {"low": "100", "high": "200"}
-BLOCK_DECKS = {
-    "linearity_line": ["line_low.dat", "line_high.dat"],
-    "linearity_replica": ["replica_low.dat", "replica_high.dat"],
-}
 SOURCES = ["benches/model_edges.sv", "model/tdc_model.sv", "rtl/tdc_encoder.sv"]
 
 HALF_WIDTH = 1.5        # bracket half-width, in model LSB
@@ -67,15 +65,12 @@ def range_timing(folder, name, vdd):
     start = crossing(line["time"], line["start"], vdd / 2, "rise")
     crossings = [difference_crossing(line["time"], line[f"xcore.tap{k}"], line[f"xcore.mid{k}"], "rise", after=start)
                  for k in range(model.TAPS + 1)]
-    replica = read_wrdata(folder / f"replica_{name}.dat")
-    linearity.check_bias(replica, vdd, "vbnr", "vbpr")
-    offsets = linearity.search_offsets(replica, vdd)
+    offsets = linearity_bench.replica_offsets(folder, name, vdd)
     return model.block_timing(start, crossings, offsets)
 
 
 def block_runs(folder, vdd):
-    for deck, outputs in BLOCK_DECKS.items():
-        spice(deck, folder, outputs)
+    linearity_bench.simulate(folder, ROOT)
     timing = {name: range_timing(folder, name, vdd) for name in model.RANGES}
     for name in model.RANGES:
         arm, delays, offsets = timing[name]
