@@ -56,8 +56,8 @@ xwires 0
 .ic v(xarm.armed)=0 v(xarm.clear)=1
 
 * The replica loops of the line bias give the operating point more than
-* one answer; these hints hold it at the working one.
-.nodeset v(xline.xb_drainn)={vdd/2} v(xline.xb_drainp)={vdd/2}
+* one answer; these hints hold it at the working one. They name the line's
+* own nets, which the schematic and the extraction both have.
 .nodeset v(xline.vbnl)={0.55*vdd} v(xline.vbpl)={0.45*vdd}
 
 .control
