@@ -133,8 +133,8 @@ VDRP  drainr_bp 0 0.9
 
 * Hints for the line bias loops, without which the operating point often
 * fails to converge and ngspice falls back to a transient one.
-.nodeset v(xlinep.xb_drainn)={vdd/2} v(xlinep.xb_drainp)={vdd/2} v(xlinep.vbnl)={0.55*vdd} v(xlinep.vbpl)={0.45*vdd}
-.nodeset v(xlinen.xb_drainn)={vdd/2} v(xlinen.xb_drainp)={vdd/2} v(xlinen.vbnl)={0.55*vdd} v(xlinen.vbpl)={0.45*vdd}
+.nodeset v(xlinep.vbnl)={0.55*vdd} v(xlinep.vbpl)={0.45*vdd}
+.nodeset v(xlinen.vbnl)={0.55*vdd} v(xlinen.vbpl)={0.45*vdd}
 .nodeset v(xlbbn.drainn)={vdd/2} v(xlbbn.drainp)={vdd/2} v(vbnl_bn)={0.55*vdd} v(vbpl_bn)={0.45*vdd}
 .nodeset v(xlbbp.drainn)={vdd/2} v(xlbbp.drainp)={vdd/2} v(vbnl_bp)={0.55*vdd} v(vbpl_bp)={0.45*vdd}
 
