@@ -181,6 +181,7 @@ and the mirror extracted and the other blocks from their schematics.
 | 92c3773 | model in that run, STOP to Q15 | tt, ss, ff | 307.6 / 400.3 / 250.7 ps at STOP 1.5 LSB past edge 15 (RANGE low), at most 350.5 / 493.4 / 279.3 ps at the probes a few ps from the edge; the flow's constraints take 0.5 ns |
 | 92c3773 run folder, scratch copy of the model deck with reltol 1e-3 and trtol 7 from STOP + 3 ns to the next START | model deck alone | tt_027C_1v80 | the same brackets, 337 s CPU against 348 s in the whole run: the cost lies in the conversions themselves, not taken |
 | 92c3773 | logic, reset and flow in that run | one run each | logic.failures 0 (2151 checks), reset.unknown_outputs 0, flow setup_slack_ns 0.7305, hold_slack_ns 5.539, route_violations 0 |
+| ecddb71 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, with up to seven ngspice runs of three line bias studies beside it (schematic line bench, loop, start-up, supply) | all rows | 2 h 12 min 20 s wall, exit 1; make test 309 passed; signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; signoff/tdc.toml SIGNOFF FAIL with no row of the design failing: the kernel's out-of-memory killer stopped five mismatch seeds' offset replicas (about 1.85 GB each), and the model bench at tt_027C_1v80 and one other corner passed signoff's 30-minute time-out on the overloaded cores, so mismatch, model_100 and model_200 gave no value and the fault ff15_wrong_tap had nothing to catch; spec 5475 s, faults 2309 s; every other row met as at 92c3773. The whole run is to be made again with nothing beside it |
 | 92c3773 | other rows in that run | tt, ss, ff | every figure of the linearity, supply, startup, loop, convert and rate benches as at ea70bc2 (section 4), the mismatch seeds included |
 | 47f0efd (scratch configuration, flow bench alone) | `signoff sim` flow, stop_to_q 0.8 ns | | setup_slack_ns 0.5673, hold_slack_ns 5.5397, route_violations 0; 60 s wall, 1.27 core-minutes; 138 cells at 79 % utilisation (design note on the ones count at the slow corner) |
 | 47f0efd (scratch configuration) | logic bench on a copy with tests/faults/bubble_removed.patch | | failures 156 of 2151 checks, all on the two bubbled lines: caught |
