@@ -7,7 +7,7 @@ TYPICAL := tt_027C_1v80
 RTL     := rtl/tdc_encoder.sv rtl/tdc_encoder_cosim.sv
 VVP     := build/tdc_encoder.vvp
 
-.PHONY: all deps run edges crossings power recovery flow test rtl layout pictures plots signoff clean
+.PHONY: all deps run edges crossings power recovery shares flow test rtl layout pictures plots signoff clean
 
 # ----------------------------------------------------------------------------
 # Main job: whole converter at the typical corner
@@ -36,6 +36,15 @@ recovery: layout
 	for corner in tt_027C_1v80 ss_000C_1v70 ff_070C_1v90; do \
 	    signoff sim corners/offline.toml recovery --corner $$corner --samples 0 --out build/recovery-$$corner; \
 	done
+
+# Each device group's share of the LSB spread between dies at the slow
+# corner, against the line bench's 30 seeds, schematic, outside CI
+SLOW := ss_000C_1v70
+
+shares:
+	signoff sim corners/offline.toml shares --corner $(SLOW) --schematic --samples 0 --at part=1,2,3 -j 3 --out build/shares
+	signoff sim signoff/tdc_line.toml line --corner $(SLOW) --schematic --samples 30 --seed 1 -j 3 --out build/line-seeds
+	python3 -m tdc.shares build/shares --seeds build/line-seeds
 
 # The encoder through the stock OpenROAD flow, as the flow bench runs it
 flow:
