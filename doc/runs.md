@@ -203,3 +203,17 @@ at 10 MS/s on RANGE low.
 | Commit | Command or bench | Corner | Figures |
 |---|---|---|---|
 | 0d18a04 decks | power | tt_027C_1v80 | power_reference_uw 54.04, power_mirror_uw 18.26, power_line_uw 142.36, power_arm_uw 2.57, power_bank_uw 43.24, power_total_uw 260.47 (rate bench 262.66); codes 7 or 8 over the twenty slots; 2 min 24 s wall |
+
+## 7. Shares of the LSB spread between dies
+
+The shares bench (benches/shares.sp, offline) and the line bench's seeds,
+all on the schematic at ss_000C_1v70. The design note on the line spread
+shares holds the table and each seed's figures.
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| 98e0753 | `signoff sim corners/offline.toml shares --corner ss_000C_1v70 --schematic --samples 0 --at part=N`, N = 1, 2, 3 one run each | ss_000C_1v70, nominal | nominal 95.953 / 180.459 ps (equal to the line bench); NMOS replica -0.149 / -0.832 ps/mV (+5 mV: -0.1445 / -0.807, -5 mV: -0.154 / -0.857), PMOS replica -0.0473 / -0.264 ps/mV; NMOS replica at +55.4 / -55.4 mV 90.08 / 108.03 ps (RANGE low), 147.60 / 245.89 ps (RANGE high); 61, 68 and 43 min wall beside other runs |
+| 1313acf | `python3 -m tdc.shares` on those three runs, `--seeds` on the run below | ss_000C_1v70 | RSS of the shares 8.77 % / 25.88 % of the LSB, ratio 0.322; NMOS replica 8.62 / 25.56 %, ratio 0.318; reference PMOS mirror 0.96 / 1.98 %; line NMOS starving units 0.81 / 2.35 %; PMOS replica 0.81 / 2.41 % |
+| a7597fe | `signoff sim signoff/tdc_line.toml line --corner ss_000C_1v70 --schematic --samples 30 --seed 1 -j 1` | ss_000C_1v70, samples 10001 to 10030 | delay_100_ps 86.98 to 126.64 (mean 97.763, sigma 9.271, 9.48 %), delay_200_ps 134.94 to 322.81 (mean 185.289, sigma 45.031, 24.30 %), ratio 1.533 to 2.549 (sigma 0.258); 6 seeds outside 140 to 260 ps, 25 outside 1.9 to 2.1; first ten seeds 11.05 / 26.72 %; 104 min wall |
+| a7597fe | the same with `--samples 3 --seed 1 -j 2` | ss_000C_1v70, samples 10001 to 10003 | decks and figures equal to samples 10001 to 10003 of the 30-seed run |
+| a7597fe decks | scratch: each seed's draws from its deck, LSB predicted from the shares | ss_000C_1v70, samples 10001 to 10030 | correlation 0.971 / 0.980 with the seeds, 2.23 / 9.89 ps of sigma unexplained; NMOS replica draws spread 59.9 mV |
