@@ -20,7 +20,7 @@ The bench names devices by their schematic hierarchy, so it runs with `--schemat
 
 ## 2. Kit mismatch
 
-signoff loads the kit's continuous models (libs.tech/combined). In them mismatch enters each MOSFET only through delvto, with a sigma of a coefficient over sqrt(W·L). The deltox and mulu0 terms are commented out, so toxe, voff and nfactor do not vary in any simulation of this project. The per-bin slopes of the libs.ref pm3 files are not loaded. In nfet_01v8 alone the draw is multiplied by the same geometry factor as the corner shift, (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W·L) + 0.999), which is 4.15 for the minimum unit. res_high_po varies the sheet resistance of its body by 2.06 % um / sqrt(W·L), and of its heads by far less than the body matters here.
+signoff loads the kit's continuous models (libs.tech/combined). In them mismatch enters each MOSFET only through delvto, with a sigma of a coefficient over sqrt(W·L). Their deltox terms are commented out and no other parameter carries a draw, so toxe, voff and nfactor do not vary in any simulation of this project. The per-bin slopes of the libs.ref pm3 files are not loaded. In nfet_01v8 alone the draw is multiplied by the same geometry factor as the corner shift, (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W·L) + 0.999), which is 4.15 for the minimum unit. res_high_po varies the sheet resistance of its body by 2.06 % um / sqrt(W·L). Its head varies too, but it is a small part of these long resistors (section 5).
 
 The sigmas at the project's sizes are given below (W/L in um).
 
@@ -121,9 +121,9 @@ The measured spread and the table's sum are compared below. With 30 seeds a samp
 | LSB_200 | mean 185.289 ps, sigma 45.031 ps, 24.30 % | 25.88 % |
 | Ratio | mean 1.8719, sigma 0.2581 | 0.322 |
 
-The seeds run from 86.98 to 126.64 ps on RANGE low and 134.94 to 322.81 ps on RANGE high. Six of them lie outside 140 to 260 ps, and 25 have a ratio outside 1.9 to 2.1. The first ten seeds alone give 11.05 % and 26.72 %, with a ratio sigma of 0.289. architecture.md, section 10, quotes 7.7 and 19.8 % for the schematic line from an earlier scratch copy of the bench with renamed hints. The committed line bench gives the figures above, which are the baseline for variants.
+The seeds run from 86.98 to 126.64 ps on RANGE low and 134.94 to 322.81 ps on RANGE high. Six of them lie outside the LSB_200 window of 140 to 260 ps, and 25 have a ratio outside 1.9 to 2.1. The first ten seeds alone give 11.05 % and 26.72 %, with a ratio sigma of 0.289. architecture.md, section 10, quotes 7.7 and 19.8 % for the schematic line from an earlier scratch copy of the bench with renamed hints, and the cause of the difference was not looked into. The committed line bench gives the figures above, which are the baseline for variants.
 
-The linear sum falls short on RANGE low and overshoots on RANGE high, as the one-sigma steps of section 3 lead one to expect. As a check of the table seed by seed, each seed's draws were read from its own deck (run C) and the LSB predicted from the table's sensitivities, with the replica units on the parabola through their two one-sigma steps. The prediction follows the seeds with a correlation of 0.971 on RANGE low and 0.980 on RANGE high, leaving 2.23 ps and 9.89 ps of sigma unexplained. The largest misses are seeds 10014 and 10018, whose NMOS replica draws (+129 and +154 mV) lie beyond the parabola's points: their LSB_200 stays near 137 ps, where the line's NMOS starving units are strongly on and the element delay rests on its unstarved part.
+The linear sum lies 7 % under the seeds on RANGE low and 6 % over them on RANGE high, both within the seeds' own standard error. The NMOS replica's curvature (section 3) raises the spread above the linear sum, while on the weak side beyond one sigma the LSB stops falling (below), which lowers it on RANGE high. As a check of the table seed by seed, each seed's draws were read from its own deck (run C) and the LSB predicted from the table's sensitivities, with the replica units on the parabola through their two one-sigma steps. The prediction follows the seeds with a correlation of 0.971 on RANGE low and 0.980 on RANGE high, leaving 2.23 ps and 9.89 ps of sigma unexplained. The largest misses are seeds 10014 and 10018, whose NMOS replica draws (+129 and +154 mV) lie beyond the parabola's points: their LSB_200 stays near 137 ps, where the NMOS-starved stage has become fast and the element delay rests on the rest of the element.
 
 ## 5. Left out
 
@@ -148,7 +148,7 @@ The budget of architecture.md, section 10, is about 10 % on RANGE high. The othe
 
 ## 7. Seeds of the baseline
 
-`signoff sim ... --samples 3 --seed 1` ran samples 10001 to 10003 (`.option seed=10001` and so on). Their decks are those of the same samples under `--samples 30 --seed 1`, and their element delays are equal to the last printed digit (93.6727 / 165.337, 97.403 / 184.199 and 94.7164 / 173.335 ps, run D). `--samples 10 --seed 1` therefore takes samples 10001 to 10010, the first ten of the baseline (from the numbering, not run). A variant draws each device's number in netlist order, so a seed of a variant that adds, removes or reorders devices is another die; this was not checked here.
+`signoff sim ... --samples 3 --seed 1` ran samples 10001 to 10003 (`.option seed=10001` and so on). Their decks are those of the same samples under `--samples 30 --seed 1`, and their element delays are equal to the last printed digit (93.6727 / 165.337, 97.403 / 184.199 and 94.7164 / 173.335 ps, run D). `--samples 10 --seed 1` therefore takes samples 10001 to 10010, the first ten of the baseline (from the numbering, not run). Since the kit draws each device's number in netlist order, a variant that adds, removes or reorders devices probably gives every later device another draw under the same seed. This was not checked here.
 
 ## 8. Runs
 
