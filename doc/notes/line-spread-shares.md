@@ -121,7 +121,7 @@ The measured spread and the table's sum are compared below. With 30 seeds a samp
 | LSB_200 | mean 185.289 ps, sigma 45.031 ps, 24.30 % | 25.88 % |
 | Ratio | mean 1.8719, sigma 0.2581 | 0.322 |
 
-The seeds run from 86.98 to 126.64 ps on RANGE low and 134.94 to 322.81 ps on RANGE high. Six of them lie outside the LSB_200 window of 140 to 260 ps, and 25 have a ratio outside 1.9 to 2.1. The first ten seeds alone give 11.05 % and 26.72 %, with a ratio sigma of 0.289. architecture.md, section 10, quotes 7.7 and 19.8 % for the schematic line from an earlier scratch copy of the bench with renamed hints, and the cause of the difference was not looked into. The committed line bench gives the figures above, which are the baseline for variants.
+The seeds run from 86.98 to 126.64 ps on RANGE low and 134.94 to 322.81 ps on RANGE high. Six of them lie outside the LSB_200 window of 140 to 260 ps, and 25 have a ratio outside 1.9 to 2.1. The first ten seeds alone give 11.05 % and 26.72 %, with a ratio sigma of 0.289. The architecture (section 10) quotes 7.7 and 19.8 % for the schematic line from an earlier scratch copy of the bench with renamed hints, and the cause of the difference was not looked into. The committed line bench gives the figures above, which are the baseline for variants.
 
 The linear sum lies 7 % under the seeds on RANGE low and 6 % over them on RANGE high, both within the seeds' own standard error. The NMOS replica's curvature (section 3) raises the spread above the linear sum, while on the weak side beyond one sigma the LSB stops falling (below), which lowers it on RANGE high. As a check of the table seed by seed, each seed's draws were read from its own deck (run C) and the LSB predicted from the table's sensitivities, with the replica units on the parabola through their two one-sigma steps. The prediction follows the seeds with a correlation of 0.971 on RANGE low and 0.980 on RANGE high, leaving 2.23 ps and 9.89 ps of sigma unexplained. The largest misses are seeds 10014 and 10018, whose NMOS replica draws (+129 and +154 mV) lie beyond the parabola's points: their LSB_200 stays near 137 ps, where the NMOS-starved stage has become fast and the element delay rests on the rest of the element.
 
@@ -133,7 +133,7 @@ The linear sum lies 7 % under the seeds on RANGE low and 6 % over them on RANGE 
 - The units of elements 0, 1, 16 and 17 only launch or load the measured span.
 - The flip-flops take no part in the line bench. In the converter, LSB = (T15 - T1)/14 and each edge carries its flip-flop's time offset, so the flip-flops add (o15 - o1)/14. The linearity bench measured an offset sigma within a seed of 1.3 to 7.2 ps over 30 seeds at ss_000C_1v70 (extracted line, commit 0ba75f3, doc/runs.md section 3). Two independent offsets then give sqrt(2)·(1.3 to 7.2)/14 = 0.13 to 0.73 ps, that is 0.11 to 0.62 % of that run's mean LSB_100 (116.53 ps) and 0.06 to 0.33 % of its LSB_200 (219.54 ps).
 - The table is linear and takes each group alone. The replica's large draws change the other groups' sensitivities too (section 4).
-- The table is for the schematic line, since the bench cannot reach the extraction's renumbered devices. The line bench on the extraction gave 10.4 and 25.7 % over another draw (architecture.md, section 10).
+- The table is for the schematic line, since the bench cannot reach the extraction's renumbered devices. The line bench on the extraction gave 10.4 and 25.7 % over another draw (the architecture, section 10).
 
 ## 6. RANGE high
 
@@ -144,7 +144,7 @@ The NMOS replica unit dominates both ranges and the ratio: 8.62 of 8.77 % on RAN
 
 Every replica error appears in the line with the opposite sign, since the amplifier moves the gate of all 162 units to hold the replica at its current: the NMOS starving units' common step gives +0.157 and +0.859 ps/mV against the replica's -0.149 and -0.832 ps/mV. The 126 units average their own draws, so they take 2.35 % on RANGE high against the replica's 25.56 %.
 
-The budget of architecture.md, section 10, is about 10 % on RANGE high. The other groups take 4.0 % of it in power (the PMOS replica 2.41 % and the rest 3.2 %), which leaves about 9.2 % for the NMOS replica, that is a sigma under about 20 mV at today's sensitivity. A unit of twice the width and length (0.84/0.3) has a kit sigma of 12.37 mV, 4.5 times less than today's, since the geometry factor falls with the size as well as the area. A longer unit also changes the sensitivity and the centring, so each variant is measured again.
+The budget of the architecture (section 10, matching between dies) is about 10 % on RANGE high. The other groups take 4.0 % of it in power (the PMOS replica 2.41 % and the rest 3.2 %), which leaves about 9.2 % for the NMOS replica, that is a sigma under about 20 mV at today's sensitivity. A unit of twice the width and length (0.84/0.3) has a kit sigma of 12.37 mV, 4.5 times less than today's, since the geometry factor falls with the size as well as the area. A longer unit also changes the sensitivity and the centring, so each variant is measured again.
 
 ## 7. Seeds of the baseline
 
