@@ -352,7 +352,12 @@ change the line bias and the range switch, and none of them is built yet.
        share of the sigma and variants of the line bias measured side by
        side.
      - Open. The linearity bench prints each seed's LSB on both ranges;
-       the spread stands in the datasheet, section 7.
+       the spread stands in the datasheet, section 7. The shares table
+       (design note on the line spread shares, schematic, ss_000C_1v70)
+       gives the NMOS replica 8.62 / 25.56 % of an RSS of 8.77 / 25.88 %,
+       against 9.48 / 24.30 % over 30 line bench seeds; its kit sigma is
+       55.45 mV. Variants of the replica are measured side by side in the
+       design note on the line bias variants; none is built yet.
    * - R15
      - The range ratio holds by 0.005 at ff and 0.011 at ss, and RANGE
        lengthens R 2.12 times, not twice.
@@ -389,7 +394,10 @@ change the line bias and the range switch, and none of them is built yet.
      - high
      - The budget follows from the LSB windows, sized on RANGE high after
        the other device groups; a lower I_REF is not a way to pay for it.
-     - Open, with R14.
+     - Open, with R14. The table of shares leaves about 9.2 % of the RANGE
+       high budget to the NMOS replica, a sigma under about 20 mV; arrays
+       of the line's own units reach it at the same current (design note
+       on the line bias variants).
    * - R20
      - Starving units on the output side of the switch lengthen the LSB by
        about 25 % at minimum length.
@@ -402,4 +410,8 @@ change the line bias and the range switch, and none of them is built yet.
      - medium
      - Every variant runs the loop, start-up and supply benches, with its
        compensation budgeted.
-     - Open, with R14.
+     - Open, with R14. Every variant of the design note on the line bias
+       variants ran those benches at the three corners. The resistor to a
+       decoupled half-supply node latched the operating point; a resistor
+       and MIM capacitor from each replica drain to its rail held 56 to
+       64 deg, at about 0.2 us of start-up at ss.
