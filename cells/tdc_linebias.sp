@@ -4,9 +4,15 @@
 
 * The starving units are minimum length, so their current follows their
 * drain voltage and with it the supply. Each gate is therefore set by an
-* amplifier that holds a replica unit's drain at half the supply while the
-* replica carries 3 I_REF, the current of every line unit at that drain
-* voltage.
+* amplifier that holds a replica's drain at half the supply while the
+* replica carries its feed.
+*
+* Each replica is one device at the line unit's W/L and twice its length,
+* which halves the threshold error that it passes to every line unit. At the
+* same gate voltage the longer NMOS carries more current than the line unit
+* and the longer PMOS less, so the feeds are 3.75 and 2.25 I_REF, which
+* centre the element delay at tt_027C_1v80. The difference between the two
+* lengths moves with the process corner, and the element delay with it.
 .subckt tdc_linebias VDD VSS VBN VBP VBNL VBPL
 
 * ----------------------------------------------------------------------------
@@ -18,7 +24,7 @@ XRH2    half   VSS    VSS           sky130_fd_pr__res_high_po_0p35 l=500        
 * ----------------------------------------------------------------------------
 * NMOS replica and its feed
 * ----------------------------------------------------------------------------
-XMPF01  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ VBP diode unit, 3 I_REF in all
+XMPF01  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ VBP diode unit, 3.75 I_REF in all
 XMPF02  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF03  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF04  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
@@ -42,10 +48,23 @@ XMPF21  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad
 XMPF22  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF23  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF24  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
-XMNR    drainn gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ replica, the line's NMOS starving unit
+XMPF25  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF26  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF27  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF28  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF29  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF30  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNR    drainn gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ replica, the line's NMOS unit at twice the length
 * The replica gate joins VBNL through a short resistor, where the loop bench
 * opens the loop.
 XRGN    VBNL   gaten  VSS           sky130_fd_pr__res_high_po_0p35 l=2                                   $ 2.7 kohm
+* The longer replica has a higher drain resistance, which raises the loop
+* gain and lowers the pole at its drain. A resistor to a capacitor sets that
+* resistance near the crossover and carries no current at DC, so the replica
+* current is not disturbed. Returned to the half-supply node instead, the
+* drains' offsets pull that node and the operating point can latch.
+XRCN    drainn compn  VSS           sky130_fd_pr__res_high_po_0p35 l=100                                 $ 100 kohm
+XCCN    compn  VSS                  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                 $ 0.8 pF
 
 * ----------------------------------------------------------------------------
 * VBNL amplifier, PMOS input
@@ -63,7 +82,7 @@ XCN     VBNL   VSS                  sky130_fd_pr__cap_mim_m3_1 w=30 l=30        
 * ----------------------------------------------------------------------------
 * PMOS replica and its feed
 * ----------------------------------------------------------------------------
-XMNF01  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ VBN diode unit, 3 I_REF in all
+XMNF01  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ VBN diode unit, 2.25 I_REF in all
 XMNF02  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF03  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF04  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -99,20 +118,10 @@ XMNF33  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad
 XMNF34  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF35  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF36  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF37  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF38  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF39  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF40  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF41  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF42  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF43  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF44  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF45  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF46  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF47  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF48  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMPR    drainp gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ replica, the line's PMOS starving unit
+XMPR    drainp gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.68 l=0.3  ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ replica, the line's PMOS unit at twice the length
 XRGP    VBPL   gatep  VSS           sky130_fd_pr__res_high_po_0p35 l=2                                   $ 2.7 kohm, where the loop bench opens the loop
+XRCP    drainp compp  VSS           sky130_fd_pr__res_high_po_0p35 l=80                                  $ 80 kohm, drain compensation as XRCN
+XCCP    compp  VSS                  sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                 $ 1.25 pF
 
 * ----------------------------------------------------------------------------
 * VBPL amplifier, NMOS input
