@@ -112,7 +112,7 @@ CIBN  xlbbn.gaten inject_bn 1
 VIBN  inject_bn 0 DC 0 AC 1
 
 * NMOS replica copy, drain held at its closed-loop voltage
-XCRN  drainr_bn vbnl_bn 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCRN  drainr_bn vbnl_bn 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.6 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 VDRN  drainr_bn 0 0.9
 
 * ----------------------------------------------------------------------------
@@ -128,7 +128,7 @@ CIBP  xlbbp.gatep inject_bp 1
 VIBP  inject_bp 0 DC 0 AC 1
 
 * PMOS replica copy, drain held at its closed-loop voltage
-XCRP  drainr_bp vbpl_bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XCRP  drainr_bp vbpl_bp vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.6 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 VDRP  drainr_bp 0 0.9
 
 * Hints for the line bias loops, without which the operating point often

@@ -7,10 +7,10 @@
 * amplifier that holds a replica's drain at half the supply while the
 * replica carries its feed.
 *
-* Each replica is one device at the line unit's W/L and twice its length,
-* which halves the threshold error that it passes to every line unit. At the
-* same gate voltage the longer NMOS carries more current than the line unit
-* and the longer PMOS less, so the feeds are 3.75 and 2.25 I_REF, which
+* Each replica is one device at the line unit's W/L and four times its length,
+* which quarters the threshold error that it passes to every line unit. At
+* the same gate voltage the longer NMOS carries more current than the line
+* unit and the longer PMOS less, so the feeds are 4.88 and 1.44 I_REF, which
 * centre the element delay at tt_027C_1v80. The difference between the two
 * lengths moves with the process corner, and the element delay with it.
 .subckt tdc_linebias VDD VSS VBN VBP VBNL VBPL
@@ -24,7 +24,7 @@ XRH2    half   VSS    VSS           sky130_fd_pr__res_high_po_0p35 l=500        
 * ----------------------------------------------------------------------------
 * NMOS replica and its feed
 * ----------------------------------------------------------------------------
-XMPF01  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ VBP diode unit, 3.75 I_REF in all
+XMPF01  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ VBP diode unit, 4.88 I_REF in all
 XMPF02  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF03  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF04  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
@@ -54,7 +54,16 @@ XMPF27  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad
 XMPF28  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF29  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF30  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
-XMNR    drainn gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ replica, the line's NMOS unit at twice the length
+XMPF31  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF32  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF33  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF34  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF35  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF36  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF37  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF38  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMPF39  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMNR    drainn gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=1.68 l=0.6  ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ replica, the line's NMOS unit at four times the length
 * The replica gate joins VBNL through a short resistor, where the loop bench
 * opens the loop.
 XRGN    VBNL   gaten  VSS           sky130_fd_pr__res_high_po_0p35 l=2                                   $ 2.7 kohm
@@ -63,8 +72,8 @@ XRGN    VBNL   gaten  VSS           sky130_fd_pr__res_high_po_0p35 l=2          
 * resistance near the crossover and carries no current at DC, so the replica
 * current is not disturbed. Returned to the half-supply node instead, the
 * drains' offsets pull that node and the operating point can latch.
-XRCN    drainn compn  VSS           sky130_fd_pr__res_high_po_0p35 l=100                                 $ 100 kohm
-XCCN    compn  VSS                  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                 $ 0.8 pF
+XRCN    drainn compn  VSS           sky130_fd_pr__res_high_po_0p35 l=60                                  $ 60 kohm
+XCCN    compn  VSS                  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                 $ 1.8 pF
 
 * ----------------------------------------------------------------------------
 * VBNL amplifier, PMOS input
@@ -82,7 +91,7 @@ XCN     VBNL   VSS                  sky130_fd_pr__cap_mim_m3_1 w=30 l=30        
 * ----------------------------------------------------------------------------
 * PMOS replica and its feed
 * ----------------------------------------------------------------------------
-XMNF01  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ VBN diode unit, 2.25 I_REF in all
+XMNF01  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ VBN diode unit, 1.44 I_REF in all
 XMNF02  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF03  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF04  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -105,23 +114,10 @@ XMNF20  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad
 XMNF21  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF22  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF23  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF24  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF25  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF26  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF27  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF28  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF29  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF30  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF31  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF32  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF33  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF34  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF35  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF36  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMPR    drainp gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=1.68 l=0.3  ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ replica, the line's PMOS unit at twice the length
+XMPR    drainp gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=3.36 l=0.6  ad=0.9744 as=0.9744 pd=7.3   ps=7.3   $ replica, the line's PMOS unit at four times the length
 XRGP    VBPL   gatep  VSS           sky130_fd_pr__res_high_po_0p35 l=2                                   $ 2.7 kohm, where the loop bench opens the loop
-XRCP    drainp compp  VSS           sky130_fd_pr__res_high_po_0p35 l=80                                  $ 80 kohm, drain compensation as XRCN
-XCCP    compp  VSS                  sky130_fd_pr__cap_mim_m3_1 w=25 l=25                                 $ 1.25 pF
+XRCP    drainp compp  VSS           sky130_fd_pr__res_high_po_0p35 l=60                                  $ 60 kohm, drain compensation as XRCN
+XCCP    compp  VSS                  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                 $ 1.8 pF
 
 * ----------------------------------------------------------------------------
 * VBPL amplifier, NMOS input
