@@ -4,9 +4,11 @@
 
 * The starving units are minimum length, so their current follows their
 * drain voltage and with it the supply. Each gate is therefore set by an
-* amplifier that holds a replica unit's drain at half the supply while the
+* amplifier that holds a replica's drain at half the supply while the
 * replica carries 3 I_REF, the current of every line unit at that drain
-* voltage.
+* voltage. Each replica is an array of line units, two in series and two in
+* parallel, which keeps the unit's W/L and halves the threshold error that
+* it passes to every line unit.
 .subckt tdc_linebias VDD VSS VBN VBP VBNL VBPL
 
 * ----------------------------------------------------------------------------
@@ -42,7 +44,19 @@ XMPF21  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad
 XMPF22  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF23  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF24  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
-XMNR    drainn gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ replica, the line's NMOS starving unit
+
+* replica, two chains of two NMOS line units
+XMNR11  drainn gaten  sn11   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR12  sn11   gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR21  drainn gaten  sn21   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR22  sn21   gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+
+* The stacked replica raises the drain resistance and lowers the loop's
+* second pole. XRCN and XCCN hold the drain resistance near 80 kohm above
+* about 2 MHz, which restores the phase margin and draws no DC current.
+XRCN    drainn compn  VSS           sky130_fd_pr__res_high_po_0p35 l=80                                  $ 80 kohm
+XCCN    compn  VSS                  sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                 $ 0.8 pF
+
 * The replica gate joins VBNL through a short resistor, where the loop bench
 * opens the loop.
 XRGN    VBNL   gaten  VSS           sky130_fd_pr__res_high_po_0p35 l=2                                   $ 2.7 kohm
@@ -111,7 +125,17 @@ XMNF45  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad
 XMNF46  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF47  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF48  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMPR    drainp gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ replica, the line's PMOS starving unit
+
+* replica, two chains of two PMOS line units
+XMPR11  drainp gatep  sp11   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR12  sp11   gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR21  drainp gatep  sp21   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR22  sp21   gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+
+* drain compensation, as on the NMOS replica
+XRCP    drainp compp  VSS           sky130_fd_pr__res_high_po_0p35 l=80                                  $ 80 kohm
+XCCP    VDD    compp                sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                 $ 0.8 pF
+
 XRGP    VBPL   gatep  VSS           sky130_fd_pr__res_high_po_0p35 l=2                                   $ 2.7 kohm, where the loop bench opens the loop
 
 * ----------------------------------------------------------------------------
