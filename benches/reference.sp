@@ -58,7 +58,7 @@ foreach level 0 1
   * A transient operating point can end unsettled, with I_REF off its diode.
   * The list holds every VBN diode unit of tdc_mirror.
   let diode_ua = 0
-  foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20
+  foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     let diode_ua = diode_ua + @m.xmir.xmn1_{$unit}.msky130_fd_pr__nfet_01v8[id] * 1e6
   end
   if abs(diode_ua / iref_ua - 1) gt 1e-3
