@@ -102,8 +102,8 @@ foreach level 0 1
   echo "headroom_linebias_mv = $&headroom_linebias_mv"
 
   * line current, the replica array's drain current
-  let line_n_ua = abs(@m.xlb.xmnr11.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr21.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr31.msky130_fd_pr__nfet_01v8[id]) * 1e6
-  let line_p_ua = abs(@m.xlb.xmpr11.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr21.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr31.msky130_fd_pr__pfet_01v8[id]) * 1e6
+  let line_n_ua = abs(@m.xlb.xmnr11.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr21.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr31.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr41.msky130_fd_pr__nfet_01v8[id]) * 1e6
+  let line_p_ua = abs(@m.xlb.xmpr11.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr21.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr31.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr41.msky130_fd_pr__pfet_01v8[id]) * 1e6
   if $level = 0
     set iref_low = $&iref_ua
     set line_n_low = $&line_n_ua
@@ -138,8 +138,8 @@ foreach level 0 1
   let high = $level * 1.8
   alter vrng dc = $&high
   op
-  let line_n_ua = abs(@m.xlb.xmnr11.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr21.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr31.msky130_fd_pr__nfet_01v8[id]) * 1e6
-  let line_p_ua = abs(@m.xlb.xmpr11.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr21.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr31.msky130_fd_pr__pfet_01v8[id]) * 1e6
+  let line_n_ua = abs(@m.xlb.xmnr11.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr21.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr31.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr41.msky130_fd_pr__nfet_01v8[id]) * 1e6
+  let line_p_ua = abs(@m.xlb.xmpr11.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr21.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr31.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr41.msky130_fd_pr__pfet_01v8[id]) * 1e6
   if $level = 0
     let iref_shift_pct = 100 * ($iref_low / (i(viref) * 1e6) - 1)
     let line_n_shift_pct = 100 * ($line_n_low / line_n_ua - 1)

@@ -5,14 +5,14 @@
 * The starving units are minimum length, so their current follows their
 * drain voltage and with it the supply. Each gate is therefore set by an
 * amplifier that holds a replica's drain at half the supply while the
-* replica carries its feed. Each replica is an array of line units, three in
-* series and three in parallel, which keeps the unit's W/L and cuts the
-* threshold error that it passes to every line unit by about three.
+* replica carries its feed. Each replica is an array of line units, four in
+* series and four in parallel, which keeps the unit's W/L and cuts the
+* threshold error that it passes to every line unit by about four.
 *
 * The stacked array carries less current than one unit at the same gate
-* voltage, so the feeds are cut to 20 of 24 VBP units (2.5 I_REF) and 36 of
-* 48 VBN units (2.25 I_REF). Every line unit then carries 3 I_REF on RANGE
-* low at typical, within 1 %.
+* voltage, so the feeds are cut to 19 of 24 VBP units (2.375 I_REF) and 34
+* of 48 VBN units (2.125 I_REF). Every line unit then carries 3 I_REF on
+* RANGE low at typical, within 2 %.
 *
 * The mirror's switched share lowers the tail current on RANGE high as well,
 * and VBNL and VBPL slew into their 1.8 pF at that current at power-up. Each
@@ -29,7 +29,7 @@ XRH2    half   VSS    VSS           sky130_fd_pr__res_high_po_0p35 l=500        
 * ----------------------------------------------------------------------------
 * NMOS replica and its feed
 * ----------------------------------------------------------------------------
-XMPF01  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ VBP diode unit, 2.5 I_REF in all
+XMPF01  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ VBP diode unit, 2.375 I_REF in all
 XMPF02  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF03  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF04  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
@@ -48,18 +48,24 @@ XMPF16  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad
 XMPF17  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF18  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMPF19  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
-XMPF20  drainn VBP    VDD    VDD    sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58
 
-* replica, three chains of three NMOS line units
+* replica, four chains of four NMOS line units
 XMNR11  drainn gaten  sn11   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMNR12  sn11   gaten  sn12   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMNR13  sn12   gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR13  sn12   gaten  sn13   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR14  sn13   gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMNR21  drainn gaten  sn21   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMNR22  sn21   gaten  sn22   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMNR23  sn22   gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR23  sn22   gaten  sn23   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR24  sn23   gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMNR31  drainn gaten  sn31   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMNR32  sn31   gaten  sn32   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMNR33  sn32   gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR33  sn32   gaten  sn33   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR34  sn33   gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR41  drainn gaten  sn41   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR42  sn41   gaten  sn42   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR43  sn42   gaten  sn43   VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMNR44  sn43   gaten  VSS    VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * The stacked replica raises the drain resistance and lowers the loop's
 * second pole. XRCN and XCCN hold the drain resistance near 80 kohm above
@@ -88,7 +94,7 @@ XCN     VBNL   VSS                  sky130_fd_pr__cap_mim_m3_1 w=30 l=30        
 * ----------------------------------------------------------------------------
 * PMOS replica and its feed
 * ----------------------------------------------------------------------------
-XMNF01  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ VBN diode unit, 2.25 I_REF in all
+XMNF01  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ VBN diode unit, 2.125 I_REF in all
 XMNF02  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF03  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF04  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -122,19 +128,24 @@ XMNF31  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad
 XMNF32  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF33  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMNF34  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF35  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMNF36  drainp VBN    VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* replica, three chains of three PMOS line units
+* replica, four chains of four PMOS line units
 XMPR11  drainp gatep  sp11   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMPR12  sp11   gatep  sp12   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMPR13  sp12   gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR13  sp12   gatep  sp13   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR14  sp13   gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMPR21  drainp gatep  sp21   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMPR22  sp21   gatep  sp22   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMPR23  sp22   gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR23  sp22   gatep  sp23   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR24  sp23   gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMPR31  drainp gatep  sp31   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 XMPR32  sp31   gatep  sp32   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-XMPR33  sp32   gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR33  sp32   gatep  sp33   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR34  sp33   gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR41  drainp gatep  sp41   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR42  sp41   gatep  sp42   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR43  sp42   gatep  sp43   VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+XMPR44  sp43   gatep  VDD    VDD    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * drain compensation, as on the NMOS replica
 XRCP    drainp compp  VSS           sky130_fd_pr__res_high_po_0p35 l=80                                  $ 80 kohm
