@@ -356,8 +356,11 @@ change the line bias and the range switch, and none of them is built yet.
        (design note on the line spread shares, schematic, ss_000C_1v70)
        gives the NMOS replica 8.62 / 25.56 % of an RSS of 8.77 / 25.88 %,
        against 9.48 / 24.30 % over 30 line bench seeds; its kit sigma is
-       55.45 mV. Variants of the replica are measured side by side in the
-       design note on the line bias variants; none is built yet.
+       55.45 mV. Six variants are measured side by side in the design
+       note on the line bias variants (schematic, ten seeds at
+       ss_000C_1v70). The replica as a centred array of three by three line
+       units gives 2.40 / 5.73 % and is the one to build; it is not drawn
+       or in the product yet.
    * - R15
      - The range ratio holds by 0.005 at ff and 0.011 at ss, and RANGE
        lengthens R 2.12 times, not twice.
@@ -366,7 +369,10 @@ change the line bias and the range switch, and none of them is built yet.
        up by a share of equal bias units with a step under 1 % of the line
        current ratio.
      - Open. Whole run: 1.9786 / 1.9111 / 2.0953 at tt / ss / ff; make
-       crossings: 2.137 and 1.7271.
+       crossings: 2.137 and 1.7271. With equal units and the centred
+       array of the design note on the line bias variants, the schematic
+       line's ratio is 1.943 / 1.911 / 1.947; one switched diode unit moves
+       delay_200 by about 2.4 %, over the 1 % step.
    * - R16
      - The README and datasheet called the LSB rows extracted, where only
        the line and the mirror are drawn.
