@@ -104,7 +104,9 @@ make test
 CI runs `.ci/run`, which calls `make test`, draws the layouts (`make
 layout`, GDS in build/gds) and then runs `signoff run` whole on every
 configuration in signoff/, and prints signoff/pending. Runs outside CI
-(`make crossings`, `make edges`, `make power`, `make recovery`) use
-corners/offline.toml. `make flow` runs the encoder's flow alone, `make
+(`make crossings`, `make edges`, `make power`, `make recovery`, `make
+shares`) use corners/offline.toml. `make shares` steps each device group's
+threshold on the schematic line and prints its share of the LSB spread
+between dies (design note on the line spread shares). `make flow` runs the encoder's flow alone, `make
 plots RUN=build/signoff/tdc COMMIT=...` draws the datasheet's plots from a
 whole run, and `make pictures` redraws the layout pictures in doc/.
