@@ -218,3 +218,16 @@ shares holds the table and each seed's figures.
 | a7597fe | `signoff sim signoff/tdc_line.toml line --corner ss_000C_1v70 --schematic --samples 30 --seed 1 -j 1` | ss_000C_1v70, samples 10001 to 10030 | delay_100_ps 86.98 to 126.64 (mean 97.763, sigma 9.271, 9.48 %), delay_200_ps 134.94 to 322.81 (mean 185.289, sigma 45.031, 24.30 %), ratio 1.533 to 2.549 (sigma 0.258); 6 seeds outside 140 to 260 ps, 25 outside 1.9 to 2.1; first ten seeds 11.05 / 26.72 %; 104 min wall |
 | a7597fe | the same with `--samples 3 --seed 1 -j 2` | ss_000C_1v70, samples 10001 to 10003 | decks and figures equal to samples 10001 to 10003 of the 30-seed run |
 | a7597fe decks | scratch: each seed's draws from its deck, LSB predicted from the shares | ss_000C_1v70, samples 10001 to 10030 | correlation 0.971 / 0.980 with the seeds, 2.23 / 9.89 ps of sigma unexplained; NMOS replica draws spread 59.9 mV |
+
+## 8. Line bias variants
+
+Variants of the line bias for the spread between dies, each from its own
+commit (joined to the history by merges that keep the product's files).
+The design note on the line bias variants holds every figure and seed.
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| a7597fe, 01305d5, cfa9bc9, cff694b, f46e41b, c31ac3a, 534b03f | line (`--schematic`, ten seeds `--samples 10 --seed 1` at ss), loop, startup, supply, reference | tt, ss, ff; ss for the seeds | spread low / high: long k = 2 3.42 / 6.64 %, long k = 4 3.15 / 6.32 %, array k = 2 6.37 / 15.86 %, array k = 3 3.46 / 9.45 %, centred array k = 3 2.40 / 5.73 %, centred array k = 4 2.54 / 5.87 %; long replicas 118.81 / 285.5 ps (k = 2) at ss and 59.239 / 97.541 ps at ff on the schematic |
+| 69d46c1 | `signoff run signoff/tdc_line.toml --only drc,lvs` and the same for signoff/tdc_mirror.toml | | DRC and LVS pass on both (SIGNOFF PARTIAL for --only) |
+| 69d46c1 | line, extracted line | tt, ss, ff | delay_100_ps 94.948 / 116.294 / 80.505, delay_200_ps 187.367 / 225.822 / 158.789 |
+| 69d46c1 | linearity, extracted line and mirror, other blocks schematic | tt, ss, ff | lsb_100_ps 94.949 / 116.291 / 80.507, lsb_200_ps 187.371 / 225.834 / 158.784, lsb_ratio 1.9734 / 1.942 / 1.9723, dnl at most 0.0009 LSB |

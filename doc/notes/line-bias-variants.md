@@ -86,9 +86,23 @@ All runs are `signoff sim` on the schematic (`--schematic`) from an exported tre
 | Array k = 3 | f46e41b | cff694b |
 | Array k = 3, centred | c31ac3a | f46e41b |
 | Array k = 4, centred | 534b03f | c31ac3a |
+| Array k = 3, centred, drawn | 69d46c1 | c31ac3a |
+
+The drawn runs of section 7 are `signoff sim signoff/tdc_line.toml line --corner tt_027C_1v80,ss_000C_1v70,ff_070C_1v90` and `signoff sim signoff/tdc.toml linearity --corner tt_027C_1v80,ss_000C_1v70,ff_070C_1v90 --samples 0`, from the worktree of commit 69d46c1 after `make layout`.
 
 The study commits are joined to the project's history by merges that keep the product's files, since no variant is built yet. Their cells and benches differ from the product's as section 2 gives, and their loop and reference benches follow the arrays (the reference bench's line_n, line_p and line_ratio then read the replica feed, not a line unit). The centred variants' power is a scratch operating point of the reference, mirror, line bias and line at tt, not the power bench.
 
-## 7. Choice
+## 7. Drawn
 
-The centred array of k = 3 is the variant to build: 2.40 / 5.73 % over ten seeds, inside the budget of about 7 / 10 % with room for the extraction, every other row held on the schematic, R doubled by equal units, and a range ratio that moves by 0.036 over the corners. The array of k = 4 gives no smaller spread over ten seeds (2.54 / 5.87 %), since the replica no longer dominates. What remains before it can replace today's line bias: the line bias drawn again with the arrays and their drain networks, the mirror drawn with 26 diode units, the range share's step under 1 % of r, and the linearity bench's 30 seeds at ss_000C_1v70 on the extraction.
+The centred k = 3 line bias and the mirror's 26 diode units were drawn by their scripts (layout/tdc_linebias.py, layout/tdc_mirror.py, with the resistor serpentine now one method of layout/painter.py) at commit 69d46c1: `signoff run signoff/tdc_line.toml --only drc,lvs` and the same for signoff/tdc_mirror.toml pass DRC and LVS (187 devices and 102 nets matched on the line's top level). Each array's nine units stand together at the end of the loads group, with no dummies of their own. From that commit, with the drawn line and mirror extracted and the other blocks from their schematics:
+
+| Bench | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 |
+|---|---|---|---|
+| line, delay_100 / delay_200 | 94.948 / 187.367 ps | 116.294 / 225.822 ps | 80.505 / 158.789 ps |
+| linearity, lsb_100 / lsb_200 (ratio) | 94.949 / 187.371 ps (1.9734) | 116.291 / 225.834 ps (1.942) | 80.507 / 158.784 ps (1.9723) |
+
+Against today's whole run (94.933 / 187.837, 114.645 / 219.099 and 83.542 / 175.043 ps, ratio 1.9786 / 1.9111 / 2.0953) the ratio's spread over the corners falls from 0.184 to 0.031, and every LSB stays inside its window. The stretch rows lsb_100_tight and lsb_200_tight (85 to 115 and 170 to 230 ps) miss at ss and ff on RANGE low and at ff on RANGE high (158.784 ps): the array's error moves RANGE high by 1.42 from ss to ff against 1.25 today, more than the stretch window's 1.35. The mismatch seeds, the loop, start-up and supply on the extraction, and the model and converter benches were not run on these cells.
+
+## 8. Choice
+
+The centred array of k = 3 is the variant to build: 2.40 / 5.73 % over ten seeds, inside the budget of about 7 / 10 % with room for the extraction, every other row held on the schematic, R doubled by equal units, and a range ratio that moves by 0.036 over the corners. The array of k = 4 gives no smaller spread over ten seeds (2.54 / 5.87 %), since the replica no longer dominates. It is drawn (section 7) but not yet in the product: its 30 linearity seeds at ss_000C_1v70 on the extraction, the whole .ci/run on its cells, and the range share's step under 1 % of r remain.
