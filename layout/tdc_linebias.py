@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from painter import CUT, Painter, snap
+from painter import HEAD, Painter, snap
 
 # unit counts and sizes, as cells/tdc_linebias.sp (um)
 FEED_N = 48                 # VBN feed units into the PMOS replica, 3 I_REF
@@ -24,7 +24,6 @@ REPLICA_P_W, REPLICA_P_L = 0.84, 0.15
 FINGERS = 2                 # input pair fingers, laid out ABBA
 DIVIDER_L = 500.0           # each half of the divider
 GATE_R_L = 2.0              # replica gate resistors
-RES_W = 0.35
 CAP_SIDE = 30.0
 
 # ----------------------------------------------------------------------------
@@ -38,12 +37,6 @@ GAP = 0.8           # diffusion to diffusion, room for one gate contact
 TRACK = 0.3         # met1 track and met2 strap width
 PITCH = 0.6         # met1 track pitch
 
-# Precision resistor heads. The contact is the kit's 0.19 x 2.0 um cut, and
-# the head poly runs 2.2 um past the resistor marker so that Magic's terminal
-# keeps its 2.16 um minimum.
-HEAD = 2.2
-RES_CUT = (0.19, 2.0)
-RES_PITCH = 1.0
 SEGMENT = 20.0
 
 
@@ -172,43 +165,6 @@ def tap_rail(paint, x1, x2, tap, implant):
 # ----------------------------------------------------------------------------
 # Resistors
 # ----------------------------------------------------------------------------
-def resistor(paint, x, y1, piece, segments):
-    """res_high_po segments of one length side by side from x, in series
-    through met1 links alternately at the top and the bottom. Returns each
-    segment's (bottom head, top head) centres."""
-    ends = []
-    for number in range(segments):
-        centre = x + number * RES_PITCH
-        left, right = centre - RES_W / 2, centre + RES_W / 2
-        y2 = y1 + piece
-        paint.box("polyres", left, y1, right, y2)
-        paint.box("poly", left, y1 - HEAD, right, y2 + HEAD)
-        heads = []
-        for tip, inward in ((y1 - HEAD, 1), (y2 + HEAD, -1)):
-            cut_y1 = tip + inward * 0.08
-            cut_y2 = cut_y1 + inward * RES_CUT[1]
-            paint.box("licon", centre - RES_CUT[0] / 2, cut_y1, centre + RES_CUT[0] / 2, cut_y2)
-            paint.box("li", left, tip, right, cut_y2 + inward * 0.08)
-            count = int((RES_CUT[1] - CUT) / 0.36) + 1
-            middle = (cut_y1 + cut_y2) / 2
-            start = snap(middle - (count - 1) * 0.18)
-            for index in range(count):
-                paint.cut("mcon", centre, start + index * 0.36)
-            paint.box("met1", centre - 0.145, start - 0.145, centre + 0.145,
-                      start + (count - 1) * 0.36 + 0.145)
-            heads.append((centre, snap(middle)))
-        ends.append(heads)
-    for number in range(segments - 1):
-        end = 1 if number % 2 == 0 else 0
-        (xa, ya), (xb, _) = ends[number][end], ends[number + 1][end]
-        paint.box("met1", xa - 0.145, ya - 0.15, xb + 0.145, ya + 0.15)
-    x2 = x + (segments - 1) * RES_PITCH
-    paint.box("psdm", x - RES_W / 2 - 0.11, y1 - HEAD - 0.11, x2 + RES_W / 2 + 0.11, y1 + piece + HEAD + 0.11)
-    paint.box("npc", x - RES_W / 2 - 0.095, y1 - HEAD - 0.095, x2 + RES_W / 2 + 0.095, y1 + piece + HEAD + 0.095)
-    paint.box("rpm", x - 0.635, y1 - HEAD - 0.2, x2 + 0.635, y1 + piece + HEAD + 0.2)
-    return ends
-
-
 def drop(paint, net, head, level, track=True):
     """met2 from a resistor head to the net's met1 track or rail at level."""
     x, y = head
@@ -343,13 +299,13 @@ def draw(layout):
     if segments % 2 == 0:
         sys.exit("each divider half needs an odd number of segments")
     x_res = X_DEVICES + 0.5
-    heads = resistor(paint, x_res, R_BODY, SEGMENT, 2 * segments)
+    heads = paint.resistor(x_res, R_BODY, SEGMENT, 2 * segments)
     drop(paint, "VDD", heads[0][0], sum(VDD_RAIL) / 2, track=False)
     drop(paint, "half", heads[segments - 1][1], R_UPPER["half"])
     drop(paint, "VSS", heads[-1][0], R_LOWER["VSS"])
     x_gate = heads[-1][0][0] + 3.0
     for number, (low, high) in enumerate((("VBNL", "gaten"), ("VBPL", "gatep"))):
-        (bottom, top), = resistor(paint, x_gate + number * 2.5, R_BODY, GATE_R_L, 1)
+        (bottom, top), = paint.resistor(x_gate + number * 2.5, R_BODY, GATE_R_L, 1)
         drop(paint, low, bottom, R_LOWER[low])
         drop(paint, high, top, R_UPPER[high])
 
