@@ -11,7 +11,7 @@ from painter import CUT, HEAD, Painter, snap
 
 # unit counts and sizes, as cells/tdc_mirror.sp (um)
 FIXED = 16          # VBN diode units to VSS
-SWITCHED = 4        # VBN diode units behind the RANGE switch
+SWITCHED = 10       # VBN diode units behind the RANGE switch
 COPY = 16           # NMOS copy units into the VBP diode
 DIODE_P = 8         # VBP diode units
 N_W, N_L = 1.0, 8.0
