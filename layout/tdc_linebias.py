@@ -242,10 +242,10 @@ def capacitor(paint, x, y, side):
 # Every net that leaves its band runs on a met2 strap in a channel at the
 # left edge. The six ports' straps come down to pads on the bottom edge.
 PORTS = ["VSS", "VBN", "VBNL", "VBPL", "VBP", "VDD"]
-INNER = ["drainn", "drainp", "tailn", "loadp", "half", "gaten", "gatep", "compn", "compp"]
+INNER = ["drainn", "drainp", "tailn", "loadp", "half", "gaten", "gatep"]
 STRAP_PITCH = 1.0
 STRAP = {net: 0.3 + number * STRAP_PITCH for number, net in enumerate(PORTS + INNER)}
-X_DEVICES = 17.0
+X_DEVICES = 15.0
 PIN = (0.0, 1.0)
 PIN_WIDTH = 0.6
 
@@ -280,8 +280,7 @@ R_UPPER = {"half": snap(R_BODY + SEGMENT + HEAD + 0.7),
 CAP_X = X_DEVICES
 CAP_N_Y = 1.5
 CAP_P_Y = CAP_N_Y + CAP_SIDE + 0.28 + 1.5
-COMP_N_Y = CAP_P_Y + CAP_SIDE + 0.28 + 1.5
-COMP_P_Y = COMP_N_Y + COMP_SIDE + 0.28 + 1.5
+COMP_X = CAP_X + CAP_SIDE + 2.0
 
 
 def linebias(path):
@@ -370,20 +369,37 @@ def draw(layout):
 
     # capacitors, top plate first as in the schematic
     vias = {net: [] for net in STRAP}
-    plates = ((("VBNL", "VSS"), CAP_N_Y, CAP_SIDE), (("VDD", "VBPL"), CAP_P_Y, CAP_SIDE),
-              (("compn", "VSS"), COMP_N_Y, COMP_SIDE), (("VDD", "compp"), COMP_P_Y, COMP_SIDE))
-    for (top, bottom), y, side in plates:
-        capacitor(paint, CAP_X, y, side)
+    for (top, bottom), y in ((("VBNL", "VSS"), CAP_N_Y), (("VDD", "VBPL"), CAP_P_Y)):
+        capacitor(paint, CAP_X, y, CAP_SIDE)
         tab = y + 1.0
         paint.box("met3", STRAP[bottom] - 0.2, tab - 0.5, CAP_X, tab + 0.5)
         paint.via2(STRAP[bottom], tab)
         vias[bottom].append(tab)
-        tab = y + side - 1.5
+        tab = y + CAP_SIDE - 1.5
         paint.box("met4", STRAP[top] - 0.2, tab - 0.5, CAP_X + 0.5, tab + 0.5)
         paint.box("met3", STRAP[top] - 0.3, tab - 0.7, STRAP[top] + 0.3, tab + 0.7)
         paint.via3(STRAP[top], tab + 0.35)
         paint.via2(STRAP[top], tab - 0.35)
         vias[top].append(tab)
+
+    # Drain network capacitors beside the big ones. Each shares a plate with
+    # its neighbour (VSS at the bottom, VDD at the top), and its other plate
+    # drops to its own track, which the strap channel does not reach.
+    capacitor(paint, COMP_X, CAP_N_Y, COMP_SIDE)
+    capacitor(paint, COMP_X, CAP_P_Y, COMP_SIDE)
+    paint.box("met3", CAP_X + CAP_SIDE, CAP_N_Y, COMP_X, CAP_N_Y + COMP_SIDE)
+    paint.box("met4", CAP_X + CAP_SIDE, CAP_P_Y, COMP_X, CAP_P_Y + COMP_SIDE)
+    x = snap(COMP_X + COMP_SIDE / 2)
+    for net, level in (("compn", R_LOWER["compn"]), ("compp", R_LOWER["compp"])):
+        paint.via(x, level)
+        paint.via2(x, level)
+        paint.touch(net, level, x)
+    level = R_LOWER["compn"]
+    paint.box("met3", x - 0.3, level - 0.3, x + 0.3, level + 0.3)
+    paint.via3(x, level)
+    paint.box("met4", x - 0.5, CAP_N_Y + COMP_SIDE - 1.0, x + 0.5, level + 0.3)
+    level = R_LOWER["compp"]
+    paint.box("met3", x - 0.3, level - 0.3, x + 0.3, CAP_P_Y + 0.5)
 
     # rails to the channel
     paint.box("met1", STRAP["VSS"] - 0.16, VSS_RAIL[0], n_right + 0.5, VSS_RAIL[1])
