@@ -291,7 +291,8 @@ finding below is entered with the run that covers it.
 ==============
 
 Every row of the specification is met in the whole .ci/run at commit
-92c3773, and the project's pending list is empty. The aims and cases below
+92c3773 and again at commit 397e8dc, and the project's pending list is
+empty. The aims and cases below
 are missed or open. The runs are named in doc/runs.md.
 
 - lsb_ratio is met at the three corners in the whole .ci/run at commit
@@ -306,7 +307,11 @@ are missed or open. The runs are named in doc/runs.md.
   three offline runs beside it for 10 minutes: the spec check 1868 s and
   the faults 1226 s, where signoff runs the fault ff15_wrong_tap's three
   corners two at a time after the spec check, and each takes 11 to 12
-  minutes because the faulty edge lies outside the model's guides.
+  minutes because the faulty edge lies outside the model's guides. At
+  commit 397e8dc it took 1 h 16 min 32 s (spec 3110 s, faults 1389 s,
+  22775 s of user CPU, 1.6 times the CPU of the run at 92c3773 for the
+  same benches), with one layout check and, for its last 35 minutes, six
+  niced runs beside it.
 - A linearity run under mismatch takes about 4.4 core-minutes against the
   4 core-minute aim of finding R11. Four changes were tried and are
   recorded in doc/runs.md, section 4: two decks in place of one, KLU,

@@ -182,6 +182,7 @@ and the mirror extracted and the other blocks from their schematics.
 | 92c3773 run folder, scratch copy of the model deck with reltol 1e-3 and trtol 7 from STOP + 3 ns to the next START | model deck alone | tt_027C_1v80 | the same brackets, 337 s CPU against 348 s in the whole run: the cost lies in the conversions themselves, not taken |
 | 92c3773 | logic, reset and flow in that run | one run each | logic.failures 0 (2151 checks), reset.unknown_outputs 0, flow setup_slack_ns 0.7305, hold_slack_ns 5.539, route_violations 0 |
 | ecddb71 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, with up to seven ngspice runs of three line bias studies beside it (schematic line bench, loop, start-up, supply) | all rows | 2 h 12 min 20 s wall, exit 1; make test 309 passed; signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; signoff/tdc.toml SIGNOFF FAIL with no row of the design failing: the kernel's out-of-memory killer stopped five mismatch seeds' offset replicas (about 1.85 GB each), and the model bench at tt_027C_1v80 and one other corner passed signoff's 30-minute time-out on the overloaded cores, so mismatch, model_100 and model_200 gave no value and the fault ff15_wrong_tap had nothing to catch; spec 5475 s, faults 2309 s; every other row met as at 92c3773. The whole run is to be made again with nothing beside it |
+| 397e8dc | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs; one layout check process (09:25 to 09:30 UTC) and, from 09:51 UTC, six niced runs of the drawn line bias study beside it | all rows | 1 h 16 min 32 s wall, 22775 s user CPU, exit 0; make test 333 passed; signoff/tdc.toml SIGNOFF PASS (spec 22 of 22 in 3110 s, faults 3 of 3 in 1389 s: startup_open, ff15_wrong_tap at 7.202 to 7.469 % and bubble_removed caught), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; model error 0.462 / 0.462 / 0.000 % (RANGE low) and 0.462 / 0.000 / 0.000 % (RANGE high), mismatch 1 (30 of 30), logic 0, reset 0, flow 0.7305 / 5.539 ns and 0 violations, every other figure as at 92c3773. The user CPU is 1.6 times that of the run at 92c3773 for the same benches |
 | 92c3773 | other rows in that run | tt, ss, ff | every figure of the linearity, supply, startup, loop, convert and rate benches as at ea70bc2 (section 4), the mismatch seeds included |
 | 47f0efd (scratch configuration, flow bench alone) | `signoff sim` flow, stop_to_q 0.8 ns | | setup_slack_ns 0.5673, hold_slack_ns 5.5397, route_violations 0; 60 s wall, 1.27 core-minutes; 138 cells at 79 % utilisation (design note on the ones count at the slow corner) |
 | 47f0efd (scratch configuration) | logic bench on a copy with tests/faults/bubble_removed.patch | | failures 156 of 2151 checks, all on the two bubbled lines: caught |
