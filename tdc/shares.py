@@ -123,8 +123,8 @@ ROLES = (
                                    Step("line_reset_n", N, 0.42, 0.15, 14))),
 )
 
-WIDE = (("NMOS replica unit", "replica_n_wide", "replica_n_wide_minus", "replica_n"),
-        ("PMOS replica unit", "replica_p_wide", "replica_p_wide_minus", "replica_p"))
+WIDE = (("NMOS replica unit", "replica_n_wide", "replica_n_wide_minus"),
+        ("PMOS replica unit", "replica_p_wide", "replica_p_wide_minus"))
 
 
 # ----------------------------------------------------------------------------
@@ -424,25 +424,24 @@ def report(share_list, nominal, seeds=None, wide=None, out=sys.stdout):
     return rss
 
 
-def wide_lines(runs, changes, nominal):
-    """Each wide replica case's LSB against the nominal plus the small
-    steps' sensitivity times the same step."""
+def wide_lines(runs, share_list, nominal):
+    """Each wide replica case's LSB against the nominal plus the replica
+    role's sensitivity (the central difference of its small steps) times
+    the same step."""
     figures = {}
     for origin, values in runs:
         for name, case in cases_of(values, origin).items():
             figures.setdefault(name, case)
+    slopes = {item.role.name: item.sensitivity[0] for item in share_list}
     lines = []
-    for role, plus, minus, small in WIDE:
-        if plus not in figures or minus not in figures or small not in changes:
+    for role, plus, minus in WIDE:
+        if plus not in figures or minus not in figures or role not in slopes:
             continue
         for name in (plus, minus):
             case = figures[name]
             texts = []
             for r in RANGES:
-                slope = changes[small][r]
-                if small + "_minus" in changes:
-                    slope = (slope + changes[small + "_minus"][r]) / 2
-                linear = nominal[r] + slope * case.step_mv * 1e-3
+                linear = nominal[r] + slopes[role][r] * case.step_mv * 1e-3
                 texts.append(f"{r} {case.lsb[r]:.2f} (linear {linear:.2f})")
             lines.append(f"{role} {case.step_mv:+g} mV: " + ", ".join(texts))
     return lines
@@ -471,7 +470,7 @@ def main(argv=None):
         half = cases_of(runs[0][1], runs[0][0])["nominal"].half_mv["100"]
         share_list = shares(changes, half)
         seeds = seed_figures(args.seeds) if args.seeds else None
-        report(share_list, nominal, seeds, wide_lines(runs, changes, nominal))
+        report(share_list, nominal, seeds, wide_lines(runs, share_list, nominal))
     except SharesError as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1
