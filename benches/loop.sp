@@ -111,8 +111,16 @@ LBBN  vbnl_bn xlbbn.gaten 1G
 CIBN  xlbbn.gaten inject_bn 1
 VIBN  inject_bn 0 DC 0 AC 1
 
-* NMOS replica copy, drain held at its closed-loop voltage
-XCRN  drainr_bn vbnl_bn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NMOS replica array copy, drain held at its closed-loop voltage
+XCRN11 drainr_bn vbnl_bn copyn11 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCRN12 copyn11   vbnl_bn copyn12 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCRN13 copyn12   vbnl_bn 0       0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCRN21 drainr_bn vbnl_bn copyn21 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCRN22 copyn21   vbnl_bn copyn22 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCRN23 copyn22   vbnl_bn 0       0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCRN31 drainr_bn vbnl_bn copyn31 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCRN32 copyn31   vbnl_bn copyn32 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCRN33 copyn32   vbnl_bn 0       0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 VDRN  drainr_bn 0 0.9
 
 * ----------------------------------------------------------------------------
@@ -127,8 +135,16 @@ LBBP  vbpl_bp xlbbp.gatep 1G
 CIBP  xlbbp.gatep inject_bp 1
 VIBP  inject_bp 0 DC 0 AC 1
 
-* PMOS replica copy, drain held at its closed-loop voltage
-XCRP  drainr_bp vbpl_bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* PMOS replica array copy, drain held at its closed-loop voltage
+XCRP11 drainr_bp vbpl_bp copyp11 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCRP12 copyp11   vbpl_bp copyp12 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCRP13 copyp12   vbpl_bp vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCRP21 drainr_bp vbpl_bp copyp21 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCRP22 copyp21   vbpl_bp copyp22 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCRP23 copyp22   vbpl_bp vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCRP31 drainr_bp vbpl_bp copyp31 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCRP32 copyp31   vbpl_bp copyp32 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCRP33 copyp32   vbpl_bp vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 VDRP  drainr_bp 0 0.9
 
 * Hints for the line bias loops, without which the operating point often

@@ -58,7 +58,7 @@ foreach level 0 1
   * A transient operating point can end unsettled, with I_REF off its diode.
   * The list holds every VBN diode unit of tdc_mirror.
   let diode_ua = 0
-  foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20
+  foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     let diode_ua = diode_ua + @m.xmir.xmn1_{$unit}.msky130_fd_pr__nfet_01v8[id] * 1e6
   end
   if abs(diode_ua / iref_ua - 1) gt 1e-3
@@ -81,16 +81,18 @@ foreach level 0 1
   echo "headroom_copy_mv = $&headroom_copy_mv"
 
   * line bias, least over feeds, replicas, tails, inputs and loads
+  * Each replica counts by its drain-end unit. The units below it run in
+  * triode, as the source end of one long channel would.
   let margin = vector(14)
   let margin[0] = abs(@m.xlb.xmpf01.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlb.xmpf01.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin[1] = abs(@m.xlb.xmnr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnr.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin[1] = abs(@m.xlb.xmnr11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnr11.msky130_fd_pr__nfet_01v8[vdsat])
   let margin[2] = abs(@m.xlb.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlb.xmpt1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let margin[3] = abs(@m.xlb.xmpia.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlb.xmpia.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let margin[4] = abs(@m.xlb.xmpib.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xlb.xmpib.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let margin[5] = abs(@m.xlb.xmnla.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnla.msky130_fd_pr__nfet_01v8[vdsat])
   let margin[6] = abs(@m.xlb.xmnlb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnlb.msky130_fd_pr__nfet_01v8[vdsat])
   let margin[7] = abs(@m.xlb.xmnf01.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnf01.msky130_fd_pr__nfet_01v8[vdsat])
-  let margin[8] = abs(@m.xlb.xmpr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlb.xmpr.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin[8] = abs(@m.xlb.xmpr11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xlb.xmpr11.msky130_fd_pr__pfet_01v8[vdsat])
   let margin[9] = abs(@m.xlb.xmnt1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlb.xmnt1.msky130_fd_pr__nfet_01v8[vdsat])
   let margin[10] = abs(@m.xlb.xmnia.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xlb.xmnia.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let margin[11] = abs(@m.xlb.xmnib.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xlb.xmnib.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -99,9 +101,9 @@ foreach level 0 1
   let headroom_linebias_mv = vecmin(margin) * 1e3
   echo "headroom_linebias_mv = $&headroom_linebias_mv"
 
-  * line current, a replica unit's drain current
-  let line_n_ua = abs(@m.xlb.xmnr.msky130_fd_pr__nfet_01v8[id]) * 1e6
-  let line_p_ua = abs(@m.xlb.xmpr.msky130_fd_pr__pfet_01v8[id]) * 1e6
+  * line current, the replica array's drain current
+  let line_n_ua = abs(@m.xlb.xmnr11.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr21.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr31.msky130_fd_pr__nfet_01v8[id]) * 1e6
+  let line_p_ua = abs(@m.xlb.xmpr11.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr21.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr31.msky130_fd_pr__pfet_01v8[id]) * 1e6
   if $level = 0
     set iref_low = $&iref_ua
     set line_n_low = $&line_n_ua
@@ -136,8 +138,8 @@ foreach level 0 1
   let high = $level * 1.8
   alter vrng dc = $&high
   op
-  let line_n_ua = abs(@m.xlb.xmnr.msky130_fd_pr__nfet_01v8[id]) * 1e6
-  let line_p_ua = abs(@m.xlb.xmpr.msky130_fd_pr__pfet_01v8[id]) * 1e6
+  let line_n_ua = abs(@m.xlb.xmnr11.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr21.msky130_fd_pr__nfet_01v8[id] + @m.xlb.xmnr31.msky130_fd_pr__nfet_01v8[id]) * 1e6
+  let line_p_ua = abs(@m.xlb.xmpr11.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr21.msky130_fd_pr__pfet_01v8[id] + @m.xlb.xmpr31.msky130_fd_pr__pfet_01v8[id]) * 1e6
   if $level = 0
     let iref_shift_pct = 100 * ($iref_low / (i(viref) * 1e6) - 1)
     let line_n_shift_pct = 100 * ($line_n_low / line_n_ua - 1)

@@ -5,13 +5,13 @@
 .subckt tdc_mirror VDD VSS RANGE IREF VBN VBP
 
 * ----------------------------------------------------------------------------
-* VBN diode, 16 fixed and 4 switched units
+* VBN diode, 16 fixed and 10 switched units
 * ----------------------------------------------------------------------------
 * RANGE high adds the switched units to the diode, so every copy falls by
-* 16/20 on top of the reference's halving and the line current by about
-* 2.55. Each switched unit moves the LSB ratio by about 0.07: 6 units gave
-* 2.19 at typical, since the element's unstarved part is smaller with the
-* replica bias than the first cut's.
+* 16/26 on top of the reference's halving. The replica arrays copy their
+* gate voltage to the line with a larger error at the lower current, and
+* the share makes up for it. Each switched unit moves the line current on
+* RANGE high by about 4 %.
 XMN1_01 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ unit, 0.63 uA at RANGE low; L=8 for matching and a copy error near 1 %
 XMN1_02 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMN1_03 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -32,6 +32,12 @@ XMN1_17 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad
 XMN1_18 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMN1_19 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMN1_20 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_21 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_22 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_23 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_24 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_25 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMN1_26 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMS     share  RANGE  VSS    VSS    sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ on with RANGE high, under 1 mV drop
 XR1     IREF   VBN    VSS           sky130_fd_pr__res_high_po_0p35 l=10                                   $ 11 kohm, with the copies' gates a 5 MHz filter
 

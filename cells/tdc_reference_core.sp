@@ -28,14 +28,12 @@ XMP3b IREF   MIRROR VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16   l=2    ad=4.64 
 * ----------------------------------------------------------------------------
 * MN2 and resistor
 * ----------------------------------------------------------------------------
-* RANGE high puts XR2 in series. XR2 is 12 % longer than XR1, so that
-* I_REF(low) over I_REF(high) is 2.15 and the line current ratio, with the
-* mirror's switched share, 2.63 to 2.68: the centre of the range ratio's
-* window over the corners, given the starved share of the element delay
-* (0.55 at ss to 0.66 at ff with the drawn line).
+* RANGE high puts XR2 in series. XR1 and XR2 are equal units, so RANGE
+* doubles R and I_REF(low) over I_REF(high) is 2.03 to 2.05. The mirror's
+* switched share sets the rest of the line current ratio.
 XMN2  DIODE  GATE   vres  VSS sky130_fd_pr__nfet_01v8     w=40   l=1    ad=11.6   as=11.6   pd=80.58 ps=80.58  $ near weak inversion, low V_GS for MP2 headroom
 XR1   vres   rmid   VSS       sky130_fd_pr__res_high_po_0p35 l=64                                            $ 10 uA at typical
-XR2   rmid   VSS    VSS       sky130_fd_pr__res_high_po_0p35 l=71.5                                          $ in series on RANGE high, same width as XR1
+XR2   rmid   VSS    VSS       sky130_fd_pr__res_high_po_0p35 l=64                                            $ in series on RANGE high, same width as XR1
 XMR   rmid   rangeb VSS   VSS sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58  $ about 0.1 % of R when on
 
 * ----------------------------------------------------------------------------
@@ -44,8 +42,7 @@ XMR   rmid   rangeb VSS   VSS sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9  
 * RANGE high switches out 3 of the 16 units rather than nearly half. The
 * lower current density lowers V_GS(MN1) on RANGE high and makes up for the
 * PMOS mirror, whose error is larger at the lower current, so that the
-* ratio of I_REF holds within 0.5 % over the corners (2.04 to 2.05 with equal
-* resistor units; 2.15 with XR2 as now).
+* ratio of I_REF holds within 0.5 % over the corners.
 XMN1a DRIVE  vres   VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ unit
 XMN1b DRIVE  vres   VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ unit
 XMN1c DRIVE  vres   VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ unit

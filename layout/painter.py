@@ -16,6 +16,14 @@ LAYERS = {
 GRID = 0.005
 CUT = 0.17          # licon and mcon
 
+# Precision resistor heads. The contact is the kit's 0.19 x 2.0 um cut, and
+# the head poly runs 2.2 um past the resistor marker so that Magic's terminal
+# keeps its 2.16 um minimum.
+RES_W = 0.35
+HEAD = 2.2
+RES_CUT = (0.19, 2.0)
+RES_PITCH = 1.0
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -76,3 +84,44 @@ class Painter:
 
     def li_column(self, x, y1, y2):
         self.box("li", x - 0.085, min(y1, y2), x + 0.085, max(y1, y2))
+
+    def resistor(self, x, y1, piece, segments):
+        """res_high_po segments of one length side by side from x, in series
+        through met1 links alternately at the top and the bottom. Returns
+        each segment's (bottom head, top head) centres."""
+        ends = []
+        for number in range(segments):
+            centre = x + number * RES_PITCH
+            left, right = centre - RES_W / 2, centre + RES_W / 2
+            y2 = y1 + piece
+            self.box("polyres", left, y1, right, y2)
+            self.box("poly", left, y1 - HEAD, right, y2 + HEAD)
+            heads = []
+            for tip, inward in ((y1 - HEAD, 1), (y2 + HEAD, -1)):
+                cut_y1 = tip + inward * 0.08
+                cut_y2 = cut_y1 + inward * RES_CUT[1]
+                self.box("licon", centre - RES_CUT[0] / 2, cut_y1, centre + RES_CUT[0] / 2, cut_y2)
+                self.box("li", left, tip, right, cut_y2 + inward * 0.08)
+                count = int((RES_CUT[1] - CUT) / 0.36) + 1
+                middle = (cut_y1 + cut_y2) / 2
+                start = snap(middle - (count - 1) * 0.18)
+                for index in range(count):
+                    self.cut("mcon", centre, start + index * 0.36)
+                self.box("met1", centre - 0.145, start - 0.145, centre + 0.145,
+                         start + (count - 1) * 0.36 + 0.145)
+                heads.append((centre, snap(middle)))
+            ends.append(heads)
+
+        # series links
+        for number in range(segments - 1):
+            end = 1 if number % 2 == 0 else 0
+            (xa, ya), (xb, _) = ends[number][end], ends[number + 1][end]
+            self.box("met1", xa - 0.145, ya - 0.15, xb + 0.145, ya + 0.15)
+
+        # implant, npc and marker over the whole resistor
+        x2 = x + (segments - 1) * RES_PITCH
+        y2 = y1 + piece
+        self.box("psdm", x - RES_W / 2 - 0.11, y1 - HEAD - 0.11, x2 + RES_W / 2 + 0.11, y2 + HEAD + 0.11)
+        self.box("npc", x - RES_W / 2 - 0.095, y1 - HEAD - 0.095, x2 + RES_W / 2 + 0.095, y2 + HEAD + 0.095)
+        self.box("rpm", x - 0.635, y1 - HEAD - 0.2, x2 + 0.635, y2 + HEAD + 0.2)
+        return ends

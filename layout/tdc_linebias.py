@@ -6,13 +6,13 @@ import sys
 
 import klayout.db as db
 
-from painter import CUT, Painter, snap
+from painter import HEAD, Painter, snap
 
 # unit counts and sizes, as cells/tdc_linebias.sp (um)
-FEED_N = 48                 # VBN feed units into the PMOS replica, 3 I_REF
-TAIL_N = 8                  # VBN tail units of the VBPL amplifier
-FEED_P = 24                 # VBP feed units into the NMOS replica, 3 I_REF
-TAIL_P = 4                  # VBP tail units of the VBNL amplifier
+FEED_N = 36                 # VBN feed units into the PMOS replica, 2.25 I_REF
+TAIL_N = 10                 # VBN tail units of the VBPL amplifier
+FEED_P = 20                 # VBP feed units into the NMOS replica, 2.5 I_REF
+TAIL_P = 5                  # VBP tail units of the VBNL amplifier
 N_W, N_L = 1.0, 8.0
 P_W, P_L = 4.0, 4.0
 PAIR_N_W, PAIR_N_L = 4.0, 0.5       # VBPL amplifier input, NMOS lvt
@@ -21,11 +21,13 @@ LOAD_N_W, LOAD_N_L = 1.0, 1.0
 LOAD_P_W, LOAD_P_L = 2.0, 2.0
 REPLICA_N_W, REPLICA_N_L = 0.42, 0.15
 REPLICA_P_W, REPLICA_P_L = 0.84, 0.15
+CHAINS, STACK = 3, 3        # replica array, chains in parallel of units in series
 FINGERS = 2                 # input pair fingers, laid out ABBA
 DIVIDER_L = 500.0           # each half of the divider
 GATE_R_L = 2.0              # replica gate resistors
-RES_W = 0.35
+COMP_L = 80.0               # replica drain resistors
 CAP_SIDE = 30.0
+COMP_SIDE = 20.0
 
 # ----------------------------------------------------------------------------
 # Rules
@@ -37,15 +39,10 @@ PAD = 0.32          # gate contact centre from the diffusion edge
 GAP = 0.8           # diffusion to diffusion, room for one gate contact
 TRACK = 0.3         # met1 track and met2 strap width
 PITCH = 0.6         # met1 track pitch
+SHARED = 0.25       # uncontacted diffusion between two gates of a chain
+CHAIN_GAP = 0.4     # diffusion to diffusion inside a replica array
 
-# Precision resistor heads. The contact is the kit's 0.19 x 2.0 um cut, and
-# the head poly runs 2.2 um past the resistor marker so that Magic's terminal
-# keeps its 2.16 um minimum.
-HEAD = 2.2
-RES_CUT = (0.19, 2.0)
-RES_PITCH = 1.0
 SEGMENT = 20.0
-
 
 
 class LinebiasPainter(Painter):
@@ -121,14 +118,56 @@ def device(paint, x, y0, width, length, nets, reach, side):
     paint.reach(below[0], reach[below[0]], middle, bottom)
 
 
+def array(paint, x, y0, width, length, nets, reach, side):
+    """Replica array, CHAINS diffusion columns side by side, each STACK gates
+    in series. Every gate line crosses all the columns and ends on one poly
+    bar with the gate contact. Returns the array's width and height."""
+    gate, drain, source = nets
+    span = CHAINS * width + (CHAINS - 1) * CHAIN_GAP
+    height = 2 * END + STACK * length + (STACK - 1) * SHARED
+    bottom, top = y0 + END / 2, y0 + height - END / 2
+    columns = [x + number * (width + CHAIN_GAP) for number in range(CHAINS)]
+    lines = [y0 + END + number * (length + SHARED) for number in range(STACK)]
+
+    # gate lines and the bar
+    edge = x if side < 0 else x + span
+    pad_x = edge + side * PAD
+    left, right = min(x - ENDCAP, pad_x - 0.135), max(x + span + ENDCAP, pad_x + 0.135)
+    for y in lines:
+        paint.box("poly", left, y, right, y + length)
+    paint.box("poly", pad_x - 0.135, lines[0], pad_x + 0.135, lines[-1] + length)
+    pad_y = snap(lines[STACK // 2] + length / 2)
+    paint.poly_contact(pad_x, pad_y)
+    paint.reach(gate, reach[gate], pad_x, pad_y)
+
+    # chains, ends contacted, inner nodes left bare
+    above = [net for net in (drain, source) if reach[net][1] > top]
+    below = [net for net in (drain, source) if reach[net][1] < bottom]
+    if len(above) != 1 or len(below) != 1:
+        sys.exit(f"array {nets} needs one terminal above its row and one below")
+    for column in columns:
+        paint.box("diff", column, y0, column + width, y0 + height)
+        middle = snap(column + width / 2)
+        for y, net in ((top, above[0]), (bottom, below[0])):
+            paint.licon_row(column, column + width, y)
+            paint.reach(net, reach[net], middle, y)
+    return span, height
+
+
 def group(paint, x0, y0, devices, reach, implant, lvt=False):
-    """Devices (width, length, (gate, drain, source)) left to right from x0.
-    Returns the x extent including the gate contacts."""
+    """Devices (width, length, (gate, drain, source)) left to right from x0,
+    an array where a fourth item is True. Returns the x extent including the
+    gate contacts."""
     x, tallest = x0, 0.0
-    for number, (width, length, nets) in enumerate(devices):
-        device(paint, x, y0, width, length, nets, reach, -1 if number == 0 else 1)
-        tallest = max(tallest, 2 * END + length)
-        x += width + GAP
+    for number, (width, length, nets, *kind) in enumerate(devices):
+        side = -1 if number == 0 else 1
+        if kind and kind[0]:
+            span, height = array(paint, x, y0, width, length, nets, reach, side)
+        else:
+            device(paint, x, y0, width, length, nets, reach, side)
+            span, height = width, 2 * END + length
+        tallest = max(tallest, height)
+        x += span + GAP
     right = x - GAP
     paint.box(implant, x0 - IMPLANT, y0 - IMPLANT, right + IMPLANT, y0 + tallest + IMPLANT)
     left_edge, right_edge = x0 - PAD - 0.135, right + PAD + 0.135
@@ -172,43 +211,6 @@ def tap_rail(paint, x1, x2, tap, implant):
 # ----------------------------------------------------------------------------
 # Resistors
 # ----------------------------------------------------------------------------
-def resistor(paint, x, y1, piece, segments):
-    """res_high_po segments of one length side by side from x, in series
-    through met1 links alternately at the top and the bottom. Returns each
-    segment's (bottom head, top head) centres."""
-    ends = []
-    for number in range(segments):
-        centre = x + number * RES_PITCH
-        left, right = centre - RES_W / 2, centre + RES_W / 2
-        y2 = y1 + piece
-        paint.box("polyres", left, y1, right, y2)
-        paint.box("poly", left, y1 - HEAD, right, y2 + HEAD)
-        heads = []
-        for tip, inward in ((y1 - HEAD, 1), (y2 + HEAD, -1)):
-            cut_y1 = tip + inward * 0.08
-            cut_y2 = cut_y1 + inward * RES_CUT[1]
-            paint.box("licon", centre - RES_CUT[0] / 2, cut_y1, centre + RES_CUT[0] / 2, cut_y2)
-            paint.box("li", left, tip, right, cut_y2 + inward * 0.08)
-            count = int((RES_CUT[1] - CUT) / 0.36) + 1
-            middle = (cut_y1 + cut_y2) / 2
-            start = snap(middle - (count - 1) * 0.18)
-            for index in range(count):
-                paint.cut("mcon", centre, start + index * 0.36)
-            paint.box("met1", centre - 0.145, start - 0.145, centre + 0.145,
-                      start + (count - 1) * 0.36 + 0.145)
-            heads.append((centre, snap(middle)))
-        ends.append(heads)
-    for number in range(segments - 1):
-        end = 1 if number % 2 == 0 else 0
-        (xa, ya), (xb, _) = ends[number][end], ends[number + 1][end]
-        paint.box("met1", xa - 0.145, ya - 0.15, xb + 0.145, ya + 0.15)
-    x2 = x + (segments - 1) * RES_PITCH
-    paint.box("psdm", x - RES_W / 2 - 0.11, y1 - HEAD - 0.11, x2 + RES_W / 2 + 0.11, y1 + piece + HEAD + 0.11)
-    paint.box("npc", x - RES_W / 2 - 0.095, y1 - HEAD - 0.095, x2 + RES_W / 2 + 0.095, y1 + piece + HEAD + 0.095)
-    paint.box("rpm", x - 0.635, y1 - HEAD - 0.2, x2 + 0.635, y1 + piece + HEAD + 0.2)
-    return ends
-
-
 def drop(paint, net, head, level, track=True):
     """met2 from a resistor head to the net's met1 track or rail at level."""
     x, y = head
@@ -267,9 +269,9 @@ NTAP = (VDD_RAIL[0] + 0.08, VDD_RAIL[1] - 0.08)
 NWELL = (P_ROW - 0.4, NTAP[1] + 0.39)
 
 # resistor band
-R_LOWER = {"VSS": snap(VDD_RAIL[1] + 0.65), "VBNL": snap(VDD_RAIL[1] + 1.25),
-           "VBPL": snap(VDD_RAIL[1] + 1.85)}
-R_BODY = snap(R_LOWER["VBPL"] + 0.7 + HEAD)
+R_LOWER = {net: snap(VDD_RAIL[1] + 0.65 + number * PITCH) for number, net
+           in enumerate(["VSS", "VBNL", "VBPL", "drainn", "compn", "drainp", "compp"])}
+R_BODY = snap(max(R_LOWER.values()) + 0.7 + HEAD)
 R_UPPER = {"half": snap(R_BODY + SEGMENT + HEAD + 0.7),
            "gaten": snap(R_BODY + SEGMENT + HEAD + 1.3),
            "gatep": snap(R_BODY + SEGMENT + HEAD + 1.9)}
@@ -278,6 +280,7 @@ R_UPPER = {"half": snap(R_BODY + SEGMENT + HEAD + 0.7),
 CAP_X = X_DEVICES
 CAP_N_Y = 1.5
 CAP_P_Y = CAP_N_Y + CAP_SIDE + 0.28 + 1.5
+COMP_X = CAP_X + CAP_SIDE + 2.0
 
 
 def linebias(path):
@@ -313,7 +316,7 @@ def draw(layout):
     _, x = group(paint, x + 1.2 + PAD + 0.135, N_ROW, devices, n_reach, "nsdm", lvt=True)
     devices = [(LOAD_N_W, LOAD_N_L, ("loadn", "loadn", "VSS")),
                (LOAD_N_W, LOAD_N_L, ("loadn", "VBNL", "VSS")),
-               (REPLICA_N_W, REPLICA_N_L, ("gaten", "drainn", "VSS"))]
+               (REPLICA_N_W, REPLICA_N_L, ("gaten", "drainn", "VSS"), True)]
     _, n_right = group(paint, x + 1.2 + PAD + 0.135, N_ROW, devices, n_reach, "nsdm")
     tap_rail(paint, X_DEVICES - 0.5, n_right + 0.5, PTAP, "psdm")
 
@@ -332,7 +335,7 @@ def draw(layout):
     _, x = group(paint, X_DEVICES, P_ROW, row, p_reach, "psdm", lvt=True)
     devices = [(LOAD_P_W, LOAD_P_L, ("loadp", "loadp", "VDD")),
                (LOAD_P_W, LOAD_P_L, ("loadp", "VBPL", "VDD")),
-               (REPLICA_P_W, REPLICA_P_L, ("gatep", "drainp", "VDD"))]
+               (REPLICA_P_W, REPLICA_P_L, ("gatep", "drainp", "VDD"), True)]
     _, p_right = group(paint, x + 1.2 + PAD + 0.135, P_ROW, devices, p_reach, "psdm")
     tap_rail(paint, X_DEVICES - 0.5, p_right + 0.5, NTAP, "nsdm")
     paint.box("nwell", X_DEVICES - 1.0, NWELL[0], p_right + 1.0, NWELL[1])
@@ -343,21 +346,31 @@ def draw(layout):
     if segments % 2 == 0:
         sys.exit("each divider half needs an odd number of segments")
     x_res = X_DEVICES + 0.5
-    heads = resistor(paint, x_res, R_BODY, SEGMENT, 2 * segments)
+    heads = paint.resistor(x_res, R_BODY, SEGMENT, 2 * segments)
     drop(paint, "VDD", heads[0][0], sum(VDD_RAIL) / 2, track=False)
     drop(paint, "half", heads[segments - 1][1], R_UPPER["half"])
     drop(paint, "VSS", heads[-1][0], R_LOWER["VSS"])
     x_gate = heads[-1][0][0] + 3.0
     for number, (low, high) in enumerate((("VBNL", "gaten"), ("VBPL", "gatep"))):
-        (bottom, top), = resistor(paint, x_gate + number * 2.5, R_BODY, GATE_R_L, 1)
+        (bottom, top), = paint.resistor(x_gate + number * 2.5, R_BODY, GATE_R_L, 1)
         drop(paint, low, bottom, R_LOWER[low])
         drop(paint, high, top, R_UPPER[high])
 
+    # replica drain resistors, both ends at the bottom heads
+    segments = round(COMP_L / SEGMENT)
+    if segments % 2:
+        sys.exit("each drain resistor needs an even number of segments")
+    x_comp = x_gate + 5.0
+    for drain, middle in (("drainn", "compn"), ("drainp", "compp")):
+        heads = paint.resistor(x_comp, R_BODY, SEGMENT, segments)
+        drop(paint, drain, heads[0][0], R_LOWER[drain])
+        drop(paint, middle, heads[-1][0], R_LOWER[middle])
+        x_comp += segments - 1 + 2.5
+
     # capacitors, top plate first as in the schematic
     vias = {net: [] for net in STRAP}
-    capacitor(paint, CAP_X, CAP_N_Y, CAP_SIDE)
-    capacitor(paint, CAP_X, CAP_P_Y, CAP_SIDE)
     for (top, bottom), y in ((("VBNL", "VSS"), CAP_N_Y), (("VDD", "VBPL"), CAP_P_Y)):
+        capacitor(paint, CAP_X, y, CAP_SIDE)
         tab = y + 1.0
         paint.box("met3", STRAP[bottom] - 0.2, tab - 0.5, CAP_X, tab + 0.5)
         paint.via2(STRAP[bottom], tab)
@@ -368,6 +381,25 @@ def draw(layout):
         paint.via3(STRAP[top], tab + 0.35)
         paint.via2(STRAP[top], tab - 0.35)
         vias[top].append(tab)
+
+    # Drain network capacitors beside the big ones. Each shares a plate with
+    # its neighbour (VSS at the bottom, VDD at the top), and its other plate
+    # drops to its own track, which the strap channel does not reach.
+    capacitor(paint, COMP_X, CAP_N_Y, COMP_SIDE)
+    capacitor(paint, COMP_X, CAP_P_Y, COMP_SIDE)
+    paint.box("met3", CAP_X + CAP_SIDE, CAP_N_Y, COMP_X, CAP_N_Y + COMP_SIDE)
+    paint.box("met4", CAP_X + CAP_SIDE, CAP_P_Y, COMP_X, CAP_P_Y + COMP_SIDE)
+    x = snap(COMP_X + COMP_SIDE / 2)
+    for net, level in (("compn", R_LOWER["compn"]), ("compp", R_LOWER["compp"])):
+        paint.via(x, level)
+        paint.via2(x, level)
+        paint.touch(net, level, x)
+    level = R_LOWER["compn"]
+    paint.box("met3", x - 0.3, level - 0.3, x + 0.3, level + 0.3)
+    paint.via3(x, level)
+    paint.box("met4", x - 0.5, CAP_N_Y + COMP_SIDE - 1.0, x + 0.5, level + 0.3)
+    level = R_LOWER["compp"]
+    paint.box("met3", x - 0.3, level - 0.3, x + 0.3, CAP_P_Y + 0.5)
 
     # rails to the channel
     paint.box("met1", STRAP["VSS"] - 0.16, VSS_RAIL[0], n_right + 0.5, VSS_RAIL[1])

@@ -7,17 +7,17 @@ import sys
 
 import klayout.db as db
 
-from painter import CUT, Painter, snap
+from painter import CUT, HEAD, Painter, snap
 
 # unit counts and sizes, as cells/tdc_mirror.sp (um)
 FIXED = 16          # VBN diode units to VSS
-SWITCHED = 4        # VBN diode units behind the RANGE switch
+SWITCHED = 10       # VBN diode units behind the RANGE switch
 COPY = 16           # NMOS copy units into the VBP diode
 DIODE_P = 8         # VBP diode units
 N_W, N_L = 1.0, 8.0
 P_W, P_L = 4.0, 4.0
 SWITCH_W, SWITCH_L = 4.0, 0.15
-RES_W, RES_L = 0.35, 10.0
+RES_L = 10.0
 
 # ----------------------------------------------------------------------------
 # Rules
@@ -28,14 +28,6 @@ IMPLANT = 0.125     # select enclosure of diffusion
 PAD = 0.32          # gate contact centre from the diffusion edge
 GAP = 0.8           # diffusion to diffusion, room for one gate contact
 TRACK = 0.3         # met1 track and met2 strap width
-
-# Precision resistor heads. The contact is the kit's 0.19 x 2.0 um cut, and
-# the head poly runs 2.2 um past the resistor marker so that Magic's terminal
-# keeps its 2.16 um minimum.
-HEAD = 2.2
-RES_CUT = (0.19, 2.0)
-
-
 
 # ----------------------------------------------------------------------------
 # Unit rows
@@ -186,46 +178,6 @@ def switch(paint):
     return drain_x, (gate_x, pad_y)
 
 
-def resistor(paint, x, y1, length, segments):
-    """res_high_po of the given total length in an odd number of equal
-    segments in series, side by side from x. Returns the bottom terminal of
-    the first segment and the top terminal of the last."""
-    piece = snap(length / segments)
-    pitch = 1.0
-    ends = []
-    for number in range(segments):
-        centre = x + number * pitch
-        left, right = centre - RES_W / 2, centre + RES_W / 2
-        y2 = y1 + piece
-        paint.box("polyres", left, y1, right, y2)
-        paint.box("poly", left, y1 - HEAD, right, y2 + HEAD)
-        heads = []
-        for tip, inward in ((y1 - HEAD, 1), (y2 + HEAD, -1)):
-            cut_y1 = tip + inward * 0.08
-            cut_y2 = cut_y1 + inward * RES_CUT[1]
-            paint.box("licon", centre - RES_CUT[0] / 2, cut_y1, centre + RES_CUT[0] / 2, cut_y2)
-            paint.box("li", left, tip, right, cut_y2 + inward * 0.08)
-            count = int((RES_CUT[1] - CUT) / 0.36) + 1
-            middle = (cut_y1 + cut_y2) / 2
-            start = snap(middle - (count - 1) * 0.18)
-            for index in range(count):
-                paint.cut("mcon", centre, start + index * 0.36)
-            paint.box("met1", centre - 0.145, start - 0.145, centre + 0.145,
-                      start + (count - 1) * 0.36 + 0.145)
-            heads.append((centre, snap(middle)))
-        ends.append(heads)
-    # series links, alternately at the top and the bottom
-    for number in range(segments - 1):
-        end = 1 if number % 2 == 0 else 0
-        (xa, ya), (xb, _) = ends[number][end], ends[number + 1][end]
-        paint.box("met1", xa - 0.145, ya - 0.15, xb + 0.145, ya + 0.15)
-    x2 = x + (segments - 1) * pitch
-    paint.box("psdm", x - RES_W / 2 - 0.11, y1 - HEAD - 0.11, x2 + RES_W / 2 + 0.11, y1 + piece + HEAD + 0.11)
-    paint.box("npc", x - RES_W / 2 - 0.095, y1 - HEAD - 0.095, x2 + RES_W / 2 + 0.095, y1 + piece + HEAD + 0.095)
-    paint.box("rpm", x - 0.635, y1 - HEAD - 0.2, x2 + 0.635, y1 + piece + HEAD + 0.2)
-    return ends[0][0], ends[-1][1]
-
-
 def mirror(path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -283,7 +235,8 @@ def mirror(path):
     room = gates_2["VBN"] - 0.6 - HEAD - body_y
     segments = math.ceil(RES_L / room)
     segments += 1 - segments % 2
-    (res_x1, res_y1), (res_x2, res_y2) = resistor(paint, x_res, body_y, RES_L, segments)
+    ends = paint.resistor(x_res, body_y, snap(RES_L / segments), segments)
+    (res_x1, res_y1), (res_x2, res_y2) = ends[0][0], ends[-1][1]
     res_right = res_x2 + 0.145
 
     # tracks
