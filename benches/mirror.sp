@@ -29,7 +29,7 @@ let supply = @vdd[dc]
 
 * unit counts of tdc_mirror, for the ideal copy gain on each range
 set fixed = 16
-set switched = 4
+set switched = 10
 set copies = 16
 
 * ----------------------------------------------------------------------------
