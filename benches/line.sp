@@ -66,6 +66,15 @@ save tap1 mid1 tap15 mid15
 foreach level 0 1
   alterparam range=$level
   reset
+
+  * line current, the mirror's NMOS copy into the VBP diode
+  op
+  let copy_ua = 0
+  foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16
+    let copy_ua = copy_ua + @m.xmir.xmn2_{$unit}.msky130_fd_pr__nfet_01v8[id] * 1e6
+  end
+  set copy_text = $&copy_ua
+
   tran 5p 8n
   let t_first = -1
   let t_last = -1
@@ -80,8 +89,12 @@ foreach level 0 1
   let delay_ps = (t_last - t_first) / 14 * 1e12
   if $level = 0
     echo "delay_100_ps = $&delay_ps"
+    echo "delay_100_ps = $&delay_ps" > line_figures.txt
+    echo "copy_100_ua = $copy_text" >> line_figures.txt
   else
     echo "delay_200_ps = $&delay_ps"
+    echo "delay_200_ps = $&delay_ps" >> line_figures.txt
+    echo "copy_200_ua = $copy_text" >> line_figures.txt
   end
 end
 .endc

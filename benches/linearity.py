@@ -66,6 +66,7 @@ def figures(folder, vdd):
     print(f"dnl_100_lsb = {linearity.worst_dnl(edges['low']):.4f}")
     print(f"dnl_200_lsb = {linearity.worst_dnl(edges['high']):.4f}")
     print(f"good = {linearity.good([edges['low'], edges['high']])}")
+    print(f"windows = {linearity.in_windows(lsb_100, lsb_200)}")
 
 
 def main():

@@ -10,6 +10,10 @@ TAPS = 15
 DNL_LIMIT = 0.8
 TIE = 0.5e-12       # widest 1-below-0 inversion read as metastable
 
+# LSB windows of the two ranges (s)
+WINDOW_100 = (70e-12, 130e-12)
+WINDOW_200 = (140e-12, 260e-12)
+
 
 class LinearityError(ValueError):
     pass
@@ -171,3 +175,15 @@ def good(edge_sets, limit=DNL_LIMIT):
         if lsb(edges) <= 0 or not monotonic(edges) or worst_dnl(edges) > limit:
             return 0
     return 1
+
+
+def inside(value, window):
+    low, high = window
+    if not np.isfinite(value):
+        raise LinearityError(f"LSB {value!r} is not finite")
+    return low <= value <= high
+
+
+def in_windows(lsb_100, lsb_200):
+    """1 if the LSB of each range lies inside its window, else 0."""
+    return int(inside(lsb_100, WINDOW_100) and inside(lsb_200, WINDOW_200))

@@ -22,6 +22,26 @@ def uniform(step=100e-12, start=1e-9):
 # LSB and DNL
 # ----------------------------------------------------------------------------
 
+@pytest.mark.parametrize("lsb_100, lsb_200, expected", [
+    (100e-12, 200e-12, 1),
+    (70e-12, 260e-12, 1),
+    (69.9e-12, 200e-12, 0),
+    (130.1e-12, 200e-12, 0),
+    (100e-12, 139.9e-12, 0),
+    (100e-12, 260.1e-12, 0),
+    (200e-12, 100e-12, 0),
+    (50e-12, 100e-12, 0),
+])
+def test_in_windows(lsb_100, lsb_200, expected):
+    assert linearity.in_windows(lsb_100, lsb_200) == expected
+
+
+def test_in_windows_rejects_a_missing_lsb():
+    with pytest.raises(LinearityError):
+        linearity.in_windows(float("nan"), 200e-12)
+    with pytest.raises(LinearityError):
+        linearity.in_windows(100e-12, float("inf"))
+
 def test_lsb_of_uniform_edges():
     assert linearity.lsb(uniform()) == pytest.approx(100e-12)
     assert linearity.lsb(uniform(200e-12)) == pytest.approx(200e-12)
