@@ -27,10 +27,12 @@ set num_threads=1
 save viref#branch vcopy#branch
 let supply = @vdd[dc]
 
-* unit counts of tdc_mirror, for the ideal copy gain on each range
-set fixed = 16
-set switched = 10
-set copies = 16
+* Unit counts of tdc_mirror, for the ideal copy gain on each range. A fine
+* unit of five in series carries 0.187 of a unit at tt rather than a fifth,
+* because of the body effect on its upper devices, so the four count as 0.75.
+set fixed    = 16
+set switched = 10.75
+set copies   = 16
 
 * ----------------------------------------------------------------------------
 * Both ranges at the corner supply

@@ -56,9 +56,10 @@ foreach level 0 1
   end
 
   * A transient operating point can end unsettled, with I_REF off its diode.
-  * The list holds every VBN diode unit of tdc_mirror.
+  * The list holds every VBN diode unit of tdc_mirror, and the top device of
+  * each fine unit's stack.
   let diode_ua = 0
-  foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+  foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 f1_1 f2_1 f3_1 f4_1
     let diode_ua = diode_ua + @m.xmir.xmn1_{$unit}.msky130_fd_pr__nfet_01v8[id] * 1e6
   end
   if abs(diode_ua / iref_ua - 1) gt 1e-3

@@ -5,13 +5,13 @@
 .subckt tdc_mirror VDD VSS RANGE IREF VBN VBP
 
 * ----------------------------------------------------------------------------
-* VBN diode, 16 fixed and 10 switched units
+* VBN diode, 16 fixed, 10 switched and 4 fine switched units
 * ----------------------------------------------------------------------------
 * RANGE high adds the switched units to the diode, so every copy falls by
-* 16/26 on top of the reference's halving. The replica arrays copy their
-* gate voltage to the line with a larger error at the lower current, and
-* the share makes up for it. Each switched unit moves the line current on
-* RANGE high by about 4 %.
+* about 16/26.75 on top of the reference's halving. The replica arrays copy
+* their gate voltage to the line with a larger error at the lower current,
+* and the share makes up for it. Each switched unit moves the line current
+* on RANGE high by about 4 %, each fine unit by about 0.7 %.
 XMN1_01 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  $ unit, 0.63 uA at RANGE low; L=8 for matching and a copy error near 1 %
 XMN1_02 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMN1_03 IREF   IREF   VSS    VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -38,6 +38,33 @@ XMN1_23 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad
 XMN1_24 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMN1_25 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMN1_26 IREF   IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* Fine units, five units in series each. The internal nodes are bare
+* diffusion at poly spacing, and each device takes half of its area.
+XMN1_F1_1 IREF  IREF   f1_1   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.105  pd=2.58  ps=1.21  $ fine unit, 0.187 of a unit at tt since the upper devices see body effect
+XMN1_F1_2 f1_1  IREF   f1_2   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F1_3 f1_2  IREF   f1_3   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F1_4 f1_3  IREF   f1_4   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F1_5 f1_4  IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.29   pd=1.21  ps=2.58
+
+XMN1_F2_1 IREF  IREF   f2_1   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.105  pd=2.58  ps=1.21
+XMN1_F2_2 f2_1  IREF   f2_2   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F2_3 f2_2  IREF   f2_3   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F2_4 f2_3  IREF   f2_4   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F2_5 f2_4  IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.29   pd=1.21  ps=2.58
+
+XMN1_F3_1 IREF  IREF   f3_1   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.105  pd=2.58  ps=1.21
+XMN1_F3_2 f3_1  IREF   f3_2   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F3_3 f3_2  IREF   f3_3   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F3_4 f3_3  IREF   f3_4   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F3_5 f3_4  IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.29   pd=1.21  ps=2.58
+
+XMN1_F4_1 IREF  IREF   f4_1   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.105  pd=2.58  ps=1.21
+XMN1_F4_2 f4_1  IREF   f4_2   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F4_3 f4_2  IREF   f4_3   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F4_4 f4_3  IREF   f4_4   VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.105  pd=1.21  ps=1.21
+XMN1_F4_5 f4_4  IREF   share  VSS    sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.105  as=0.29   pd=1.21  ps=2.58
+
 XMS     share  RANGE  VSS    VSS    sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ on with RANGE high, under 1 mV drop
 XR1     IREF   VBN    VSS           sky130_fd_pr__res_high_po_0p35 l=10                                   $ 11 kohm, with the copies' gates a 5 MHz filter
 

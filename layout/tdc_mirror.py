@@ -12,6 +12,8 @@ from painter import CUT, HEAD, Painter, snap
 # unit counts and sizes, as cells/tdc_mirror.sp (um)
 FIXED = 16          # VBN diode units to VSS
 SWITCHED = 10       # VBN diode units behind the RANGE switch
+FINE = 4            # fine units behind the RANGE switch
+SERIES = 5          # units in series in a fine unit
 COPY = 16           # NMOS copy units into the VBP diode
 DIODE_P = 8         # VBP diode units
 N_W, N_L = 1.0, 8.0
@@ -27,6 +29,9 @@ ENDCAP = 0.13       # poly past diffusion
 IMPLANT = 0.125     # select enclosure of diffusion
 PAD = 0.32          # gate contact centre from the diffusion edge
 GAP = 0.8           # diffusion to diffusion, room for one gate contact
+POLY_SPACE = 0.21   # gate to gate over bare diffusion
+FIELD_POLY = 0.075  # poly on field to diffusion
+DIFF_SPACE = 0.27   # stack to stack
 TRACK = 0.3         # met1 track and met2 strap width
 
 # ----------------------------------------------------------------------------
@@ -130,6 +135,17 @@ X_ARRAY = 3.5
 X_P = 1.5
 VSS_STRAP = 0.6
 
+# fine strip under the lower rail, stacks top to bottom
+FINE_TOP = -0.8
+STACK_PITCH = N_W + DIFF_SPACE
+FINE_BOTTOM = FINE_TOP - (FINE - 1) * STACK_PITCH - N_W
+GATE_BAR = (FINE_BOTTOM - 0.75, FINE_BOTTOM - ENDCAP)
+IREF_FINE = FINE_BOTTOM - 0.44
+SHARE_FINE = snap((FINE_TOP + FINE_BOTTOM) / 2)
+VSS_RAIL_0 = (IREF_FINE - 1.05, IREF_FINE - 0.61)
+PTAP_0 = (VSS_RAIL_0[0] + 0.08, VSS_RAIL_0[1] - 0.08)
+DUMMY_W = 0.5
+
 
 def gate_tracks(y0, height):
     middle = y0 + height / 2
@@ -178,6 +194,41 @@ def switch(paint):
     return drain_x, (gate_x, pad_y)
 
 
+def fine_strip(paint, x0):
+    """Fine units, each one diffusion across with SERIES gates and no
+    contacts between them. The gates run on through every stack into a poly
+    bar below. Returns the x of the IREF and share li columns."""
+    length = 2 * END + SERIES * N_L + (SERIES - 1) * POLY_SPACE
+    x1 = x0 + length
+    for number in range(FINE):
+        top = FINE_TOP - number * STACK_PITCH
+        paint.box("diff", x0, top - N_W, x1, top)
+        for x in (x0 + END / 2, x1 - END / 2):
+            for row in range(3):
+                paint.cut("licon", x, top - N_W / 2 + (row - 1) * 0.34)
+    paint.box("nsdm", x0 - IMPLANT, FINE_BOTTOM - IMPLANT, x1 + IMPLANT, FINE_TOP + IMPLANT)
+
+    # gates and the bar, with dummy poly at both ends
+    gate_top = FINE_TOP + ENDCAP
+    for number in range(SERIES):
+        left = x0 + END + number * (N_L + POLY_SPACE)
+        paint.box("poly", left, GATE_BAR[0], left + N_L, gate_top)
+        paint.poly_contact(left + N_L / 2, IREF_FINE)
+        paint.mcon(left + N_L / 2, IREF_FINE)
+    outer = FIELD_POLY + DUMMY_W
+    paint.box("poly", x0 - outer, GATE_BAR[0], x0 - FIELD_POLY, gate_top)
+    paint.box("poly", x1 + FIELD_POLY, GATE_BAR[0], x1 + outer, gate_top)
+    paint.box("poly", x0 - outer, GATE_BAR[0], x1 + outer, GATE_BAR[1])
+
+    # drains down to the IREF track, sources to the share track
+    iref_x, share_x = x0 + END / 2, x1 - END / 2
+    paint.li_column(iref_x, IREF_FINE - 0.165, FINE_TOP + 0.1)
+    paint.mcon(iref_x, IREF_FINE)
+    paint.li_column(share_x, FINE_BOTTOM - 0.1, FINE_TOP + 0.1)
+    paint.mcon(share_x, SHARE_FINE)
+    return iref_x, share_x
+
+
 def mirror(path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -209,8 +260,9 @@ def mirror(path):
         paint.box("nsdm", X_ARRAY - IMPLANT, y0 - IMPLANT,
                   n_right - PAD - 0.135 + IMPLANT, y0 + N_HEIGHT + IMPLANT)
 
-    # RANGE switch
+    # RANGE switch and fine units
     share_x, range_pad = switch(paint)
+    fine_iref_x, fine_share_x = fine_strip(paint, X_ARRAY)
 
     # PMOS diode row in the n-well
     dummy_p = ("VDD", "VDD", "VDD")
@@ -243,6 +295,8 @@ def mirror(path):
     width = max(p_right, res_right + 0.6) + 0.5
     paint.box("met1", share_x, SHARE_LOW - TRACK / 2, x_share + 0.16, SHARE_LOW + TRACK / 2)
     paint.box("met1", X_ARRAY, SHARE_HIGH - TRACK / 2, x_share + 0.16, SHARE_HIGH + TRACK / 2)
+    paint.box("met1", fine_share_x, SHARE_FINE - TRACK / 2, x_share + 0.16, SHARE_FINE + TRACK / 2)
+    paint.box("met1", fine_iref_x, IREF_FINE - TRACK / 2, x_iref + 0.16, IREF_FINE + TRACK / 2)
     for y, x2 in ((IREF_DRAIN, x_iref + 0.16), (VBP_DRAIN, x_vbp + 0.16),
                   (gates_1["IREF"], x_iref + 0.16), (gates_2["IREF"], x_iref + 0.16),
                   (gates_1["VBN"], x_vbn + 0.16), (gates_2["VBN"], res_right)):
@@ -252,13 +306,14 @@ def mirror(path):
     paint.box("met1", x_iref - 0.16, res_y1 - TRACK / 2, res_x1, res_y1 + TRACK / 2)
     paint.box("met1", res_x2 - 0.145, res_y2, res_right, gates_2["VBN"])
 
-    strap(paint, x_share, [SHARE_LOW, SHARE_HIGH])
-    strap(paint, x_iref, [res_y1, gates_1["IREF"], IREF_DRAIN, gates_2["IREF"]])
+    strap(paint, x_share, [SHARE_FINE, SHARE_LOW, SHARE_HIGH])
+    strap(paint, x_iref, [IREF_FINE, res_y1, gates_1["IREF"], IREF_DRAIN, gates_2["IREF"]])
     strap(paint, x_vbn, [gates_1["VBN"], gates_2["VBN"]])
     strap(paint, x_vbp, [VBP_DRAIN, VBP_DIODE, vbp_gate])
-    strap(paint, VSS_STRAP, [sum(VSS_RAIL) / 2, sum(VSS_RAIL_2) / 2])
+    strap(paint, VSS_STRAP, [sum(VSS_RAIL_0) / 2, sum(VSS_RAIL) / 2, sum(VSS_RAIL_2) / 2])
 
     # tap rails and the n-well
+    tap_rail(paint, 0, width, VSS_RAIL_0, PTAP_0, "psdm")
     tap_rail(paint, 0, width, VSS_RAIL, PTAP, "psdm")
     tap_rail(paint, 0, width, VSS_RAIL_2, PTAP_2, "psdm")
     tap_rail(paint, 0, width, VDD_RAIL, NTAP, "nsdm")
