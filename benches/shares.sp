@@ -109,40 +109,48 @@ foreach case $cases
   if $case = 1
     set name = replica_n
     set step = 5
-    set devs = ( m.xline.xb.xmnr.{$nmos} )
+    foreach unit 11 12 13 21 22 23 31 32 33
+      set devs = ( $devs m.xline.xb.xmnr{$unit}.{$nmos} )
+    end
   end
   if $case = 2
     set name = replica_n_minus
     set step = -5
-    set devs = ( m.xline.xb.xmnr.{$nmos} )
+    foreach unit 11 12 13 21 22 23 31 32 33
+      set devs = ( $devs m.xline.xb.xmnr{$unit}.{$nmos} )
+    end
   end
   if $case = 3
     set name = replica_p
     set step = 5
     set polarity = -1
-    set devs = ( m.xline.xb.xmpr.{$pmos} )
+    foreach unit 11 12 13 21 22 23 31 32 33
+      set devs = ( $devs m.xline.xb.xmpr{$unit}.{$pmos} )
+    end
   end
   if $case = 4
     set name = replica_p_minus
     set step = -5
     set polarity = -1
-    set devs = ( m.xline.xb.xmpr.{$pmos} )
+    foreach unit 11 12 13 21 22 23 31 32 33
+      set devs = ( $devs m.xline.xb.xmpr{$unit}.{$pmos} )
+    end
   end
   if $case = 5
     set name = replica_n_feed
     set step = 5
     set polarity = -1
-    foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+    foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20
       set devs = ( $devs m.xline.xb.xmpf{$unit}.{$plvt} )
     end
   end
   if $case = 6
     set name = replica_p_feed
     set step = 5
-    foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+    foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18
       set devs = ( $devs m.xline.xb.xmnf{$unit}.{$nmos} )
     end
-    foreach unit 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48
+    foreach unit 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
       set devs = ( $devs m.xline.xb.xmnf{$unit}.{$nmos} )
     end
   end
@@ -179,7 +187,7 @@ foreach case $cases
     set name = amp_n_tail
     set step = 5
     set polarity = -1
-    foreach unit 1 2 3 4
+    foreach unit 1 2 3 4 5
       set devs = ( $devs m.xline.xb.xmpt{$unit}.{$plvt} )
     end
   end
@@ -210,7 +218,7 @@ foreach case $cases
   if $case = 17
     set name = amp_p_tail
     set step = 5
-    foreach unit 1 2 3 4 5 6 7 8
+    foreach unit 1 2 3 4 5 6 7 8 9 10
       set devs = ( $devs m.xline.xb.xmnt{$unit}.{$nmos} )
     end
   end
@@ -226,7 +234,7 @@ foreach case $cases
   if $case = 19
     set name = mirror_share
     set step = 5
-    foreach unit 17 18 19 20
+    foreach unit 17 18 19 20 21 22 23 24 25 26
       set devs = ( $devs m.xmir.xmn1_{$unit}.{$nmos} )
     end
   end
@@ -347,29 +355,38 @@ foreach case $cases
     end
   end
 
-  * One kit sigma of each replica unit, either way (55.4 and 16.5 mV at
-  * these geometries), to show how far the small steps hold.
+  * One sigma of each replica array's mean threshold, either way, on all
+  * nine units (55.45 and 16.50 mV of one unit over 3), to show how far the
+  * small steps hold.
   if $case = 36
     set name = replica_n_wide
-    set step = 55.4
-    set devs = ( m.xline.xb.xmnr.{$nmos} )
+    set step = 18.48
+    foreach unit 11 12 13 21 22 23 31 32 33
+      set devs = ( $devs m.xline.xb.xmnr{$unit}.{$nmos} )
+    end
   end
   if $case = 37
     set name = replica_n_wide_minus
-    set step = -55.4
-    set devs = ( m.xline.xb.xmnr.{$nmos} )
+    set step = -18.48
+    foreach unit 11 12 13 21 22 23 31 32 33
+      set devs = ( $devs m.xline.xb.xmnr{$unit}.{$nmos} )
+    end
   end
   if $case = 38
     set name = replica_p_wide
-    set step = 16.5
+    set step = 5.50
     set polarity = -1
-    set devs = ( m.xline.xb.xmpr.{$pmos} )
+    foreach unit 11 12 13 21 22 23 31 32 33
+      set devs = ( $devs m.xline.xb.xmpr{$unit}.{$pmos} )
+    end
   end
   if $case = 39
     set name = replica_p_wide_minus
-    set step = -16.5
+    set step = -5.50
     set polarity = -1
-    set devs = ( m.xline.xb.xmpr.{$pmos} )
+    foreach unit 11 12 13 21 22 23 31 32 33
+      set devs = ( $devs m.xline.xb.xmpr{$unit}.{$pmos} )
+    end
   end
 
   * --------------------------------------------------------------------------

@@ -87,24 +87,31 @@ class Role:
 
 N, NL, P, PL, R = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "res_high_po"
 
+# Each replica array (three stacks of three units) is stepped as a whole and
+# taken as n = 9. The units of a stack do not weigh quite alike. In an
+# operating point at ss_000C_1v70 on RANGE low, 5 mV on the drain-side NMOS
+# unit moved VBNL by 0.77 mV and on the source-side unit by 0.44 mV. Over
+# both replicas and ranges the arrays act as 8.3 to 8.8 equal units, so
+# their shares are 1 to 4 % above those given.
+
 ROLES = (
-    Role("NMOS replica unit", "line bias", (Step("replica_n", N, 0.42, 0.15, 1, minus="replica_n_minus"),)),
-    Role("PMOS replica unit", "line bias", (Step("replica_p", P, 0.84, 0.15, 1, minus="replica_p_minus"),)),
-    Role("NMOS replica feed", "line bias", (Step("replica_n_feed", PL, 4, 4, 24),)),
-    Role("PMOS replica feed", "line bias", (Step("replica_p_feed", N, 1, 8, 48),)),
+    Role("NMOS replica array", "line bias", (Step("replica_n", N, 0.42, 0.15, 9, minus="replica_n_minus"),)),
+    Role("PMOS replica array", "line bias", (Step("replica_p", P, 0.84, 0.15, 9, minus="replica_p_minus"),)),
+    Role("NMOS replica feed", "line bias", (Step("replica_n_feed", PL, 4, 4, 20),)),
+    Role("PMOS replica feed", "line bias", (Step("replica_p_feed", N, 1, 8, 36),)),
     Role("VBNL amplifier input pair", "line bias", (Step("amp_n_input_a", PL, 4, 0.35, 1),
                                                     Step("amp_n_input_b", PL, 4, 0.35, 1))),
     Role("VBNL amplifier load", "line bias", (Step("amp_n_load_a", N, 1, 1, 1),
                                               Step("amp_n_load_b", N, 1, 1, 1))),
-    Role("VBNL amplifier tail", "line bias", (Step("amp_n_tail", PL, 4, 4, 4),)),
+    Role("VBNL amplifier tail", "line bias", (Step("amp_n_tail", PL, 4, 4, 5),)),
     Role("VBPL amplifier input pair", "line bias", (Step("amp_p_input_a", NL, 4, 0.5, 1),
                                                     Step("amp_p_input_b", NL, 4, 0.5, 1))),
     Role("VBPL amplifier load", "line bias", (Step("amp_p_load_a", P, 2, 2, 1),
                                               Step("amp_p_load_b", P, 2, 2, 1))),
-    Role("VBPL amplifier tail", "line bias", (Step("amp_p_tail", N, 1, 8, 8),)),
+    Role("VBPL amplifier tail", "line bias", (Step("amp_p_tail", N, 1, 8, 10),)),
     Role("Half-supply divider", "line bias", (Step("divider", R, 0.35, 500, 2, kind="half"),)),
     Role("VBN diode, fixed units", "mirror", (Step("mirror_vbn", N, 1, 8, 16),)),
-    Role("VBN diode, switched share", "mirror", (Step("mirror_share", N, 1, 8, 4),)),
+    Role("VBN diode, switched share", "mirror", (Step("mirror_share", N, 1, 8, 10),)),
     Role("NMOS copy", "mirror", (Step("mirror_copy", N, 1, 8, 16),)),
     Role("VBP diode", "mirror", (Step("mirror_vbp", PL, 4, 4, 8),)),
     Role("MN1, fixed units", "reference", (Step("ref_mn1", N, 1, 0.5, 13),)),
@@ -114,7 +121,7 @@ ROLES = (
                                       Step("ref_mp2", PL, 16, 2, 2),
                                       Step("ref_mp3", PL, 16, 2, 2))),
     Role("R (XR1, XR2)", "reference", (Step("ref_r1", R, 0.35, 64, 1, kind="resistor"),
-                                       Step("ref_r2", R, 0.35, 71.5, 1, kind="resistor"))),
+                                       Step("ref_r2", R, 0.35, 64, 1, kind="resistor"))),
     Role("NMOS starving units", "line", (Step("line_starve_n", N, 0.42, 0.15, 126),)),
     Role("PMOS starving units", "line", (Step("line_starve_p", P, 0.84, 0.15, 126),)),
     Role("NMOS switches", "line", (Step("line_switch_n", N, 1.7, 0.15, 14),)),
@@ -123,8 +130,8 @@ ROLES = (
                                    Step("line_reset_n", N, 0.42, 0.15, 14))),
 )
 
-WIDE = (("NMOS replica unit", "replica_n_wide", "replica_n_wide_minus"),
-        ("PMOS replica unit", "replica_p_wide", "replica_p_wide_minus"))
+WIDE = (("NMOS replica array", "replica_n_wide", "replica_n_wide_minus"),
+        ("PMOS replica array", "replica_p_wide", "replica_p_wide_minus"))
 
 
 # ----------------------------------------------------------------------------
@@ -401,7 +408,7 @@ def report(share_list, nominal, seeds=None, wide=None, out=sys.stdout):
 
     if wide:
         print("", file=out)
-        print("One kit sigma on a replica unit against the linear sensitivity (ps):", file=out)
+        print("One sigma of a replica array's mean threshold against the linear sensitivity (ps):", file=out)
         for line in wide:
             print("  " + line, file=out)
 

@@ -3,11 +3,15 @@
 # ============================================================================
 
 import math
+import re
+from pathlib import Path
 
 import pytest
 
-from tdc.shares import (Role, SharesError, Step, cases_of, largest, main, read_figures, seed_figures,
+from tdc.shares import (ROLES, Role, SharesError, Step, cases_of, largest, main, read_figures, seed_figures,
                         sensitivities, shares, sigma_resistor, sigma_vt, spread, total)
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
 
 
 def case_lines(name, low, high, step_mv=0.0, current_na=0.0, half_mv=850.0, resistor_ua=10.0):
@@ -49,6 +53,72 @@ def test_kit_sigmas():
 def test_bad_device_fails(device, width, length):
     with pytest.raises(SharesError):
         sigma_vt(device, width, length)
+
+
+# ----------------------------------------------------------------------------
+# Device groups against the cells
+# ----------------------------------------------------------------------------
+# case: cell, instance names, copies of the cell
+GROUPS = {
+    "replica_n":      ("tdc_linebias", r"XMNR\d\d", 1),
+    "replica_p":      ("tdc_linebias", r"XMPR\d\d", 1),
+    "replica_n_feed": ("tdc_linebias", r"XMPF\d\d", 1),
+    "replica_p_feed": ("tdc_linebias", r"XMNF\d\d", 1),
+    "amp_n_input_a":  ("tdc_linebias", r"XMPIa", 1),
+    "amp_n_input_b":  ("tdc_linebias", r"XMPIb", 1),
+    "amp_n_load_a":   ("tdc_linebias", r"XMNLa", 1),
+    "amp_n_load_b":   ("tdc_linebias", r"XMNLb", 1),
+    "amp_n_tail":     ("tdc_linebias", r"XMPT\d+", 1),
+    "amp_p_input_a":  ("tdc_linebias", r"XMNIa", 1),
+    "amp_p_input_b":  ("tdc_linebias", r"XMNIb", 1),
+    "amp_p_load_a":   ("tdc_linebias", r"XMPLa", 1),
+    "amp_p_load_b":   ("tdc_linebias", r"XMPLb", 1),
+    "amp_p_tail":     ("tdc_linebias", r"XMNT\d+", 1),
+    "divider":        ("tdc_linebias", r"XRH\d", 1),
+    "mirror_vbn":     ("tdc_mirror", r"XMN1_(0[1-9]|1[0-6])", 1),
+    "mirror_share":   ("tdc_mirror", r"XMN1_(1[7-9]|2[0-6])", 1),
+    "mirror_copy":    ("tdc_mirror", r"XMN2_\d\d", 1),
+    "mirror_vbp":     ("tdc_mirror", r"XMP1_\d\d", 1),
+    "ref_mn1":        ("tdc_reference_core", r"XMN1[a-m]", 1),
+    "ref_mn1_share":  ("tdc_reference_core", r"XMN1[n-p]", 1),
+    "ref_mn2":        ("tdc_reference_core", r"XMN2", 1),
+    "ref_mp1":        ("tdc_reference_core", r"XMP1[ab]", 1),
+    "ref_mp2":        ("tdc_reference_core", r"XMP2[ab]", 1),
+    "ref_mp3":        ("tdc_reference_core", r"XMP3[ab]", 1),
+    "ref_r1":         ("tdc_reference_core", r"XR1", 1),
+    "ref_r2":         ("tdc_reference_core", r"XR2", 1),
+    "line_starve_n":  ("tdc_delay", r"XMN1S\d", 14),
+    "line_starve_p":  ("tdc_delay", r"XMP2S\d", 14),
+    "line_switch_n":  ("tdc_delay", r"XMN1", 14),
+    "line_switch_p":  ("tdc_delay", r"XMP2", 14),
+    "line_reset_p":   ("tdc_delay", r"XMP1", 14),
+    "line_reset_n":   ("tdc_delay", r"XMN2", 14),
+}
+DEVICE = re.compile(r"^(X\S+)\s.*?sky130_fd_pr__(\w+?)(_0p35)?\s+(.*)$")
+
+
+def cell_devices(cell):
+    devices = {}
+    for line in (CELLS / f"{cell}.sp").read_text().splitlines():
+        match = DEVICE.match(line)
+        if not match:
+            continue
+        values = dict(re.findall(r"(\w+)=(\S+)", match.group(4)))
+        width = 0.35 if match.group(3) else float(values["w"])
+        devices[match.group(1)] = (match.group(2), width, float(values["l"]))
+    return devices
+
+
+def test_every_step_has_a_group():
+    assert {step.case for role in ROLES for step in role.steps} == set(GROUPS)
+
+
+@pytest.mark.parametrize("step", [step for role in ROLES for step in role.steps], ids=lambda step: step.case)
+def test_roles_follow_the_cells(step):
+    cell, pattern, copies = GROUPS[step.case]
+    found = [value for name, value in cell_devices(cell).items() if re.fullmatch(pattern, name)]
+    assert len(found) * copies == step.units
+    assert set(found) == {(step.device, step.width, step.length)}
 
 
 # ----------------------------------------------------------------------------
