@@ -40,6 +40,7 @@ def range_edges(folder, name, vdd):
     line = read_wrdata(folder / f"line_{name}.dat")
     linearity.check_bias(line, vdd, "xcore.vbn", "xcore.vbp")
     crossings = linearity.tap_crossings(line, "xcore.mid{}", "xcore.tap{}", after=START)
+    linearity.line_end(line, "xcore.tap16", vdd, after=crossings[-1])
     offsets = replica_offsets(folder, name, vdd)
     return crossings + offsets, offsets
 

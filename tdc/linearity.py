@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from tdc.waves import crossings, difference_crossing
+from tdc.waves import WaveError, crossing, crossings, difference_crossing
 
 TAPS = 15
 DNL_LIMIT = 0.8
@@ -43,6 +43,19 @@ def check_bias(waves, vdd, vbn, vbp, margin=0.3):
 # ----------------------------------------------------------------------------
 # Crossings of the line
 # ----------------------------------------------------------------------------
+
+def line_end(waves, tap, vdd, after=None):
+    """Time at which the last element's output tap rises through half the
+    supply; raises if the line never gets there, so a die whose line stalls
+    gives no figures."""
+    name = tap.lower()
+    if name not in waves:
+        raise LinearityError(f"no column '{tap}'")
+    try:
+        return crossing(waves["time"], waves[name], vdd / 2, "rise", after=after)
+    except WaveError:
+        raise LinearityError(f"the line does not reach {tap}") from None
+
 
 def tap_crossings(waves, mid, tap, after=None, count=TAPS):
     """Time at which TAP_k rises through MID_k, for k = 1 .. count. mid and

@@ -284,3 +284,48 @@ def test_check_bias_missing_column():
     del waves["vbpr"]
     with pytest.raises(LinearityError, match="vbpr"):
         linearity.check_bias(waves, 1.8, "vbnr", "vbpr")
+
+
+# ----------------------------------------------------------------------------
+# Line end
+# ----------------------------------------------------------------------------
+
+def tap_ramp(start, stop, vdd=1.8):
+    time = np.linspace(0, 10e-9, 1001)
+    return {"time": time, "xcore.tap16": np.clip((time - start) / (stop - start), 0, 1) * vdd}
+
+
+def test_line_end_at_half_supply():
+    # a ramp from 4 to 6 ns crosses 0.9 V at 5 ns
+    assert linearity.line_end(tap_ramp(4e-9, 6e-9), "xcore.tap16", 1.8) == pytest.approx(5e-9, abs=1e-12)
+
+
+def test_line_end_takes_the_supply_given():
+    # the same ramp read against a 0.9 V supply crosses at 4.5 ns
+    assert linearity.line_end(tap_ramp(4e-9, 6e-9), "xcore.tap16", 0.9) == pytest.approx(4.5e-9, abs=1e-12)
+
+
+def test_line_end_fails_on_a_stalled_line():
+    waves = tap_ramp(4e-9, 6e-9)
+    waves["xcore.tap16"] = waves["xcore.tap16"] * 0.4
+    with pytest.raises(LinearityError, match="does not reach"):
+        linearity.line_end(waves, "xcore.tap16", 1.8)
+
+
+def test_line_end_fails_on_a_falling_tap():
+    waves = tap_ramp(4e-9, 6e-9)
+    waves["xcore.tap16"] = 1.8 - waves["xcore.tap16"]
+    with pytest.raises(LinearityError, match="does not reach"):
+        linearity.line_end(waves, "xcore.tap16", 1.8)
+
+
+def test_line_end_only_after_the_last_tap():
+    with pytest.raises(LinearityError, match="does not reach"):
+        linearity.line_end(tap_ramp(4e-9, 6e-9), "xcore.tap16", 1.8, after=7e-9)
+
+
+def test_line_end_missing_column():
+    waves = tap_ramp(4e-9, 6e-9)
+    del waves["xcore.tap16"]
+    with pytest.raises(LinearityError, match="tap16"):
+        linearity.line_end(waves, "xcore.tap16", 1.8)
