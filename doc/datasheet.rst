@@ -18,12 +18,17 @@ comparator's output.
 The rising edge of START sets an arm latch, whose output runs down a line of
 delay elements. Each element is a non-inverting pair of current-starved
 inverters. A replica line bias sets their starving currents: for each
-polarity an amplifier holds the drain of a replica starving unit at half the
-supply while it carries a mirrored copy of a threshold-referenced current,
-I_REF = V_GS(MN1)/R. The element delay therefore follows R·C and moves little
-with the supply. RANGE high puts a second res_high_po unit, 12 % longer, in
-series with R and adds 4 switched units to the 16-unit VBN diode of the
-mirror, so the line current falls by 2.63 to 2.68 and the LSB doubles.
+polarity an amplifier holds the drain of a replica at half the supply while
+it carries a mirrored copy of a threshold-referenced current,
+I_REF = V_GS(MN1)/R. Each replica is an array of nine of the line's own
+starving units, three stacks of three in parallel, so that its threshold
+error between dies is a third of one unit's. The element delay follows R·C
+and moves little with the supply. RANGE high puts a second res_high_po unit,
+equal to the first, in series with R, and adds 10 switched units and four
+fine units (five units in series each) to the 16-unit VBN diode of the
+mirror. The line current then falls by 3.31 (NMOS replica) and 3.37 (PMOS
+replica) at tt_027C_1v80 (reference bench on the schematic at commit
+1a62e6c, doc/runs.md section 9), and the LSB doubles.
 
 On the rising edge of STOP fifteen double-tail flip-flops each compare the
 output of element k (TAP_k) with its inner node MID_k. The two cross once,

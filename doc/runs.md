@@ -232,3 +232,25 @@ The design note on the line bias variants holds every figure and seed.
 | 69d46c1 | `signoff run signoff/tdc_line.toml --only drc,lvs` and the same for signoff/tdc_mirror.toml | | DRC and LVS pass on both (SIGNOFF PARTIAL for --only) |
 | 69d46c1 | line, extracted line | tt, ss, ff | delay_100_ps 94.948 / 116.294 / 80.505, delay_200_ps 187.367 / 225.822 / 158.789 |
 | 69d46c1 | linearity, extracted line and mirror, other blocks schematic | tt, ss, ff | lsb_100_ps 94.949 / 116.291 / 80.507, lsb_200_ps 187.371 / 225.834 / 158.784, lsb_ratio 1.9734 / 1.942 / 1.9723, dnl at most 0.0009 LSB |
+
+## 9. Arrays in the product, equal R and the fine share
+
+The centred k = 3 line bias and the 26-unit mirror of section 8 in the
+product (commit fcda6bb), then four fine units of five units in series on
+the mirror's range share (commit 1a62e6c). "Extracted" means the drawn line
+and mirror from their extractions and the other blocks from their
+schematics, with the estimated tap wires.
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| fcda6bb | `signoff sim signoff/tdc_line.toml line --samples 0`, extracted line | tt_027C_1v80 | delay_100_ps 94.948, delay_200_ps 187.367 (equal to section 8) |
+| 61813b5 | `signoff sim signoff/tdc_mirror.toml mirror`, extracted mirror | ss_000C_1v70 | copy_error_pct 0.31449 to 1.6942 over the two ranges, range_ratio 3.2562 |
+| 1a62e6c | `signoff run signoff/tdc_mirror.toml` | tt, ss, ff | SIGNOFF PASS, DRC and LVS pass; mirror_copy RANGE low 0.876 / 0.314 / 1.360 %, RANGE high 2.653 / 1.747 / 3.433 % (limit 3.5 %); with the ideal gain counting each fine unit as 0.2 of a unit RANGE high read 3.627 % at ff, so the bench counts 10.75 (section 4 of the design note on the mirror bench's count); area 1840.4 um2 |
+| 1a62e6c | scratch operating point of one fine unit against one switched unit, schematic (not committed) | tt, ss, ff | 0.1869 / 0.1880 / 0.1859 of a unit on RANGE high |
+| 1a62e6c | `signoff sim corners/offline.toml reference --samples 0`, schematic | tt_027C_1v80 | I_REF 10.056 / 4.948 uA, ratio 2.0325; line current (NMOS / PMOS replica feed) 25.480 / 22.709 uA on RANGE low, 7.689 / 6.746 uA on RANGE high, line_ratio 3.3140 / 3.3663 (3.2248 / 3.2742 without the fine units); line bias headroom 119.8 / 236.1 mV |
+| 1a62e6c | `signoff sim signoff/tdc.toml linearity --samples 0`, extracted | tt, ss, ff | lsb_100_ps 94.949 / 116.291 / 80.430, lsb_200_ps 190.865 / 230.115 / 161.783, lsb_ratio 2.0102 / 1.9788 / 2.0115, DNL at most 0.0118 LSB; 149 / 156 / 142 s wall |
+| be4967a + 1a62e6c | `signoff sim signoff/tdc_line.toml line --samples 0`, extracted line | tt, ss, ff | delay_100_ps 94.948 / 116.294 / 80.505, delay_200_ps 190.863 / 230.105 / 161.785; copy current ratio 3.3392 / 3.3478 / 3.3426, starved share of the RANGE low element delay 0.4318 / 0.4168 / 0.4310 |
+| bdd4be0 | `signoff sim signoff/tdc.toml linearity --corner ss_000C_1v70 --samples 30 -j 4`, extracted, with the windows row | ss_000C_1v70, nominal and 30 seeds | windows 1 (30 of 30), mismatch 1 (30 of 30); lsb_100_ps 108.708 to 120.488 (mean 115.196, sigma 3.378, 2.93 %), lsb_200_ps 186.187 to 239.397 (mean 215.658, sigma 15.146, 7.02 %), lsb_ratio 1.713 to 2.016 (mean 1.870, sigma 0.080); worst DNL 0.045 to 0.149 / 0.065 to 0.370 LSB; 34 min 50 s wall beside the shares runs and `make crossings` |
+| bdd4be0 | `make crossings`, extracted | ff_070C_1v70_rchigh, ss_000C_1v70_rclow | lsb_100_ps 101.81 / 104.15, lsb_200_ps 211.44 / 188.72, lsb_ratio 2.0768 / 1.812 (outside 1.9 to 2.1 at ss_000C_1v70_rclow), DNL at most 0.0042 LSB, windows 1 / 1 |
+| bdd4be0 | `signoff sim signoff/tdc.toml model --corner tt_027C_1v80 --samples 0`, extracted line and mirror | tt_027C_1v80 | model 94.949 / 190.87 ps, transistors 95.389 / 191.75 ps, error 0.462 / 0.462 %; block runs 142 s, bisection 350 s wall |
+| fa90458 | `make shares` (shares bench in three parts, then the line bench's 30 seeds), schematic, mirror without the fine units | ss_000C_1v70 | nominal 97.279 / 185.901 ps, ratio 1.9110; RSS of the table 3.27 / 9.13 %, ratio 0.1125, NMOS replica array 3.00 / 8.57 %; 30 seeds 2.83 / 7.10 %, ratio sigma 0.0783, mean ratio 1.790; 23 and 12 min wall beside other runs (design note on the line spread shares, section 9) |

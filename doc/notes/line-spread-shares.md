@@ -1,6 +1,6 @@
 # Device group shares of the LSB spread between dies
 
-The LSB of a die follows the current of the line's starving units, and that current is set for all 162 units of a polarity by one replica unit, its feed, its amplifier, the bias mirror and the reference. A threshold error in any of these moves every element together. This note gives each device group's share of the LSB sigma on both ranges and of the range ratio, at ss_000C_1v70 on the schematic line, and compares their sum with the line bench's 30 mismatch seeds. The runs are listed in section 8 and in doc/runs.md, section 7.
+The LSB of a die follows the current of the line's starving units, and that current is set for all 162 units of a polarity by one replica unit, its feed, its amplifier, the bias mirror and the reference. A threshold error in any of these moves every element together. This note gives each device group's share of the LSB sigma on both ranges and of the range ratio, at ss_000C_1v70 on the schematic line, and compares their sum with the line bench's 30 mismatch seeds. The runs are listed in section 8 and in doc/runs.md, section 7. Sections 1 to 8 are for the single replica unit of commit 98e0753, and section 9 repeats the table for the arrays of nine units that replaced it.
 
 ## 1. Method
 
@@ -161,3 +161,91 @@ Runs A to D are at ss_000C_1v70 on the schematic (`--schematic`), each in a fold
 | C | scratch copies of run B's sample decks and of the nominal deck, whose control section prints every stepped device's delvto and the resistors' values without an analysis, and a script that sums the table's changes for each seed | 10001 to 10030 | section 4 |
 | D | `signoff sim signoff/tdc_line.toml line --corner ss_000C_1v70 --schematic --samples 3 --seed 1 -j 2` | 10001 to 10003 | section 7 |
 | E | scratch decks with the kit's ss models at 0 C in ngspice-45. Single devices took an operating point before and after an `alter` of delvto, and 300 draws. A copy of the bench's cases (before commit 98e0753, with the same devices) took an operating point before and after each step | nominal, and 300 draws of single devices | sections 1 and 2 |
+
+## 9. Arrays of nine units
+
+The product's replicas are now arrays of nine line units, three stacks of three in parallel, with feeds of 20 and 36 units, tails of 5 and 10 units, 10 switched units in the mirror's share and R made of two equal units (design note on the line bias variants). The shares bench and table were brought to these cells at commit fa90458 and run again (runs F and G, ss_000C_1v70, schematic). Each replica case steps all nine units of an array together, and its one-sigma cases step them by one unit's sigma over 3 (18.48 mV for the NMOS array, 5.50 mV for the PMOS array). The mirror's four fine units (five units in series each, commit 1a62e6c) came later and are not in the table; each carries about 0.19 of a unit.
+
+A scratch operating point of every case (run H) showed each step reaching as many devices as the cell holds, and every stepped threshold moving, by 5.000 mV for most and by 4.2 to 4.4 mV where the step also moved the device's source or body. Stepping one unit at a time at each position of a stack, the drain-side unit moved VBNL 1.75 times as far as the source-side unit (0.77 against 0.44 mV on RANGE low), and 2.1 times in the PMOS array. The arrays then act as 8.3 to 8.8 equal units, not 9, so the replica shares below are 1 to 4 % low. The table keeps n = 9.
+
+The nominal schematic line has an element delay of 97.279 ps on RANGE low and 185.901 ps on RANGE high, a ratio of 1.9110 (run F, equal to the line bench's nominal).
+
+| Block | Role | Devices (W/L um) | Units | Kit sigma | Sensitivity 100 | Sensitivity 200 | Unit | Share 100 (%) | Share 200 (%) | Share of ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| line bias | NMOS replica array | nfet_01v8 0.42/0.15 | 9 | 55.45 mV | -0.1579 | -0.8618 | ps/mV | 3.001 | 8.568 | 0.1063 |
+| line bias | PMOS replica array | pfet_01v8 0.84/0.15 | 9 | 16.50 mV | -0.0523 | -0.3027 | ps/mV | 0.296 | 0.895 | 0.0115 |
+| line bias | NMOS replica feed | pfet_01v8_lvt 4/4 | 20 | 2.72 mV | +0.19 | +0.93 | ps/mV | 0.119 | 0.305 | 0.0035 |
+| line bias | PMOS replica feed | nfet_01v8 1/8 | 36 | 1.44 mV | +0.1313 | +0.6886 | ps/mV | 0.032 | 0.089 | 0.0011 |
+| line bias | VBNL amplifier input pair | pfet_01v8_lvt 4/0.35 | 1 + 1 | 9.20 mV | -0.00444 / +0.0039 | -0.0152 / +0.0152 | ps/mV | 0.056 | 0.106 | 0.0010 |
+| line bias | VBNL amplifier load | nfet_01v8 1/1 | 1 + 1 | 4.52 mV | +0.00374 / -0.00404 | +0.0168 / -0.0176 | ps/mV | 0.026 | 0.059 | 0.0006 |
+| line bias | VBNL amplifier tail | pfet_01v8_lvt 4/4 | 5 | 2.72 mV | -0.00012 | +0.0012 | ps/mV | 0.000 | 0.001 | 0.0000 |
+| line bias | VBPL amplifier input pair | nfet_01v8_lvt 4/0.5 | 1 + 1 | 3.86 mV | -0.00298 / +0.00294 | -0.0118 / +0.013 | ps/mV | 0.017 | 0.036 | 0.0004 |
+| line bias | VBPL amplifier load | pfet_01v8 2/2 | 1 + 1 | 2.93 mV | +0.0009 / -0.00142 | +0.0058 / -0.0052 | ps/mV | 0.005 | 0.012 | 0.0001 |
+| line bias | VBPL amplifier tail | nfet_01v8 1/8 | 10 | 1.44 mV | +0.00012 | +0.0008 | ps/mV | 0.000 | 0.000 | 0.0000 |
+| line bias | Half-supply divider | res_high_po 0.35/500 | 2 | 0.156 % | +0.001329 | +0.004982 | ps/mV at the node | 0.001 | 0.003 | 0.0000 |
+| mirror | VBN diode, fixed units | nfet_01v8 1/8 | 16 | 1.44 mV | -0.3482 | -1.095 | ps/mV | 0.129 | 0.213 | 0.0016 |
+| mirror | VBN diode, switched share | nfet_01v8 1/8 | 10 | 1.44 mV | -2e-05 | -0.6794 | ps/mV | 0.000 | 0.167 | 0.0032 |
+| mirror | NMOS copy | nfet_01v8 1/8 | 16 | 1.44 mV | +0.247 | +1.247 | ps/mV | 0.092 | 0.242 | 0.0028 |
+| mirror | VBP diode | pfet_01v8_lvt 4/4 | 8 | 2.72 mV | -0.1763 | -0.872 | ps/mV | 0.174 | 0.451 | 0.0053 |
+| reference | MN1, fixed units | nfet_01v8 1/0.5 | 13 | 7.15 mV | -0.04696 | -0.1916 | ps/mV | 0.096 | 0.204 | 0.0021 |
+| reference | MN1, switched units | nfet_01v8 1/0.5 | 3 | 7.15 mV | -0.01044 | +0.0006 | ps/mV | 0.044 | 0.001 | 0.0009 |
+| reference | MN2 | nfet_01v8 40/1 | 1 | 0.54 mV | +0.00074 | +0.0036 | ps/mV | 0.000 | 0.001 | 0.0000 |
+| reference | PMOS mirror | pfet_01v8_lvt 16/2 | 2 + 2 + 2 | 1.93 mV | -0.4114 / +0.03068 / +0.4174 | -1.614 / +0.1202 / +1.627 | ps/mV | 0.821 | 1.680 | 0.0164 |
+| reference | R (XR1, XR2) | res_high_po 0.35/64 | 1 + 1 | 0.435 % | +0.4056 / +0.000381 | +0.6449 / +0.6467 | ps/% | 0.181 | 0.214 | 0.0065 |
+| line | NMOS starving units | nfet_01v8 0.42/0.15 | 126 | 55.45 mV | +0.1654 | +0.8892 | ps/mV | 0.840 | 2.363 | 0.0289 |
+| line | PMOS starving units | pfet_01v8 0.84/0.15 | 126 | 16.50 mV | +0.04904 | +0.2904 | ps/mV | 0.074 | 0.230 | 0.0030 |
+| line | NMOS switches | nfet_01v8 1.7/0.15 | 14 | 12.74 mV | +0.06862 | +0.1268 | ps/mV | 0.240 | 0.232 | 0.0002 |
+| line | PMOS switches | pfet_01v8 3.4/0.15 | 14 | 8.20 mV | +0.06926 | +0.1268 | ps/mV | 0.156 | 0.149 | 0.0001 |
+| line | Reset devices | pfet_01v8 0.42/0.15, nfet_01v8 0.42/0.15 | 14 + 14 | 23.33 mV, 55.45 mV | -0.00198 / +0.00062 | -0.0022 / +0.0044 | ps/mV | 0.016 | 0.036 | 0.0005 |
+| | RSS | | | | | | | 3.268 | 9.126 | 0.1125 |
+
+The NMOS replica array still takes the largest share of both ranges and of the ratio, but at 3.0 and 8.6 % against 8.6 and 25.6 % for the single unit of section 3. The replica steps of +5 and -5 mV give -0.1527 / -0.1632 ps/mV on RANGE low and -0.8354 / -0.8882 ps/mV on RANGE high for the NMOS array, and -0.0515 / -0.0531 and -0.2956 / -0.3098 for the PMOS array. One sigma of the NMOS array's mean threshold (18.48 mV) gives 94.70 / 171.67 ps for the positive step and 100.59 / 203.72 ps for the negative one, within 1.7 ps of the linear figures.
+
+The line bench's 30 seeds on these cells (run G) are listed below.
+
+| Sample | delay_100_ps | delay_200_ps | Ratio |
+|---|---|---|---|
+| 10001 | 93.012 | 155.493 | 1.6717 |
+| 10002 | 95.518 | 171.282 | 1.7932 |
+| 10003 | 90.979 | 154.735 | 1.7008 |
+| 10004 | 94.517 | 166.396 | 1.7605 |
+| 10005 | 97.984 | 179.389 | 1.8308 |
+| 10006 | 98.262 | 183.236 | 1.8648 |
+| 10007 | 94.769 | 167.301 | 1.7654 |
+| 10008 | 96.388 | 171.052 | 1.7746 |
+| 10009 | 97.327 | 179.661 | 1.8459 |
+| 10010 | 96.546 | 176.049 | 1.8235 |
+| 10011 | 97.014 | 174.438 | 1.7981 |
+| 10012 | 94.891 | 171.384 | 1.8061 |
+| 10013 | 93.330 | 165.039 | 1.7683 |
+| 10014 | 90.382 | 148.073 | 1.6383 |
+| 10015 | 95.920 | 173.045 | 1.8040 |
+| 10016 | 96.475 | 180.753 | 1.8736 |
+| 10017 | 96.178 | 175.136 | 1.8210 |
+| 10018 | 101.471 | 197.829 | 1.9496 |
+| 10019 | 95.514 | 170.875 | 1.7890 |
+| 10020 | 90.460 | 147.478 | 1.6303 |
+| 10021 | 95.897 | 171.876 | 1.7923 |
+| 10022 | 93.218 | 161.506 | 1.7326 |
+| 10023 | 97.209 | 183.046 | 1.8830 |
+| 10024 | 93.833 | 163.080 | 1.7380 |
+| 10025 | 97.820 | 185.330 | 1.8946 |
+| 10026 | 96.100 | 170.560 | 1.7748 |
+| 10027 | 92.703 | 156.054 | 1.6834 |
+| 10028 | 94.978 | 169.563 | 1.7853 |
+| 10029 | 102.034 | 197.610 | 1.9367 |
+| 10030 | 94.267 | 166.089 | 1.7619 |
+
+| Figure | 30 seeds (run G) | RSS of the table (run F) |
+|---|---|---|
+| LSB_100 | mean 95.500 ps, sigma 2.707 ps, 2.83 % | 3.27 % |
+| LSB_200 | mean 171.112 ps, sigma 12.155 ps, 7.10 % | 9.13 % |
+| Ratio | mean 1.7897, sigma 0.0783 | 0.1125 |
+
+The table now over-predicts the seeds by about 15 % on RANGE low, 29 % on RANGE high and 44 % in the ratio, beyond the standard error of 30 seeds on RANGE high and in the ratio. The seeds also sit below the nominal die: 28 of 30 are faster than the nominal on RANGE high, and their mean LSB_200 is 8.0 % under it (1.8 % on RANGE low), so the mean ratio is 1.790 against 1.911. A linear table of single steps cannot show either effect. One cause that fits both, not checked here, is that the line's own 126 starving units a polarity, drawn at 55 mV, raise the line's mean current at a lower sensitivity than the nominal die's. The linearity bench's 30 seeds on the extraction show the same shift (datasheet, section 7).
+
+| Run | Command | Seeds | Figures |
+|---|---|---|---|
+| F | `signoff sim corners/offline.toml shares --corner ss_000C_1v70 --schematic --samples 0 --at part=1,2,3 -j 3`, then `python3 -m tdc.shares` with `--seeds` on run G, commit fa90458 | nominal | this section; 23 min 10 s wall beside other runs |
+| G | `signoff sim signoff/tdc_line.toml line --corner ss_000C_1v70 --schematic --samples 30 --seed 1 -j 3`, commit fa90458 | 10001 to 10030 | this section; 12 min 24 s wall beside other runs |
+| H | a scratch copy of the shares bench with operating points in place of the transients, and single-unit steps at each stack position, commit fa90458 | nominal | this section; 7 min 27 s wall |

@@ -24,3 +24,14 @@ Raising the line current by half (design note on the line's tap wire load) lower
 ## 4. Status
 
 Met at the three corners, without the asked spare. The whole .ci/run at commit f1db12c read 1.8965 at ss; the cause was in the bench, not the circuit: the converter's tap crossings were taken in the same deck as the replica's offset search, with the steps that the search's events set, and LSB_100 came out about 0.4 ps (0.4 %) long at every corner (design note on the linearity bench in one deck). With the line's crossings from a deck of its own and a 5 ps ceiling on the step, the same cells give 1.9786 / 1.9111 / 2.0953 at tt / ss / ff: inside the window by 0.011 at ss and 0.005 at ff. The corner spread is 0.184, so 0.02 on each side is out of reach while the starved share spreads from 0.55 to 0.66; a share that is itself corner-dependent in the opposite sense (larger at ss than at ff), or an element whose unstarved part tracks its starved part, is the next step. The crossings of corners/offline.toml give 2.137 (fast devices, high R and C, 70 C, 1.7 V) and 1.7271 (slow devices, low R and C, 0 C, 1.7 V) with the new bench at commit ea70bc2 (doc/runs.md).
+
+## 5. Equal R, arrays and a fine share
+
+RANGE now doubles R with two equal res_high_po units (XR2 = XR1), and the replicas are arrays of nine line units (design note on the line bias variants). The array's copy error grows at the lower current of RANGE high, which lengthens LSB_200 at every corner alike, and the starved share of the element delay no longer moves much over the corners: 0.4318 / 0.4168 / 0.4310 at tt / ss / ff (line bench, extracted line, commit 1a62e6c), against 0.55 to 0.66 before. The mirror's share centres the ratio with 10 switched units and four fine units of five units in series, each fine unit about 0.7 % of the line current ratio (reference bench, schematic).
+
+| Cells | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 | ff_070C_1v70_rchigh | ss_000C_1v70_rclow |
+|---|---|---|---|---|---|
+| 10 switched units (commit 69d46c1) | 1.9734 | 1.942 | 1.9723 | | |
+| 10 switched and 4 fine units (commit 1a62e6c) | 2.0102 | 1.9788 | 2.0115 | 2.0768 | 1.812 |
+
+The figures are the linearity bench's, with the line and mirror extracted and the other blocks from their schematics (`signoff sim signoff/tdc.toml linearity --samples 0` and `make crossings`). The ratio holds the window at the three corners by 0.079 at ss and 0.089 at ff. At the crossing of slow devices with low R and C it is 1.812, outside the window. Low R raises I_REF, so the starved part of the element shrinks against the slow switches' unstarved part, and the ratio falls with the starved share; the line bench has no run at the crossings, so this cause is inferred and not measured. The crossings are outside CI and not rows of the specification; their miss is recorded here and in doc/runs.md.
