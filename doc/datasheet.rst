@@ -128,19 +128,17 @@ high R and C) and ff_070C_1v90 (fast devices with low R and C).
 =============================
 
 The runs behind the figures are the following. The commands and every
-figure are kept in Runs behind the figures, sections 4 to 6.
+figure are kept in Runs behind the figures, sections 6 and 9.
 
 ===  ========================================================================
 Run  Command and commit
 ===  ========================================================================
-W    whole ``.ci/run`` on a clean clone at commit 92c3773 (every row met;
-     the rows built before repeat the whole runs at ea70bc2, 840364f and
-     870715b)
+W    whole ``.ci/run`` on a clean clone at commit 6fd855c (every row met)
 L    ``signoff run signoff/tdc_line.toml`` in the same run (SIGNOFF PASS)
-P    ``make power`` at the decks of commit 0d18a04 (``signoff sim
+P    ``make power`` at commit 6fd855c (``signoff sim
      corners/offline.toml power``)
-X    ``make crossings`` at commit ea70bc2
-R    ``make recovery`` at commit 0d18a04 (offline, extracted line, mirror
+X    ``make crossings`` at commit bdd4be0
+R    ``make recovery`` at commit 6fd855c (offline, extracted line, mirror
      and other blocks schematic)
 ===  ========================================================================
 
@@ -148,8 +146,9 @@ The table below gives the least, typical and greatest figure over the three
 corners. The view says what was simulated. The converter benches take the
 line and the mirror from their extractions and the other blocks from their
 schematics with the estimated tap wires, written "extracted line and
-mirror, other blocks schematic". A dash marks a corner that the run did not
-cover.
+mirror, other blocks schematic". signoff's own table writes these rows "met
+on the schematic", since the flip-flops, the arm latch and the reference are
+not drawn. A dash marks a corner that the run did not cover.
 
 .. list-table::
    :header-rows: 1
@@ -164,48 +163,48 @@ cover.
      - View
      - Run
    * - LSB, RANGE low
-     - 83.542
-     - 94.933
-     - 114.645
+     - 80.430
+     - 94.949
+     - 116.291
      - ps
      - 70 to 130
      - extracted line and mirror, other blocks schematic
      - W
    * - LSB, RANGE high
-     - 175.043
-     - 187.837
-     - 219.099
+     - 161.783
+     - 190.865
+     - 230.115
      - ps
      - 140 to 260
      - extracted line and mirror, other blocks schematic
      - W
    * - LSB ratio, high over low
-     - 1.9111
-     - 1.9786
-     - 2.0953
+     - 1.9788
+     - 2.0102
+     - 2.0115
      -
      - 1.9 to 2.1
      - extracted line and mirror, other blocks schematic
      - W
    * - Worst DNL, RANGE low
-     - 0.0007
-     - 0.0007
-     - 0.0007
+     - \-
+     - 0.0005
+     - \-
      - LSB
      - 0.5 at typical
      - extracted line and mirror, other blocks schematic
      - W
    * - Worst DNL, RANGE high
-     - 0.0010
-     - 0.0011
-     - 0.0011
+     - \-
+     - 0.0009
+     - \-
      - LSB
      - 0.5 at typical
      - extracted line and mirror, other blocks schematic
      - W
    * - LSB change from 1.7 to 1.9 V, RANGE low / high
      - \-
-     - 9.928 / 5.931
+     - 10.970 / 8.871
      - \-
      - %
      - 15 at typical
@@ -229,16 +228,16 @@ cover.
      - W
    * - Supply power at 10 MS/s, RANGE low (by block in section 8)
      - \-
-     - 262.66
+     - 244.34
      - \-
      - uW
      - 300 at typical
      - extracted line and mirror, other blocks schematic
      - W
    * - Bias settling after the end of a 1 us supply ramp, worst of both ranges
-     - 0.8787
-     - 1.2467
-     - 1.6886
+     - 1.1797
+     - 1.5679
+     - 1.9880
      - us
      - 2
      - extracted line and mirror, reference schematic
@@ -246,61 +245,61 @@ cover.
    * - Reference loop gain peak, both ranges
      - \-
      - \-
-     - 0.0931
+     - 0.0930
      -
      - 0.5
      - schematic
      - W
    * - Reference loop phase margin, both ranges
-     - 89.99
+     - 90.06
      - \-
      - \-
      - deg
      - 45
      - schematic
      - W
-   * - Line bias loop phase margin
-     - 54.66
-     - 54.66
-     - 60.68
+   * - Line bias loop phase margin, both ranges
+     - 55.06
+     - 58.97
+     - 61.17
      - deg
      - 45
      - line bias schematic with the line's load
      - W
    * - Mean element delay, RANGE low
-     - 83.551
-     - 94.906
-     - 114.648
+     - 80.505
+     - 94.948
+     - 116.294
      - ps
      - 70 to 130
      - extracted line alone, with the tap wire estimate
      - L
    * - Mean element delay, RANGE high
-     - 175.055
-     - 187.542
-     - 219.085
+     - 161.785
+     - 190.863
+     - 230.105
      - ps
      - 140 to 260
      - extracted line alone, with the tap wire estimate
      - L
    * - Model LSB, RANGE low
-     - 83.542
-     - 94.933
-     - 114.645
+     - 80.430
+     - 94.949
+     - 116.291
      - ps
      -
      - model, from block runs of the line and the offset replica
      - W
    * - Model LSB, RANGE high
-     - 175.043
-     - 187.837
-     - 219.099
+     - 161.783
+     - 190.865
+     - 230.115
      - ps
      -
      - model, from block runs of the line and the offset replica
      - W
    * - Model error against the bisected converter, RANGE low
-     - 0.000
+     - 0.462
      - 0.462
      - 0.462
      - %
@@ -326,7 +325,7 @@ cover.
 
 The bisection of the converter's first and last code edges resolves the
 model's error to about 0.46 %: its brackets put the transistors' LSB within
-94.932 to 95.814 ps at typical (RANGE low), and bound the error at 0.93 %
+94.949 to 95.830 ps at typical (RANGE low), and bound the error at 0.93 %
 at every corner and range (run W). The model's LSB equals the linearity
 bench's, since both take the same line and replica runs.
 
@@ -341,7 +340,7 @@ other blocks schematic.
 The transfer characteristic at tt_027C_1v80 is drawn from the code edges of
 the linearity bench. Each edge is a tap crossing plus the time offset of its
 flip-flop, taken from START to STOP at half the supply. The first code edge
-lies 147 ps after START on RANGE low and 302 ps on RANGE high (run W,
+lies 147 ps after START on RANGE low and 307 ps on RANGE high (run W,
 extracted line and mirror, other blocks schematic), since the sampling
 delay from START is part of every code and is not trimmed.
 
@@ -354,11 +353,11 @@ ss_000C_1v70 (section 7), is plotted below.
 .. image:: dnl.png
    :alt: DNL per code at typical and over the mismatch seeds
 
-At the corner crossings (run X, extracted line, mirror and other blocks
-schematic) the LSB is 108.23 / 231.29 ps with fast devices and high R and C
-at 70 C and 1.7 V, and 101.11 / 174.63 ps with slow devices and low R and C
-at 0 C and 1.7 V. The range ratio there is 2.137 and 1.7271, outside 1.9 to
-2.1 (section 9).
+At the corner crossings (run X, extracted line and mirror, other blocks
+schematic) the LSB is 101.81 / 211.44 ps with fast devices and high R and C
+at 70 C and 1.7 V, and 104.15 / 188.72 ps with slow devices and low R and C
+at 0 C and 1.7 V. The range ratio there is 2.0768 and 1.812, the second
+outside 1.9 to 2.1 (section 9).
 
 6. Timing
 =========
@@ -371,9 +370,9 @@ Time                   Event
 =====================  ====================================================
 0                      START rises, the arm latch sets and the edge enters
                        the line
-0 to 3.43 ns           STOP rises. The last code edge lies 1.48 ns (RANGE
-                       low) and 2.93 ns (RANGE high) after START at
-                       typical, and 1.79 and 3.43 ns at ss (run W). A later
+0 to 3.60 ns           STOP rises. The last code edge lies 1.48 ns (RANGE
+                       low) and 2.98 ns (RANGE high) after START at
+                       typical, and 1.82 and 3.60 ns at ss (run W). A later
                        STOP reads 15.
 STOP + 0.3 ns          flip-flops resolved at ss, 0 C, 1.7 V, except within
                        about 3 ps (RANGE low) and 6 ps (RANGE high) of a
@@ -399,7 +398,7 @@ The timing rules below must hold for a valid code.
      - The flip-flops must have decided, and the encoder's count settled,
        before STOP falls and registers the code.
      - convert bench, 5 ns STOP at the three corners, 0 wrong codes (run
-       Y); design note on the stalled decision (1 ns at most near the flip
+       W); design note on the stalled decision (1 ns at most near the flip
        point, schematic)
    * - START high time
      - 2 ns
@@ -425,7 +424,7 @@ The timing rules below must hold for a valid code.
      - 2 us
      - The reference starts and the bias settles; RUN holds the arm latch
        cleared meanwhile.
-     - start-up bench, 1.6886 us at most after a 1 us ramp (run W)
+     - start-up bench, 1.988 us at most after a 1 us ramp (run W)
 
 A STOP that finds the line unarmed gives code 0, so a STOP before START
 reads 0. A START with no STOP leaves the line armed, and the next STOP reads
@@ -436,35 +435,37 @@ code 15 and clears it (convert bench, slots 29 to 31, run W).
 
 The LSB is untrimmed, so each die has its own. The 30 mismatch seeds at
 ss_000C_1v70 of run W (extracted line and mirror, other blocks schematic)
-spread as below, around the nominal 114.645 and 219.099 ps. All 30 seeds
-were monotonic on both ranges, which meets the mismatch row (29 of 30 within
-0.8 LSB).
+spread as below, around the nominal 116.291 and 230.115 ps. Every seed's
+line ran through TAP16 on both ranges, all 30 were monotonic with DNL within
+0.8 LSB, which meets the mismatch row, and all 30 had both LSBs inside their
+windows, which meets the project's row windows (29 of 30).
 
-================================  =======================  ========  ==============
-Figure over 30 seeds              Range                    Mean      Sigma
-================================  =======================  ========  ==============
-LSB, RANGE low                    99.56 to 203.09 ps       122.0 ps  20.4 ps, 17 %
-LSB, RANGE high                   142.47 to 709.96 ps      252.6 ps  109.8 ps, 43 %
-LSB ratio                         1.43 to 3.50
-Worst DNL, RANGE low              0.037 to 0.191 LSB
-Worst DNL, RANGE high             0.086 to 0.524 LSB
-Flip-flop offsets within a seed   1.55 to 7.56 ps (sigma)
-================================  =======================  ========  ==============
+================================  =======================  ========  ==============  ===============
+Figure over 30 seeds              Range                    Mean      Sigma           Outside window
+================================  =======================  ========  ==============  ===============
+LSB, RANGE low                    108.71 to 120.49 ps      115.2 ps  3.38 ps, 2.9 %  0 of 30
+LSB, RANGE high                   186.19 to 239.40 ps      215.7 ps  15.1 ps, 7.0 %  0 of 30
+LSB ratio                         1.713 to 2.016           1.870     0.080           20 of 30
+Worst DNL, RANGE low              0.045 to 0.149 LSB
+Worst DNL, RANGE high             0.065 to 0.370 LSB
+Flip-flop offsets within a seed   1.30 to 4.17 ps (sigma)
+================================  =======================  ========  ==============  ===============
 
-The spread is set by the two replica starving units of the line bias
-(nfet_01v8 W=0.42 L=0.15 and pfet_01v8 W=0.84 L=0.15), whose threshold error
-moves every element of the line together, and more so on RANGE high, where
-the units run at a lower overdrive. The mirror and line bias chain add 1.2
-to 1.8 % and I_REF 2.1 to 2.5 % (reference bench, 20 seeds, commit 40a7a7a,
-schematic, before the line current was raised). The same seeds in the whole
-run at commit f1db12c, whose linearity bench took the line's crossings in
-one deck with the replica, gave sigma 16 % and 43 % and worst DNL 0.191 and
-0.522 LSB. An earlier draw of 30 seeds (``signoff sim signoff/tdc.toml
-linearity --corner ss_000C_1v70 --samples 30`` at commit 0ba75f3, extracted
-line, whose extraction ordered the devices differently, so each seed is
-another die) gave LSB_100 sigma 10.5 % and LSB_200 sigma 27 %, with worst
-DNL 0.173 and 0.346 LSB. The two draws together show how far 30 seeds are
-from a settled sigma.
+Each replica of the line bias is an array of nine of the line's own
+starving units, so its threshold error between dies, which moves every
+element of the line together, is a third of a single unit's. The NMOS
+array still takes the largest share of the spread (design note on the line
+spread shares, section 9: 3.0 % on RANGE low and 8.6 % on RANGE high of an
+RSS of 3.3 and 9.1 %, schematic, ss_000C_1v70), followed by the reference's
+PMOS mirror and the line's own NMOS starving units.
+
+The dies sit below the nominal die on RANGE high: the mean LSB_200 over the
+seeds is 6.3 % under the nominal, against 0.9 % on RANGE low, so the mean
+ratio is 1.870 and two thirds of the dies have a ratio under 1.9. The
+range ratio row is judged on the nominal die at each corner and is met
+there (section 5). The single-unit replica before it spread 16.7 % and
+43.5 % over the same number of seeds, with 6 and 9 seeds outside the
+windows (whole run at commit 00b40d2).
 
 8. Power by block
 =================
@@ -480,16 +481,16 @@ schematic).
 ================  ===============================================  ==========  ======
 Block             Contents                                         Power (uW)  Share
 ================  ===============================================  ==========  ======
-Reference         reference with start-up and RUN                  54.04       20.7 %
-Bias mirror       VBN and VBP diodes, range share                  18.26       7.0 %
-Line              line bias and elements 0 to 17                   142.36      54.7 %
-Arm latch         set and clear pulses, latch, output buffer       2.57        1.0 %
-Bank              17 flip-flops, STOP buffer and clock fan-out     43.24       16.6 %
-Total                                                              260.47      100 %
+Reference         reference with start-up and RUN                  54.04       22.3 %
+Bias mirror       VBN and VBP diodes, range share                  18.26       7.6 %
+Line              line bias and elements 0 to 17                   124.05      51.3 %
+Arm latch         set and clear pulses, latch, output buffer       2.57        1.1 %
+Bank              17 flip-flops, STOP buffer and clock fan-out     42.90       17.7 %
+Total                                                              241.83      100 %
 ================  ===============================================  ==========  ======
 
-The total lies 2.19 uW (0.8 %) below the 262.66 uW of the rate bench (run
-Y), whose STOPs step through the codes, so that its flip-flop outputs and
+The total lies 2.51 uW (1.0 %) below the 244.34 uW of the rate bench (run
+W), whose STOPs step through the codes, so that its flip-flop outputs and
 encoder inputs switch between conversions. The gap was not split further.
 The reference's figure includes I_REF, which it sources into the VBN diode
 of the mirror, so the mirror's own figure is the current of its VBP diode.
@@ -503,11 +504,11 @@ of both ranges wait for the resistor trim code, and intervals longer than 15
 LSB wait for the cyclic coarse counter. Until then an interval past the last
 code edge reads 15.
 
-The range ratio spreads over 0.184 of its 0.2 window between ss and ff
-(1.9111 to 2.0953, run W), inside the limits by 0.011 and 0.005, and leaves
-the window at the corner crossings (2.137 and 1.7271, run X). The starved
-share of the element delay moves from 0.55 to 0.66 over the corners, and
-the two ranges carry it differently.
+The range ratio moves by 0.034 over the three corners (1.9788 to 2.0115, run W), so
+the nominal die holds the 1.9 to 2.1 window by 0.079 or more. It leaves the
+window at the crossing of slow devices with low R and C (1.812 at
+ss_000C_1v70_rclow, run X), and under mismatch most dies' ratio lies under
+1.9 (section 7).
 
 The line is sized for the estimated 15 um of wire from each tap and mid to
 its flip-flop (1.5 fF). A tap node holds only a few fF of its own, so each
@@ -517,11 +518,11 @@ simulated from their schematics with estimated wire loads, and only the
 line and the mirror are drawn.
 
 The recovery after STOP falls was simulated at the three corners on the
-nominal die only (run R). Under mismatch at ss_000C_1v70 the slowest dies
-take about 11.5 ns to run their line through on RANGE high (seed 18 of the
-whole run at commit a683e2b, last crossing 11.68 ns after the bench's time
-zero), over three times the nominal 3.43 ns, so the 20 ns minimum of
-section 6 is an allowance for such dies and is not shown on them.
+nominal die only (run R), where it needs 10 ns at ss_000C_1v70 on RANGE
+low. Under mismatch at ss_000C_1v70 the slowest of the 30 dies of run W
+places its last code edge on RANGE high 3.75 ns after START (seed 10),
+against 3.60 ns for the nominal die, so the 20 ns minimum of section 6
+keeps a factor of 2 over the nominal figure and is not shown on those dies.
 
 Power is simulated at typical on RANGE low only, and the supply sensitivity
 at typical only.

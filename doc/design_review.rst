@@ -290,51 +290,50 @@ finding below is entered with the run that covers it.
 4. Open cases
 ==============
 
-Every row of the specification is met in the whole .ci/run at commit
-92c3773 and again at commit 397e8dc, and the project's pending list is
-empty. The aims and cases below
-are missed or open. The runs are named in doc/runs.md.
+Every row of the specification and the project's rows are met in the whole
+.ci/run at commit 6fd855c, with replicas of nine line units, R doubled by
+equal units and the mirror's fine share, and the project's pending list is
+empty. The aims and cases below are missed or open. The runs are named in
+doc/runs.md.
 
-- lsb_ratio is met at the three corners in the whole .ci/run at commit
-  ea70bc2 (1.9786 / 1.9111 / 2.0953), but not with the 0.02 of spare that
-  was asked: the corner spread is 0.184 (design note on the range ratio
-  spread). It misses at both crossings (2.137 and 1.7271, ``make
-  crossings`` at commit ea70bc2), which are run outside CI.
-- The whole .ci/run took 28 min 0 s at commit ea70bc2, and 41 min 42 s at
-  commit 840364f and 38 min 1 s at commit 870715b on a slower machine,
-  against the 30-minute aim of finding R11. With the model bench, its
-  planted fault and the flow it took 52 min 38 s at commit 92c3773, with
-  three offline runs beside it for 10 minutes: the spec check 1868 s and
-  the faults 1226 s, where signoff runs the fault ff15_wrong_tap's three
-  corners two at a time after the spec check, and each takes 11 to 12
-  minutes because the faulty edge lies outside the model's guides. At
-  commit 397e8dc it took 1 h 16 min 32 s (spec 3110 s, faults 1389 s,
-  22775 s of user CPU, 1.6 times the CPU of the run at 92c3773 for the
-  same benches), with one layout check and, for its last 35 minutes, six
-  niced runs beside it.
-- A linearity run under mismatch takes about 4.4 core-minutes against the
+- lsb_ratio is met at the three corners (2.0102 / 1.9788 / 2.0115, whole
+  run at commit 6fd855c), with 0.079 of spare at ss and 0.089 at ff. It
+  misses at the crossing of slow devices with low R and C (1.812, ``make
+  crossings`` at commit bdd4be0; 2.0768 at the other crossing), which is
+  run outside CI. Under mismatch 20 of the 30 dies at ss_000C_1v70 have a
+  ratio under 1.9 (R22).
+- The whole .ci/run took 43 min 38 s at commit 6fd855c with nothing beside
+  it (spec check 1650 s, faults 902 s, 13069 s of user CPU), against the
+  30-minute aim. The linearity bench's 33 runs and the model bench at three
+  corners, run again for the fault ff15_wrong_tap, make up most of it. In
+  that run a mismatch seed of the linearity bench took about 4.3 minutes,
+  eight at once: 20 to 36 s (median 29 s) for the converter's line and 201
+  to 275 s (median 231 s) for the offset replica's search, from the file
+  times of its run folders. The whole run was 28 min 0 s at commit ea70bc2,
+  before the model bench, its fault and the flow were added.
+- A linearity run under mismatch takes about 4.3 core-minutes against the
   4 core-minute aim of finding R11. Four changes were tried and are
   recorded in doc/runs.md, section 4: two decks in place of one, KLU,
   device bypass (dropped: wrong operating points under mismatch) and
   looser truncation control (8 % faster, not taken).
-- The model bench takes 8.9 core-minutes at ss_000C_1v70 against its
-  8 core-minute budget (7.9 at tt_027C_1v80, 7.7 at ff_070C_1v90; whole
-  run at commit 92c3773). Tried: a bracket halved six times (9.5 minutes
-  at typical), shorter conversion slots (no gain), looser truncation
-  control between conversions (3 % less CPU, not taken) and guides either
-  side of the model's edge (kept).
+- The model bench took 7.1 to 7.9 minutes a corner in the whole run at
+  commit 6fd855c (block runs 140 to 176 s, bisection 248 to 297 s), under
+  its 8 core-minute budget.
+- Start-up holds its 2 us row by 12 ns at ss_000C_1v70 (R23).
 - The recovery after STOP falls was measured at the three corners on the
-  nominal die (``make recovery``, doc/runs.md, section 6): 10 ns at
-  ss_000C_1v70 on RANGE low, where a 6 ns gap gave a wrong code. The
-  datasheet's minimum is 20 ns; slow dies under mismatch were not run.
+  nominal die (``make recovery``, doc/runs.md, section 9). The datasheet's
+  minimum is 20 ns; slow dies under mismatch were not run.
 
 5. Findings on the drawn line and the third edition
 ===================================================
 
 The landing that drew the line and the mirror was read against its whole
 run (commit 00b40d2) and its mismatch seeds, and the plan's third edition
-was read against its budgets. The findings below are open: their fixes
-change the line bias and the range switch, and none of them is built yet.
+was read against its budgets. The fixes are built: replicas of nine line
+units, R doubled by equal units, and a range share with fine units. The
+whole run named in each row is the ``.ci/run`` of a clean clone at commit
+6fd855c (run W of the datasheet), with the line and the mirror extracted
+and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -352,63 +351,72 @@ change the line bias and the range switch, and none of them is built yet.
        replica unit a polarity sets the gate of all 162 starving units of
        that polarity.
      - high
-     - Every die inside its LSB windows (29 of 30 seeds), every seed's line
-       reaching TAP16 on both ranges, from a table of each device group's
-       share of the sigma and variants of the line bias measured side by
-       side.
-     - Open. The linearity bench prints each seed's LSB on both ranges;
-       the spread stands in the datasheet, section 7. The shares table
-       (design note on the line spread shares, schematic, ss_000C_1v70)
-       gives the NMOS replica 8.62 / 25.56 % of an RSS of 8.77 / 25.88 %,
-       against 9.48 / 24.30 % over 30 line bench seeds; its kit sigma is
-       55.45 mV. Six variants are measured side by side in the design
-       note on the line bias variants (schematic, ten seeds at
-       ss_000C_1v70). The replica as a centred array of three by three line
-       units gives 2.40 / 5.73 % and is the one to build; it is not drawn
-       or in the product yet.
+     - Each replica is an array of nine line units, three stacks of three
+       in parallel, centred over the line, chosen from six variants
+       measured side by side (design note on the line bias variants). The
+       linearity bench runs each seed's line to TAP16 and prints a 0 or 1
+       figure for both LSBs inside their windows, held by the project's
+       row windows (29 of 30).
+     - Met. Whole run: windows 1 (30 of 30 seeds inside both windows),
+       LSB_100 108.71 to 120.49 ps (sigma 2.93 %), LSB_200 186.19 to
+       239.40 ps (7.02 %), every seed's line through TAP16 on both
+       ranges. The table of shares for the arrays (design note on the line
+       spread shares, section 9, schematic) gives an RSS of 3.27 / 9.13 %,
+       the NMOS array 3.00 / 8.57 %, against 2.83 / 7.10 % over 30 line
+       bench seeds.
    * - R15
      - The range ratio holds by 0.005 at ff and 0.011 at ss, and RANGE
        lengthens R 2.12 times, not twice.
      - medium
-     - R doubled by two equal res_high_po units, the rest of the ratio made
-       up by a share of equal bias units with a step under 1 % of the line
-       current ratio.
-     - Open. Whole run: 1.9786 / 1.9111 / 2.0953 at tt / ss / ff; make
-       crossings: 2.137 and 1.7271. With equal units and the centred
-       array of the design note on the line bias variants, the schematic
-       line's ratio is 1.943 / 1.911 / 1.947; one switched diode unit moves
-       delay_200 by about 2.4 %, over the 1 % step.
+     - R doubled by two equal res_high_po units (XR2 = XR1). The mirror's
+       share of 10 switched units and four fine units, each five units in
+       series, makes up the rest; a fine unit moves the line current ratio
+       by about 0.7 %.
+     - Met at the three corners: lsb_ratio 2.0102 / 1.9788 / 2.0115 at tt / ss / ff in the
+       whole run. ``make crossings`` at commit bdd4be0 gives 2.0768
+       (ff_070C_1v70_rchigh) and 1.812 (ss_000C_1v70_rclow), the second
+       outside the window; the crossings are outside CI (design note on
+       the range ratio spread, section 5).
    * - R16
      - The README and datasheet called the LSB rows extracted, where only
        the line and the mirror are drawn.
      - medium
      - Each figure says which blocks run from their extraction and which
        from their schematics. The bank is the next block to be drawn.
-     - The datasheet names the view of every row (extracted line and
-       mirror, other blocks schematic); the bank's layout is open.
+     - Done in the wording: the README and the datasheet name the view of
+       every row (extracted line and mirror, the flip-flops, arm latch and
+       reference from their schematics with the estimated tap wires). The
+       bank's layout is open.
    * - R17
      - No share of bias units holds the ratio to 1.92 to 2.08 at both ss
        and ff: the starved share of the element moves from 0.55 to 0.66.
      - high
-     - The share only centres the ratio; margin and the crossings need an
-       element whose starved share moves less.
-     - Open, with R15.
+     - The share only centres the ratio. The arrays' copy error, larger at
+       the lower current of RANGE high, moves every corner alike, and the
+       starved share now moves little over the corners.
+     - Met at the corners, open at the crossings. The line bench (extracted
+       line, commit 1a62e6c) gives a starved share of 0.4318 / 0.4168 /
+       0.4310 at tt / ss / ff, a factor 1.036 against the 1.17 that the
+       window allows; lsb_ratio is inside 1.92 to 2.08 at the three
+       corners. At ss_000C_1v70_rclow the ratio is 1.812.
    * - R18
      - A 5 % LSB sigma does not hold the ratio between dies.
      - high
      - The ratio between dies is printed, not budgeted.
-     - The linearity bench prints each seed's ratio (1.43 to 3.50 in the
-       whole run at commit ea70bc2).
+     - The linearity bench prints each seed's ratio. Whole run: 1.713 to
+       2.016 over the 30 seeds at ss_000C_1v70, mean 1.870 against the
+       nominal 1.9788, with 20 seeds under 1.9. The seeds' LSB_200 sits
+       6.3 % under the nominal die on average, which the linear table of
+       shares does not show (R22).
    * - R19
      - The replica current that a 5 % budget needs does not fit the power
        row.
      - high
      - The budget follows from the LSB windows, sized on RANGE high after
        the other device groups; a lower I_REF is not a way to pay for it.
-     - Open, with R14. The table of shares leaves about 9.2 % of the RANGE
-       high budget to the NMOS replica, a sigma under about 20 mV; arrays
-       of the line's own units reach it at the same current (design note
-       on the line bias variants).
+     - Met. The arrays reach 2.93 / 7.02 % with the replica at the same
+       current, and the power row holds at 244.34 uW (whole run,
+       rate bench, tt_027C_1v80).
    * - R20
      - Starving units on the output side of the switch lengthen the LSB by
        about 25 % at minimum length.
@@ -420,9 +428,36 @@ change the line bias and the range switch, and none of them is built yet.
        can break start-up.
      - medium
      - Every variant runs the loop, start-up and supply benches, with its
-       compensation budgeted.
-     - Open, with R14. Every variant of the design note on the line bias
-       variants ran those benches at the three corners. The resistor to a
-       decoupled half-supply node latched the operating point; a resistor
-       and MIM capacitor from each replica drain to its rail held 56 to
-       64 deg, at about 0.2 us of start-up at ss.
+       compensation budgeted: a resistor and MIM capacitor from each
+       replica drain to its rail.
+     - Met in the whole run: linebias_margin 58.97 / 61.17 / 55.06 deg at tt / ss /
+       ff, start-up at most 1.5679 / 1.9880 / 1.1797 us, supply shift
+       10.970 / 8.871 % (RANGE low / high, tt_027C_1v80). Start-up holds
+       its 2 us by 12 ns at ss_000C_1v70, on the RANGE high line bias (R23).
+       The line bias keeps 53.4 mV of headroom at ss_000C_1v70, over the
+       50 mV asked (reference bench, commit 6fd855c, schematic). Each variant's figures are in the design note
+       on the line bias variants.
+   * - R22
+     - Under mismatch the dies sit below the nominal die on RANGE high: over
+       the 30 seeds at ss_000C_1v70 the mean LSB_200 is 215.66 ps against
+       the nominal 230.12 ps, and the mean ratio 1.870, so most dies' ratio
+       is under 1.9 while every corner row is met.
+     - medium
+     - None yet. The corner rows judge the nominal die; centring the
+       population would move the ratio at ff towards 2.1.
+     - Open. Printed by the linearity bench (whole run) and by the line
+       bench's 30 schematic seeds (design note on the line spread shares,
+       section 9). The cause is not measured; the line's own starving
+       units, drawn at 55 mV, raising the mean current is one that fits.
+   * - R23
+     - Start-up holds its 2 us row by 12 ns at ss_000C_1v70: after a 1 us
+       ramp VBNL and VBPL of the RANGE high line bias settle within 1 % at
+       1.953 and 1.988 us, against 1.69 us before the arrays.
+     - medium
+     - None yet. The amplifiers' tails follow the line current, which
+       RANGE high divides by about 3.3, and slew the 1.8 pF gate
+       capacitors and the replica drains' compensation. A tail that does
+       not scale with RANGE, or smaller gate capacitors within the loop's
+       45 degrees, would restore margin.
+     - Open. Start-up bench in the whole run: 1.5679 / 1.9880 / 1.1797 us
+       at tt / ss / ff, met.

@@ -254,3 +254,7 @@ schematics, with the estimated tap wires.
 | bdd4be0 | `make crossings`, extracted | ff_070C_1v70_rchigh, ss_000C_1v70_rclow | lsb_100_ps 101.81 / 104.15, lsb_200_ps 211.44 / 188.72, lsb_ratio 2.0768 / 1.812 (outside 1.9 to 2.1 at ss_000C_1v70_rclow), DNL at most 0.0042 LSB, windows 1 / 1 |
 | bdd4be0 | `signoff sim signoff/tdc.toml model --corner tt_027C_1v80 --samples 0`, extracted line and mirror | tt_027C_1v80 | model 94.949 / 190.87 ps, transistors 95.389 / 191.75 ps, error 0.462 / 0.462 %; block runs 142 s, bisection 350 s wall |
 | fa90458 | `make shares` (shares bench in three parts, then the line bench's 30 seeds), schematic, mirror without the fine units | ss_000C_1v70 | nominal 97.279 / 185.901 ps, ratio 1.9110; RSS of the table 3.27 / 9.13 %, ratio 0.1125, NMOS replica array 3.00 / 8.57 %; 30 seeds 2.83 / 7.10 %, ratio sigma 0.0783, mean ratio 1.790; 23 and 12 min wall beside other runs (design note on the line spread shares, section 9) |
+| 6fd855c | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it | all rows | 43 min 38 s wall, 13069 s user CPU, exit 0; make test 396 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1650 s, faults 3 of 3 in 902 s), signoff/tdc_line.toml SIGNOFF PASS (line_contact caught by LVS), signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty. Figures: lsb_100_ps 94.949 / 116.291 / 80.43, lsb_200_ps 190.865 / 230.115 / 161.783, lsb_ratio 2.0102 / 1.9788 / 2.0115 at tt / ss / ff; dnl 0.0005 / 0.0009 LSB; mismatch 1 and windows 1 (30 of 30), the 30 seeds equal to the 30-seed run above, flip-flop offset sigma within a seed 1.30 to 4.17 ps; supply 10.970 / 8.871 %; startup at most 1.5679 / 1.9880 / 1.1797 us; bias_loop at most 0.0792 / 0.0704 / 0.0930, bias_margin at least 90.40 / 90.06 / 91.19 deg; linebias_margin 58.97 / 61.17 / 55.06 deg; conversion 0 at each corner; rate 0 wrong codes, power 244.34 uW; model error 0.462 / 0.462 / 0.462 % (RANGE low) and 0.462 / 0 / 0.462 % (RANGE high), brackets 94.949 to 95.830 ps at tt RANGE low; logic 0, reset 0, flow 0.7305 / 5.539 ns and 0 violations; stretch rows lsb_100_tight and lsb_200_tight missed at ss and ff; line alone delay_100_ps 94.948 / 116.294 / 80.505, delay_200_ps 190.863 / 230.105 / 161.785, starved share 0.4318 / 0.4168 / 0.4310; mirror_copy 0.876 / 2.653, 0.314 / 1.747, 1.360 / 3.433 % (RANGE low / high at tt, ss, ff) |
+| 6fd855c | `signoff sim corners/offline.toml reference --samples 0`, schematic reference and mirror | ss_000C_1v70 | I_REF 9.6569 / 4.7543 uA, ratio 2.0312; line current (NMOS / PMOS replica feed) 24.23 / 21.767 uA on RANGE low, 7.2756 / 6.471 uA on RANGE high, line_ratio 3.3304 to 3.3638; headroom (least over both ranges) MN2 231.5, MP1 578.94, MP2 139.51, MP3 774.74, VBP diode 575.51, copy 718.65, line bias 53.392 mV; iref_shift_pct -1.0496 to -0.87097, line_shift_pct -1.6422 to -0.9989 |
+| 6fd855c | `make power`, extracted line, other blocks schematic | tt_027C_1v80 | power_reference_uw 54.04, power_mirror_uw 18.26, power_line_uw 124.05, power_arm_uw 2.57, power_bank_uw 42.90, power_total_uw 241.83 (rate bench in the whole run 244.34); flip-flops set 7 or 8 over the twenty slots |
+| 6fd855c | `make recovery` (the three corners as three runs at once), extracted line, other blocks schematic | tt, ss, ff | recovery_low_ns / recovery_high_ns 6 / 4, 10 / 6, 3 / 2 (equal to commit 0d18a04); at ss a 6 ns gap on RANGE low read code 9, 4 ns 13, 3 and 2 ns 15 for the reference 7 |

@@ -105,4 +105,16 @@ Against today's whole run (94.933 / 187.837, 114.645 / 219.099 and 83.542 / 175.
 
 ## 8. Choice
 
-The centred array of k = 3 is the variant to build: 2.40 / 5.73 % over ten seeds, inside the budget of about 7 / 10 % with room for the extraction, every other row held on the schematic, R doubled by equal units, and a range ratio that moves by 0.036 over the corners. The array of k = 4 gives no smaller spread over ten seeds (2.54 / 5.87 %), since the replica no longer dominates. It is drawn (section 7) but not yet in the product: its 30 linearity seeds at ss_000C_1v70 on the extraction, the whole .ci/run on its cells, and the range share's step under 1 % of r remain.
+The centred array of k = 3 is the variant to build: 2.40 / 5.73 % over ten seeds, inside the budget of about 7 / 10 % with room for the extraction, every other row held on the schematic, R doubled by equal units, and a range ratio that moves by 0.036 over the corners. The array of k = 4 gives no smaller spread over ten seeds (2.54 / 5.87 %), since the replica no longer dominates. It was drawn at commit 69d46c1 (section 7) and went into the product at commit fcda6bb (section 9).
+
+## 9. In the product
+
+The centred k = 3 line bias and the 26-unit mirror went into the product at commit fcda6bb. Four fine units, each five of the mirror's units in series, were then added to the range share at commit 1a62e6c, so that one step of the share moves the line current ratio by about 0.7 % (reference bench, schematic). With the drawn line and mirror extracted and the other blocks from their schematics:
+
+| Bench | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 |
+|---|---|---|---|
+| linearity, lsb_100 / lsb_200 (ratio), commit 1a62e6c | 94.949 / 190.865 ps (2.0102) | 116.291 / 230.115 ps (1.9788) | 80.430 / 161.783 ps (2.0115) |
+| line, starved share of the RANGE low element delay, commit 1a62e6c | 0.4318 | 0.4168 | 0.4310 |
+| linearity, 30 seeds, commit bdd4be0 | | LSB_100 108.71 to 120.49 ps (2.93 %), LSB_200 186.19 to 239.40 ps (7.02 %), ratio 1.713 to 2.016; 30 of 30 inside both windows | |
+
+The 30 seeds on the extraction spread 2.93 / 7.02 %, close to the ten schematic seeds of section 3 (2.40 / 5.73 %) and to the 30 schematic line bench seeds of the design note on the line spread shares, section 9 (2.83 / 7.10 %). The whole .ci/run of the datasheet's run W holds every row with these cells.
