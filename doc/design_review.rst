@@ -454,10 +454,17 @@ and the other blocks from their schematics.
        ramp VBNL and VBPL of the RANGE high line bias settle within 1 % at
        1.953 and 1.988 us, against 1.69 us before the arrays.
      - medium
-     - None yet. The amplifiers' tails follow the line current, which
-       RANGE high divides by about 3.3, and slew the 1.8 pF gate
-       capacitors and the replica drains' compensation. A tail that does
-       not scale with RANGE, or smaller gate capacitors within the loop's
-       45 degrees, would restore margin.
+     - None yet. The steps follow one another on RANGE high: I_REF is
+       within reach of its value about 0.1 us after the ramp, VBP comes
+       down to 1.05 V by 0.4 us, the NMOS replica's drain rises from 0.07
+       to 1.66 V between 0.2 and 0.6 us, and only then does the amplifier
+       slew VBNL from 0.13 to 0.99 V at about 0.7 V/us, its tail current
+       (5/8 of a copy that RANGE high divides by about 3.3) into the
+       1.8 pF gate capacitor. A tail that holds its current on RANGE high,
+       or a slew boost at start-up, would restore margin; a smaller gate
+       capacitor costs phase margin, which is 55.06 deg at ff.
      - Open. Start-up bench in the whole run: 1.5679 / 1.9880 / 1.1797 us
-       at tt / ss / ff, met.
+       at tt / ss / ff, met. The steps above are from a scratch copy of
+       the start-up bench that writes the RANGE high nodes
+       (ss_000C_1v70, 1 us ramp, schematic line, commit 35ecf71), whose
+       worst figure is 1.828 us.

@@ -258,3 +258,4 @@ schematics, with the estimated tap wires.
 | 6fd855c | `signoff sim corners/offline.toml reference --samples 0`, schematic reference and mirror | ss_000C_1v70 | I_REF 9.6569 / 4.7543 uA, ratio 2.0312; line current (NMOS / PMOS replica feed) 24.23 / 21.767 uA on RANGE low, 7.2756 / 6.471 uA on RANGE high, line_ratio 3.3304 to 3.3638; headroom (least over both ranges) MN2 231.5, MP1 578.94, MP2 139.51, MP3 774.74, VBP diode 575.51, copy 718.65, line bias 53.392 mV; iref_shift_pct -1.0496 to -0.87097, line_shift_pct -1.6422 to -0.9989 |
 | 6fd855c | `make power`, extracted line, other blocks schematic | tt_027C_1v80 | power_reference_uw 54.04, power_mirror_uw 18.26, power_line_uw 124.05, power_arm_uw 2.57, power_bank_uw 42.90, power_total_uw 241.83 (rate bench in the whole run 244.34); flip-flops set 7 or 8 over the twenty slots |
 | 6fd855c | `make recovery` (the three corners as three runs at once), extracted line, other blocks schematic | tt, ss, ff | recovery_low_ns / recovery_high_ns 6 / 4, 10 / 6, 3 / 2 (equal to commit 0d18a04); at ss a 6 ns gap on RANGE low read code 9, 4 ns 13, 3 and 2 ns 15 for the reference 7 |
+| 35ecf71 | scratch copy of benches/startup.sp that also writes VBNL, VBPL, VBN, VBP and the replica drains and tails of the RANGE high line bias (not committed), `signoff sim` on a scratch configuration, schematic line | ss_000C_1v70, 1 us ramp | worst settle 1.828 us (VBPL, RANGE high); after the ramp's end: I_REF 4.649 uA at 0, 4.756 uA at 0.2 us; VBP 1.357 V at 0.2 us, 1.05 V at 0.4 us; NMOS replica drain 0.065 V at 0.2 us, 1.662 V at 0.6 us; VBNL 0.129 V at 0.6 us, 0.988 V at 1.8 us, final 0.974 V (design review, R23) |

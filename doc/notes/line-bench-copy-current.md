@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The line bench's first run with the copy current (tt_027C_1v80, extracted line, commit be4967a before its fix) stopped with "&copy_ua: no such variable", and gave no delay figures on either range.
+The line bench's first run with the copy current (tt_027C_1v80, extracted line, an uncommitted draft of commit be4967a) stopped with "&copy_ua: no such variable", and gave no delay figures on either range.
 
 ## 2. Cause
 
