@@ -467,4 +467,10 @@ and the other blocks from their schematics.
        at tt / ss / ff, met. The steps above are from a scratch copy of
        the start-up bench that writes the RANGE high nodes
        (ss_000C_1v70, 1 us ramp, schematic line, commit 35ecf71), whose
-       worst figure is 1.828 us.
+       worst figure is 1.828 us. One attempt, not taken: both tails at a
+       full copy (8 and 16 units in place of 5 and 10) gave 1.428 us on
+       the same scratch run and a line bias margin of 57.93 / 60.50 /
+       57.33 deg at tt / ss / ff, but left the VBPL amplifier's input
+       device XMNIa at -1.0 mV of headroom at ss_000C_1v70 on RANGE low,
+       against the 50 mV asked (reference bench, schematic; scratch cells
+       on commit 7a2d1bb, not committed).

@@ -259,3 +259,4 @@ schematics, with the estimated tap wires.
 | 6fd855c | `make power`, extracted line, other blocks schematic | tt_027C_1v80 | power_reference_uw 54.04, power_mirror_uw 18.26, power_line_uw 124.05, power_arm_uw 2.57, power_bank_uw 42.90, power_total_uw 241.83 (rate bench in the whole run 244.34); flip-flops set 7 or 8 over the twenty slots |
 | 6fd855c | `make recovery` (the three corners as three runs at once), extracted line, other blocks schematic | tt, ss, ff | recovery_low_ns / recovery_high_ns 6 / 4, 10 / 6, 3 / 2 (equal to commit 0d18a04); at ss a 6 ns gap on RANGE low read code 9, 4 ns 13, 3 and 2 ns 15 for the reference 7 |
 | 35ecf71 | scratch copy of benches/startup.sp that also writes VBNL, VBPL, VBN, VBP and the replica drains and tails of the RANGE high line bias (not committed), `signoff sim` on a scratch configuration, schematic line | ss_000C_1v70, 1 us ramp | worst settle 1.828 us (VBPL, RANGE high); after the ramp's end: I_REF 4.649 uA at 0, 4.756 uA at 0.2 us; VBP 1.357 V at 0.2 us, 1.05 V at 0.4 us; NMOS replica drain 0.065 V at 0.2 us, 1.662 V at 0.6 us; VBNL 0.129 V at 0.6 us, 0.988 V at 1.8 us, final 0.974 V (design review, R23) |
+| 7a2d1bb + scratch cells | tails of both line bias amplifiers at a full copy (XMPT 8 units, XMNT 16 units, not committed): the scratch start-up run above, `signoff sim signoff/tdc.toml loop --schematic`, `signoff sim corners/offline.toml reference` | ss for start-up and reference; tt, ss, ff for the loop | worst settle 1.428 us (1.828 us with today's tails); linebias_margin 57.93 / 60.50 / 57.33 deg; line bias headroom -0.969 mV on RANGE low (XMNIa; XMNT1 34.9 mV), 143.8 mV on RANGE high; not taken (design review, R23) |
