@@ -303,7 +303,8 @@ doc/runs.md.
   run outside CI. Under mismatch 20 of the 30 dies at ss_000C_1v70 have a
   ratio under 1.9 (R22).
 - The whole .ci/run took 43 min 38 s at commit 6fd855c with nothing beside
-  it (spec check 1650 s, faults 902 s, 13069 s of user CPU), against the
+  it (spec check 1650 s, faults 902 s, 13069 s of user CPU), and 40 min
+  35 s at commit 070e998 (spec check 1449 s, faults 927 s), against the
   30-minute aim. The linearity bench's 33 runs and the model bench at three
   corners, run again for the fault ff15_wrong_tap, make up most of it. In
   that run a mismatch seed of the linearity bench took about 4.3 minutes,
