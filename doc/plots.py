@@ -18,7 +18,8 @@ TYPICAL = "tt_027C_1v80"
 SLOW = "ss_000C_1v70"
 CORNERS = [TYPICAL, SLOW, "ff_070C_1v90"]
 RANGES = {"100": "RANGE low", "200": "RANGE high"}
-WINDOWS = {"100": (70, 130), "200": (140, 260)}
+WINDOWS = {label: tuple(round(edge * 1e12, 3) for edge in window)
+           for label, window in (("100", linearity.WINDOW_100), ("200", linearity.WINDOW_200))}
 CODES = 15
 
 # The linearity bench prints its code edges from its own time zero. START
@@ -179,7 +180,7 @@ def plot_lsb_corners(corners, run, path):
     for axes, (label, name) in zip(panels, RANGES.items()):
         low, high = WINDOWS[label]
         values = [read_figure(corners[corner], f"lsb_{label}_ps") for corner in CORNERS]
-        axes.axhspan(low, high, color="C2", alpha=0.15, label=f"{low} to {high} ps")
+        axes.axhspan(low, high, color="C2", alpha=0.15, label=f"{low:g} to {high:g} ps")
         axes.plot(places, values, "o", color="C0")
         for place, value in zip(places, values):
             axes.annotate(f"{value:.1f}", (place, value), textcoords="offset points",

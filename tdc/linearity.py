@@ -198,5 +198,8 @@ def inside(value, window):
 
 
 def in_windows(lsb_100, lsb_200):
-    """1 if the LSB of each range lies inside its window, else 0."""
-    return int(inside(lsb_100, WINDOW_100) and inside(lsb_200, WINDOW_200))
+    """1 if the LSB of each range lies inside its window, else 0. Both are
+    checked before either decides, so a garbled LSB always fails."""
+    low = inside(lsb_100, WINDOW_100)
+    high = inside(lsb_200, WINDOW_200)
+    return int(low and high)

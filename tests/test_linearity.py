@@ -41,6 +41,8 @@ def test_in_windows_rejects_a_missing_lsb():
         linearity.in_windows(float("nan"), 200e-12)
     with pytest.raises(LinearityError):
         linearity.in_windows(100e-12, float("inf"))
+    with pytest.raises(LinearityError):
+        linearity.in_windows(200e-12, float("nan"))
 
 def test_lsb_of_uniform_edges():
     assert linearity.lsb(uniform()) == pytest.approx(100e-12)
