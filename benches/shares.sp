@@ -74,6 +74,9 @@ set pmos = msky130_fd_pr__pfet_01v8
 set nlvt = msky130_fd_pr__nfet_01v8_lvt
 set plvt = msky130_fd_pr__pfet_01v8_lvt
 
+* units of a replica array, three stacks of three
+set array = ( 11 12 13 21 22 23 31 32 33 )
+
 * ----------------------------------------------------------------------------
 * Cases of each part
 * ----------------------------------------------------------------------------
@@ -109,14 +112,14 @@ foreach case $cases
   if $case = 1
     set name = replica_n
     set step = 5
-    foreach unit 11 12 13 21 22 23 31 32 33
+    foreach unit $array
       set devs = ( $devs m.xline.xb.xmnr{$unit}.{$nmos} )
     end
   end
   if $case = 2
     set name = replica_n_minus
     set step = -5
-    foreach unit 11 12 13 21 22 23 31 32 33
+    foreach unit $array
       set devs = ( $devs m.xline.xb.xmnr{$unit}.{$nmos} )
     end
   end
@@ -124,7 +127,7 @@ foreach case $cases
     set name = replica_p
     set step = 5
     set polarity = -1
-    foreach unit 11 12 13 21 22 23 31 32 33
+    foreach unit $array
       set devs = ( $devs m.xline.xb.xmpr{$unit}.{$pmos} )
     end
   end
@@ -132,7 +135,7 @@ foreach case $cases
     set name = replica_p_minus
     set step = -5
     set polarity = -1
-    foreach unit 11 12 13 21 22 23 31 32 33
+    foreach unit $array
       set devs = ( $devs m.xline.xb.xmpr{$unit}.{$pmos} )
     end
   end
@@ -361,14 +364,14 @@ foreach case $cases
   if $case = 36
     set name = replica_n_wide
     set step = 18.48
-    foreach unit 11 12 13 21 22 23 31 32 33
+    foreach unit $array
       set devs = ( $devs m.xline.xb.xmnr{$unit}.{$nmos} )
     end
   end
   if $case = 37
     set name = replica_n_wide_minus
     set step = -18.48
-    foreach unit 11 12 13 21 22 23 31 32 33
+    foreach unit $array
       set devs = ( $devs m.xline.xb.xmnr{$unit}.{$nmos} )
     end
   end
@@ -376,7 +379,7 @@ foreach case $cases
     set name = replica_p_wide
     set step = 5.50
     set polarity = -1
-    foreach unit 11 12 13 21 22 23 31 32 33
+    foreach unit $array
       set devs = ( $devs m.xline.xb.xmpr{$unit}.{$pmos} )
     end
   end
@@ -384,7 +387,7 @@ foreach case $cases
     set name = replica_p_wide_minus
     set step = -5.50
     set polarity = -1
-    foreach unit 11 12 13 21 22 23 31 32 33
+    foreach unit $array
       set devs = ( $devs m.xline.xb.xmpr{$unit}.{$pmos} )
     end
   end
