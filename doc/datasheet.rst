@@ -465,7 +465,8 @@ ratio is 1.870 and two thirds of the dies have a ratio under 1.9. The
 range ratio row is judged on the nominal die at each corner and is met
 there (section 5). The single-unit replica before it spread 16.7 % and
 43.5 % over the same number of seeds, with 6 and 9 seeds outside the
-windows (whole run at commit 00b40d2).
+windows (whole run at commit 00b40d2, the drawn line extracted, other
+blocks schematic).
 
 8. Power by block
 =================

@@ -261,3 +261,4 @@ schematics, with the estimated tap wires.
 | 35ecf71 | scratch copy of benches/startup.sp that also writes VBNL, VBPL, VBN, VBP and the replica drains and tails of the RANGE high line bias (not committed), `signoff sim` on a scratch configuration, schematic line | ss_000C_1v70, 1 us ramp | worst settle 1.828 us (VBPL, RANGE high); after the ramp's end: I_REF 4.649 uA at 0, 4.756 uA at 0.2 us; VBP 1.357 V at 0.2 us, 1.05 V at 0.4 us; NMOS replica drain 0.065 V at 0.2 us, 1.662 V at 0.6 us; VBNL 0.129 V at 0.6 us, 0.988 V at 1.8 us, final 0.974 V (design review, R23) |
 | 7a2d1bb + scratch cells | tails of both line bias amplifiers at a full copy (XMPT 8 units, XMNT 16 units, not committed): the scratch start-up run above, `signoff sim signoff/tdc.toml loop --schematic`, `signoff sim corners/offline.toml reference` | ss for start-up and reference; tt, ss, ff for the loop | worst settle 1.428 us (1.828 us with today's tails); linebias_margin 57.93 / 60.50 / 57.33 deg; line bias headroom -0.969 mV on RANGE low (XMNIa; XMNT1 34.9 mV), 143.8 mV on RANGE high; not taken (design review, R23) |
 | 070e998 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (the same cells and benches as 6fd855c, documents changed) | all rows | 40 min 35 s wall, 11581 s user CPU, exit 0; make test 396 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1449 s, faults 3 of 3 in 927 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; every nominal figure equal to the run at 6fd855c. Over the 30-minute aim |
+| 24ec0d5 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (in_windows checks both LSBs first, the plots and the shares bench tidied) | all rows | 42 min 59 s wall, 12285 s user CPU, exit 0; make test 396 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1542 s, faults 3 of 3 in 981 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; every nominal figure equal to the run at 6fd855c. Over the 30-minute aim |
