@@ -58,7 +58,11 @@ xwires 0
 * The replica loops of the line bias give the operating point more than
 * one answer; these hints hold it at the working one. They name the line's
 * own nets, which the schematic and the extraction both have.
-.nodeset v(xline.vbnl)={0.55*vdd} v(xline.vbpl)={0.45*vdd}
+* The line bias gates are hinted at 1.0 V and at 1.1 V below the supply, amid
+* their operating points over the three corners and both ranges (0.80 to
+* 1.14 V, and 0.77 to 1.25 V below the supply); at 0.55 and 0.45 of the
+* supply the slow corner's operating point failed gmin and source stepping.
+.nodeset v(xline.vbnl)=1.0 v(xline.vbpl)={vdd-1.1}
 
 .control
 set num_threads=1

@@ -24,10 +24,23 @@ from tdc.waves import WaveError, read_wrdata  # noqa: E402
 
 START = 0.2e-9
 RANGES = {"low": "100", "high": "200"}
-DECKS = {
-    "linearity_line": ["line_low.dat", "line_high.dat"],
-    "linearity_replica": ["replica_low.dat", "replica_high.dat"],
-}
+LINE = "linearity_line"
+REPLICA = "linearity_replica"
+
+
+def line_run(root, folder):
+    """(deck, folder, outputs, params) of the converter's line, both ranges."""
+    return root / "benches" / f"{LINE}.sp", folder, ["line_low.dat", "line_high.dat"], None
+
+
+def replica_run(root, folder, names=tuple(RANGES)):
+    """(deck, folder, outputs, params) of the offset replica on the given
+    ranges, which must follow each other in RANGES."""
+    levels = [list(RANGES).index(name) for name in names]
+    if not levels or levels != list(range(levels[0], levels[-1] + 1)):
+        raise ValueError(f"replica ranges {names} are not a run of {tuple(RANGES)}")
+    return (root / "benches" / f"{REPLICA}.sp", folder, [f"replica_{name}.dat" for name in names],
+            {"first_level": levels[0], "last_level": levels[-1]})
 
 
 def replica_offsets(folder, name, vdd):
@@ -46,9 +59,9 @@ def range_edges(folder, name, vdd):
 
 
 def simulate(folder, root):
-    for deck, outputs in DECKS.items():
-        ngspice.run(root / "benches" / f"{deck}.sp", folder, root, os.environ["SIGNOFF_HEADER"],
-                    os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]), outputs)
+    for deck, where, outputs, params in (line_run(root, folder), replica_run(root, folder)):
+        ngspice.run(deck, where, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                    float(os.environ["SIGNOFF_TEMP"]), outputs, params)
 
 
 def figures(folder, vdd):

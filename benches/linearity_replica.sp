@@ -14,6 +14,22 @@ tdc linearity, part 2: flip-flop time offsets on a replica
 .include $ROOT/cells/tdc_delay.sp
 
 * ============================================================================
+* Input load of an unclocked flip-flop
+* ============================================================================
+* Each pre-element's output carries the input of a flip-flop that is never
+* clocked, as flip-flop k-1 loads element k-1 of the line. With CLK at VSS a
+* tdc_saff holds CLKB high, and its reset devices hold TAIL1, DP and DN at
+* VSS: its input pair, off, is all that its inputs see. This subcircuit is
+* that pair, the sizes of XMIP and XMIN in cells/tdc_saff.sp (a test compares
+* them), with their drains and sources at VSS. It stands for 14 flip-flops
+* of 39 devices each, which took a fifth to a quarter of the replica's run
+* time.
+.subckt tdc_saff_input VDD VSS INP INN
+XMIP  VSS   INP   VSS   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ input, off
+XMIN  VSS   INN   VSS   VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58   $ input, off
+.ends tdc_saff_input
+
+* ============================================================================
 * Parameters
 * ============================================================================
 .param range = 0
@@ -57,98 +73,98 @@ XRL1  vdd vss vbnlr vbplr rtap1 rlmid1 rltap1 tdc_delay
 VL2  launch_s2 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL2  launch_s2 launch2 50
 XRP2  vdd vss vbnlr vbplr launch2 rpmid2 rptap2 tdc_delay
-XRD2  vdd vss vss   rptap2 rpmid2 rdq2 rdqb2 tdc_saff
+XRD2  vdd vss rptap2 rpmid2 tdc_saff_input
 XRE2  vdd vss vbnlr vbplr rptap2 rmid2 rtap2 tdc_delay
 XRL2  vdd vss vbnlr vbplr rtap2 rlmid2 rltap2 tdc_delay
 
 VL3  launch_s3 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL3  launch_s3 launch3 50
 XRP3  vdd vss vbnlr vbplr launch3 rpmid3 rptap3 tdc_delay
-XRD3  vdd vss vss   rptap3 rpmid3 rdq3 rdqb3 tdc_saff
+XRD3  vdd vss rptap3 rpmid3 tdc_saff_input
 XRE3  vdd vss vbnlr vbplr rptap3 rmid3 rtap3 tdc_delay
 XRL3  vdd vss vbnlr vbplr rtap3 rlmid3 rltap3 tdc_delay
 
 VL4  launch_s4 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL4  launch_s4 launch4 50
 XRP4  vdd vss vbnlr vbplr launch4 rpmid4 rptap4 tdc_delay
-XRD4  vdd vss vss   rptap4 rpmid4 rdq4 rdqb4 tdc_saff
+XRD4  vdd vss rptap4 rpmid4 tdc_saff_input
 XRE4  vdd vss vbnlr vbplr rptap4 rmid4 rtap4 tdc_delay
 XRL4  vdd vss vbnlr vbplr rtap4 rlmid4 rltap4 tdc_delay
 
 VL5  launch_s5 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL5  launch_s5 launch5 50
 XRP5  vdd vss vbnlr vbplr launch5 rpmid5 rptap5 tdc_delay
-XRD5  vdd vss vss   rptap5 rpmid5 rdq5 rdqb5 tdc_saff
+XRD5  vdd vss rptap5 rpmid5 tdc_saff_input
 XRE5  vdd vss vbnlr vbplr rptap5 rmid5 rtap5 tdc_delay
 XRL5  vdd vss vbnlr vbplr rtap5 rlmid5 rltap5 tdc_delay
 
 VL6  launch_s6 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL6  launch_s6 launch6 50
 XRP6  vdd vss vbnlr vbplr launch6 rpmid6 rptap6 tdc_delay
-XRD6  vdd vss vss   rptap6 rpmid6 rdq6 rdqb6 tdc_saff
+XRD6  vdd vss rptap6 rpmid6 tdc_saff_input
 XRE6  vdd vss vbnlr vbplr rptap6 rmid6 rtap6 tdc_delay
 XRL6  vdd vss vbnlr vbplr rtap6 rlmid6 rltap6 tdc_delay
 
 VL7  launch_s7 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL7  launch_s7 launch7 50
 XRP7  vdd vss vbnlr vbplr launch7 rpmid7 rptap7 tdc_delay
-XRD7  vdd vss vss   rptap7 rpmid7 rdq7 rdqb7 tdc_saff
+XRD7  vdd vss rptap7 rpmid7 tdc_saff_input
 XRE7  vdd vss vbnlr vbplr rptap7 rmid7 rtap7 tdc_delay
 XRL7  vdd vss vbnlr vbplr rtap7 rlmid7 rltap7 tdc_delay
 
 VL8  launch_s8 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL8  launch_s8 launch8 50
 XRP8  vdd vss vbnlr vbplr launch8 rpmid8 rptap8 tdc_delay
-XRD8  vdd vss vss   rptap8 rpmid8 rdq8 rdqb8 tdc_saff
+XRD8  vdd vss rptap8 rpmid8 tdc_saff_input
 XRE8  vdd vss vbnlr vbplr rptap8 rmid8 rtap8 tdc_delay
 XRL8  vdd vss vbnlr vbplr rtap8 rlmid8 rltap8 tdc_delay
 
 VL9  launch_s9 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL9  launch_s9 launch9 50
 XRP9  vdd vss vbnlr vbplr launch9 rpmid9 rptap9 tdc_delay
-XRD9  vdd vss vss   rptap9 rpmid9 rdq9 rdqb9 tdc_saff
+XRD9  vdd vss rptap9 rpmid9 tdc_saff_input
 XRE9  vdd vss vbnlr vbplr rptap9 rmid9 rtap9 tdc_delay
 XRL9  vdd vss vbnlr vbplr rtap9 rlmid9 rltap9 tdc_delay
 
 VL10 launch_s10 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL10 launch_s10 launch10 50
 XRP10 vdd vss vbnlr vbplr launch10 rpmid10 rptap10 tdc_delay
-XRD10 vdd vss vss   rptap10 rpmid10 rdq10 rdqb10 tdc_saff
+XRD10 vdd vss rptap10 rpmid10 tdc_saff_input
 XRE10 vdd vss vbnlr vbplr rptap10 rmid10 rtap10 tdc_delay
 XRL10 vdd vss vbnlr vbplr rtap10 rlmid10 rltap10 tdc_delay
 
 VL11 launch_s11 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL11 launch_s11 launch11 50
 XRP11 vdd vss vbnlr vbplr launch11 rpmid11 rptap11 tdc_delay
-XRD11 vdd vss vss   rptap11 rpmid11 rdq11 rdqb11 tdc_saff
+XRD11 vdd vss rptap11 rpmid11 tdc_saff_input
 XRE11 vdd vss vbnlr vbplr rptap11 rmid11 rtap11 tdc_delay
 XRL11 vdd vss vbnlr vbplr rtap11 rlmid11 rltap11 tdc_delay
 
 VL12 launch_s12 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL12 launch_s12 launch12 50
 XRP12 vdd vss vbnlr vbplr launch12 rpmid12 rptap12 tdc_delay
-XRD12 vdd vss vss   rptap12 rpmid12 rdq12 rdqb12 tdc_saff
+XRD12 vdd vss rptap12 rpmid12 tdc_saff_input
 XRE12 vdd vss vbnlr vbplr rptap12 rmid12 rtap12 tdc_delay
 XRL12 vdd vss vbnlr vbplr rtap12 rlmid12 rltap12 tdc_delay
 
 VL13 launch_s13 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL13 launch_s13 launch13 50
 XRP13 vdd vss vbnlr vbplr launch13 rpmid13 rptap13 tdc_delay
-XRD13 vdd vss vss   rptap13 rpmid13 rdq13 rdqb13 tdc_saff
+XRD13 vdd vss rptap13 rpmid13 tdc_saff_input
 XRE13 vdd vss vbnlr vbplr rptap13 rmid13 rtap13 tdc_delay
 XRL13 vdd vss vbnlr vbplr rtap13 rlmid13 rltap13 tdc_delay
 
 VL14 launch_s14 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL14 launch_s14 launch14 50
 XRP14 vdd vss vbnlr vbplr launch14 rpmid14 rptap14 tdc_delay
-XRD14 vdd vss vss   rptap14 rpmid14 rdq14 rdqb14 tdc_saff
+XRD14 vdd vss rptap14 rpmid14 tdc_saff_input
 XRE14 vdd vss vbnlr vbplr rptap14 rmid14 rtap14 tdc_delay
 XRL14 vdd vss vbnlr vbplr rtap14 rlmid14 rltap14 tdc_delay
 
 VL15 launch_s15 0 PULSE(0 {vdd} 0.4n 50p 50p 1.2n 3n)
 RL15 launch_s15 launch15 50
 XRP15 vdd vss vbnlr vbplr launch15 rpmid15 rptap15 tdc_delay
-XRD15 vdd vss vss   rptap15 rpmid15 rdq15 rdqb15 tdc_saff
+XRD15 vdd vss rptap15 rpmid15 tdc_saff_input
 XRE15 vdd vss vbnlr vbplr rptap15 rmid15 rtap15 tdc_delay
 XRL15 vdd vss vbnlr vbplr rtap15 rlmid15 rltap15 tdc_delay
 
@@ -160,7 +176,9 @@ XRB vdd vss clk
 * ============================================================================
 * Runs
 * ============================================================================
-* One transient a range. Each replica period launches every channel once and clocks
+* One transient a range, for the ranges from first_level to last_level
+* (0 low, 1 high; .csparam lines that the bench script puts in front).
+* Each replica period launches every channel once and clocks
 * the replica bank once. The first period launches every channel at the same
 * lead and measures its propagation from launch to its TAP/MID crossing; the
 * second probes each channel at that propagation plus the expected offset,
@@ -177,7 +195,11 @@ XRB vdd vss clk
 * reference near its typical-corner values, which scale with the supply).
 .nodeset v(irefr)={0.44*vdd} v(vbpr)={vdd-0.75} v(runr)={vdd}
 .nodeset v(xrref.pgate)={vdd-0.7} v(xrref.ngate)={0.78*vdd} v(xrref.xcore.vres)={0.37*vdd}
-.nodeset v(xrlb.drainn)={vdd/2} v(xrlb.drainp)={vdd/2} v(vbnlr)={0.55*vdd} v(vbplr)={0.45*vdd}
+* The line bias gates are hinted at 1.0 V and at 1.1 V below the supply, amid
+* their operating points over the three corners and both ranges (0.80 to
+* 1.14 V, and 0.77 to 1.25 V below the supply); at 0.55 and 0.45 of the
+* supply the slow corner's operating point failed gmin and source stepping.
+.nodeset v(xrlb.drainn)={vdd/2} v(xrlb.drainp)={vdd/2} v(vbnlr)=1.0 v(vbplr)={vdd-1.1}
 
 .control
 set num_threads=1
@@ -197,8 +219,8 @@ let read_after = 1.2n
 let tstop = periods * tper
 let supply = @vdd[dc]
 let half = supply / 2
-let level = 0
-while level le 1
+let level = first_level
+while level le last_level
   alterparam range=$&level
   reset
   let clock = vector(7) * 0

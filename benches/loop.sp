@@ -149,10 +149,14 @@ VDRP  drainr_bp 0 0.9
 
 * Hints for the line bias loops, without which the operating point often
 * fails to converge and ngspice falls back to a transient one.
-.nodeset v(xlinep.vbnl)={0.55*vdd} v(xlinep.vbpl)={0.45*vdd}
-.nodeset v(xlinen.vbnl)={0.55*vdd} v(xlinen.vbpl)={0.45*vdd}
-.nodeset v(xlbbn.drainn)={vdd/2} v(xlbbn.drainp)={vdd/2} v(vbnl_bn)={0.55*vdd} v(vbpl_bn)={0.45*vdd}
-.nodeset v(xlbbp.drainn)={vdd/2} v(xlbbp.drainp)={vdd/2} v(vbnl_bp)={0.55*vdd} v(vbpl_bp)={0.45*vdd}
+* The line bias gates are hinted at 1.0 V and at 1.1 V below the supply, amid
+* their operating points over the three corners and both ranges (0.80 to
+* 1.14 V, and 0.77 to 1.25 V below the supply); at 0.55 and 0.45 of the
+* supply the slow corner's operating point failed gmin and source stepping.
+.nodeset v(xlinep.vbnl)=1.0 v(xlinep.vbpl)={vdd-1.1}
+.nodeset v(xlinen.vbnl)=1.0 v(xlinen.vbpl)={vdd-1.1}
+.nodeset v(xlbbn.drainn)={vdd/2} v(xlbbn.drainp)={vdd/2} v(vbnl_bn)=1.0 v(vbpl_bn)={vdd-1.1}
+.nodeset v(xlbbp.drainn)={vdd/2} v(xlbbp.drainp)={vdd/2} v(vbnl_bp)=1.0 v(vbpl_bp)={vdd-1.1}
 
 .control
 set num_threads=1

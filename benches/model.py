@@ -9,6 +9,12 @@
 # model finds its first and last code edges in Icarus, and
 # benches/model.sp bisects the same two edges of the whole transistor
 # converter from brackets around the model's prediction.
+#
+# The block runs go at once (the line, and the replica's two ranges each in
+# a folder of its own), and so do the two ranges' bisections: the bench
+# holds up to three ngspice runs of one thread at a time, and its wall time
+# is about half of one run after another. That counts where the planted
+# fault of a mis-wired flip-flop runs it at three corners on few cores.
 
 import os
 import resource
@@ -50,9 +56,10 @@ class Clock:
         self.wall, self.cpu = wall, cpu
 
 
-def spice(deck, folder, outputs):
-    ngspice.run(ROOT / "benches" / f"{deck}.sp", folder, ROOT, os.environ["SIGNOFF_HEADER"],
-                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]), outputs)
+def spice_together(runs):
+    """Run decks at once, each a (deck, folder, outputs, params)."""
+    ngspice.run_together(runs, ROOT, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                         float(os.environ["SIGNOFF_TEMP"]))
 
 
 # ----------------------------------------------------------------------------
@@ -65,12 +72,17 @@ def range_timing(folder, name, vdd):
     start = crossing(line["time"], line["start"], vdd / 2, "rise")
     crossings = [difference_crossing(line["time"], line[f"xcore.tap{k}"], line[f"xcore.mid{k}"], "rise", after=start)
                  for k in range(model.TAPS + 1)]
-    offsets = linearity_bench.replica_offsets(folder, name, vdd)
+    offsets = linearity_bench.replica_offsets(folder / f"replica_{name}", name, vdd)
     return model.block_timing(start, crossings, offsets)
 
 
 def block_runs(folder, vdd):
-    linearity_bench.simulate(folder, ROOT)
+    # the line, and the replica's two ranges in folders of their own
+    runs = [linearity_bench.line_run(ROOT, folder)]
+    for name in model.RANGES:
+        (folder / f"replica_{name}").mkdir(exist_ok=True)
+        runs.append(linearity_bench.replica_run(ROOT, folder / f"replica_{name}", (name,)))
+    spice_together(runs)
     timing = {name: range_timing(folder, name, vdd) for name in model.RANGES}
     for name in model.RANGES:
         arm, delays, offsets = timing[name]
@@ -111,20 +123,29 @@ def transistor_edges(folder, predicted):
     for name in model.RANGES:
         width = model.lsb(predicted[(name, 1)], predicted[(name, 15)])
         widths[name] = (HALF_WIDTH * width, GUIDE * width, FINAL_SHARE * (model.TAPS - 1) * width)
-    batches = 4 + max(model.halvings(half, final) for half, _, final in widths.values())
-    (folder / "model_brackets.inc").write_text(model.brackets_text(predicted, widths, batches))
+    batches = 2 + max(model.halvings(half, final) for half, _, final in widths.values())
+    runs = []
+    for name in model.RANGES:
+        (folder / name).mkdir(exist_ok=True)
+        (folder / name / "model_brackets.inc").write_text(model.brackets_text(predicted, widths, batches, name))
+        runs.append((ROOT / "benches" / "model.sp", folder / name, ["model_bisect.txt"], None))
     try:
-        spice("model", folder, ["model_bisect.txt"])
+        spice_together(runs)
     except ngspice.SpiceError:
-        log = (folder / "model.log").read_text(errors="replace")
-        for line in log.splitlines():
-            if line.startswith("edge ") or "bisection failed" in line:
-                print(line)
+        for name in model.RANGES:
+            path = folder / name / "model.log"
+            log = path.read_text(errors="replace") if path.is_file() else ""
+            for line in log.splitlines():
+                if line.startswith("edge ") or "bisection failed" in line:
+                    print(line)
         raise
 
-    brackets = model.read_bisect(folder / "model_bisect.txt")
+    brackets = {}
+    for name in model.RANGES:
+        brackets.update(model.read_bisect(folder / name / "model_bisect.txt", (name,)))
     edges = {}
-    for (name, edge), bracket in brackets.items():
+    for name, edge in [(name, edge) for name in model.RANGES for edge in model.EDGES]:
+        bracket = brackets[(name, edge)]
         below, above, _, spread, decided, slowest = bracket
         if spread > PLACEMENT:
             raise model.ModelError(f"STOP placement spread {spread * 1e12:.2f} ps on RANGE {name}")
@@ -132,7 +153,7 @@ def transistor_edges(folder, predicted):
         print(f"edge {edge} {NOMINAL[name]} (ps): bracket {below * 1e12:.2f} to {above * 1e12:.2f}, "
               f"edge {edges[(name, edge)] * 1e12:.2f}, model {predicted[(name, edge)] * 1e12:.2f}")
         if edge == model.TAPS:
-            print(f"STOP to Q15 {NOMINAL[name]} (ps): {decided * 1e12:.1f} at the bracket's high end, "
+            print(f"STOP to Q15 {NOMINAL[name]} (ps): {decided * 1e12:.1f} at the latest STOP that set it, "
                   f"{slowest * 1e12:.1f} at the slowest probe")
     for name in model.RANGES:
         span = edges[(name, 15)] - edges[(name, 1)]

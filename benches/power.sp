@@ -144,7 +144,11 @@ cq15 q15 0 2f
 .nodeset v(xcore.iref)={0.44*vdd} v(xcore.vbp)={vdd-0.75} v(xcore.run)={vdd}
 .nodeset v(xcore.xref.pgate)={vdd-0.7} v(xcore.xref.ngate)={0.78*vdd} v(xcore.xref.xcore.vres)={0.37*vdd}
 .nodeset v(xcore.xline.xb_drainn)={vdd/2} v(xcore.xline.xb_drainp)={vdd/2}
-.nodeset v(xcore.xline.vbnl)={0.55*vdd} v(xcore.xline.vbpl)={0.45*vdd}
+* The line bias gates are hinted at 1.0 V and at 1.1 V below the supply, amid
+* their operating points over the three corners and both ranges (0.80 to
+* 1.14 V, and 0.77 to 1.25 V below the supply); at 0.55 and 0.45 of the
+* supply the slow corner's operating point failed gmin and source stepping.
+.nodeset v(xcore.xline.vbnl)=1.0 v(xcore.xline.vbpl)={vdd-1.1}
 
 .options klu
 

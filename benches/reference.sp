@@ -33,7 +33,11 @@ xlb   vdd 0 vbn vbp vbnl vbpl tdc_linebias
 * fails to converge under mismatch and ngspice falls back to a transient
 * one, which leaves I_REF unsettled.
 .nodeset v(xlb.drainn)={vdd/2} v(xlb.drainp)={vdd/2}
-.nodeset v(vbnl)={0.55*vdd} v(vbpl)={0.45*vdd}
+* The line bias gates are hinted at 1.0 V and at 1.1 V below the supply, amid
+* their operating points over the three corners and both ranges (0.80 to
+* 1.14 V, and 0.77 to 1.25 V below the supply); at 0.55 and 0.45 of the
+* supply the slow corner's operating point failed gmin and source stepping.
+.nodeset v(vbnl)=1.0 v(vbpl)={vdd-1.1}
 
 .control
 set num_threads=1

@@ -27,15 +27,22 @@ FAILURES = [
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
-def compose(deck, root, header, netlist):
+def compose(deck, root, header, netlist, params=None):
     """The text that ngspice reads: the deck's title line, the models, the
-    cells' netlists, then the rest of the deck with $ROOT made the project's
-    root. ngspice keeps a subcircuit's first definition, so the netlists
-    (extracted where drawn) stand in for the deck's own schematic includes."""
+    cells' netlists, a .csparam line for each of params (a name and a
+    number, for the deck's control section), then the rest of the deck with
+    $ROOT made the project's root. ngspice keeps a subcircuit's first
+    definition, so the netlists (extracted where drawn) stand in for the
+    deck's own schematic includes."""
     lines = Path(deck).read_text().replace("$ROOT", str(root)).split("\n")
     if not lines[0].strip() or lines[0].lstrip().startswith("."):
         raise SpiceError(f"{deck}: the first line must be the deck's title")
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *lines[1:]])
+    settings = []
+    for name, value in (params or {}).items():
+        if not name.isidentifier() or isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SpiceError(f"{deck}: parameter {name!r} = {value!r} is not a name and a number")
+        settings.append(f".csparam {name} = {value}")
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *settings, *lines[1:]])
 
 
 def check(log, temperature=None):
@@ -53,20 +60,29 @@ def check(log, temperature=None):
         raise SpiceError(f"ngspice ran at {sorted(temperatures)} C, not {temperature:g} C")
 
 
-def run(deck, folder, root, header, netlist, temperature=None, outputs=()):
-    """Run one deck of benches/ in folder as <deck name>.sp, its log in
-    <deck name>.log. Fails on a non-zero exit, a failure in the log, or an
-    output file that the run did not write."""
+def start(deck, folder, root, header, netlist, outputs=(), params=None):
+    """Start one deck of benches/ in folder as <deck name>.sp, its log in
+    <deck name>.log, after removing any old copy of its outputs. Returns
+    what finish() needs."""
     folder = Path(folder)
     name = Path(deck).stem
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(compose(deck, root, header, netlist))
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    (folder / f"{name}.sp").write_text(compose(deck, root, header, netlist, params))
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return folder, name, outputs, log, process
+
+
+def finish(started, temperature=None):
+    """Wait for a deck that start() began. Fails on a non-zero exit, a
+    failure in the log, or an output file that the run did not write."""
+    folder, name, outputs, log, process = started
+    code = process.wait()
+    log.close()
     text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited with {done.returncode}")
+    if code != 0:
+        raise SpiceError(f"{name}: ngspice exited with {code}")
     try:
         check(text, temperature)
     except SpiceError as error:
@@ -75,3 +91,31 @@ def run(deck, folder, root, header, netlist, temperature=None, outputs=()):
     if missing:
         raise SpiceError(f"{name}: wrote no {', '.join(missing)}")
     return text
+
+
+def run(deck, folder, root, header, netlist, temperature=None, outputs=(), params=None):
+    """Run one deck of benches/ in folder and return its log (start, then
+    finish)."""
+    return finish(start(deck, folder, root, header, netlist, outputs, params), temperature)
+
+
+def run_together(runs, root, header, netlist, temperature=None):
+    """Run several decks at once, each a (deck, folder, outputs, params) of
+    its own name or folder, and return their logs in order. Every run is
+    waited for before the first failure is raised, so none is left
+    running."""
+    started, logs, failures = [], [], []
+    for deck, folder, outputs, params in runs:
+        try:
+            started.append(start(deck, folder, root, header, netlist, outputs, params))
+        except Exception as error:  # noqa: BLE001 -- raised once the started runs end
+            failures.append(error)
+            break
+    for one in started:
+        try:
+            logs.append(finish(one, temperature))
+        except SpiceError as error:
+            failures.append(error)
+    if failures:
+        raise failures[0]
+    return logs

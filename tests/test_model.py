@@ -131,14 +131,17 @@ def test_halvings_take_the_bracket_under_the_final_width():
 def test_brackets_text():
     edges = {("low", 1): 145e-12, ("low", 15): 1475e-12, ("high", 1): 300e-12, ("high", 15): 2940e-12}
     widths = {"low": (142.5e-12, 12e-12, 6.6e-12), "high": (282e-12, 24e-12, 13e-12)}
-    text = model.brackets_text(edges, widths, 10)
+    text = model.brackets_text(edges, widths, 10, "high")
     assert ".csparam low_15 = 1.475000e-09" in text
     assert ".csparam half_high = 2.820000e-10" in text
     assert ".csparam guide_low = 1.200000e-11" in text
     assert ".csparam final_high = 1.300000e-11" in text
-    assert text.splitlines()[-1] == ".csparam batches = 10"
+    assert text.splitlines()[-2:] == [".csparam batches = 10", ".csparam run_side = 1"]
+    assert model.brackets_text(edges, widths, 10, "low").splitlines()[-1] == ".csparam run_side = 0"
     with pytest.raises(ModelError):
-        model.brackets_text(edges, {"low": widths["low"], "high": (24e-12, 282e-12, 13e-12)}, 10)
+        model.brackets_text(edges, {"low": widths["low"], "high": (24e-12, 282e-12, 13e-12)}, 10, "low")
+    with pytest.raises(ModelError):
+        model.brackets_text(edges, widths, 10, "nokit")
 
 
 def test_read_bisect():
@@ -147,6 +150,28 @@ def test_read_bisect():
     assert brackets[("high", 15)][4:] == pytest.approx((331e-12, 480e-12))
     assert model.bisected_edge(brackets[("low", 1)]) == pytest.approx(141.5e-12)
     assert model.bisected_edge(brackets[("high", 15)]) == pytest.approx(2941.75e-12)
+
+
+def test_read_bisect_of_one_range():
+    text = (CASES / "model_bisect.txt").read_text()
+    lines = text.splitlines()
+    high = "\n".join([lines[0], lines[3], lines[4], "end 2"]) + "\n"
+    path = CASES / "model_bisect_high.txt"
+    assert path.read_text() == high
+    brackets = model.read_bisect(path, ("high",))
+    assert sorted(brackets) == [("high", 1), ("high", 15)]
+    assert brackets[("high", 1)][:2] == pytest.approx((300e-12, 304e-12))
+
+
+@pytest.mark.parametrize("ranges", [("low",), ("low", "high")])
+def test_read_bisect_refuses_a_file_of_other_ranges(ranges):
+    with pytest.raises(ModelError):
+        model.read_bisect(CASES / "model_bisect_high.txt", ranges)
+
+
+def test_read_bisect_refuses_both_ranges_where_one_is_searched():
+    with pytest.raises(ModelError):
+        model.read_bisect(CASES / "model_bisect.txt", ("high",))
 
 
 @pytest.mark.parametrize("change", [

@@ -52,6 +52,21 @@ def test_compose_puts_models_and_netlist_after_the_title(tmp_path):
     assert "$ROOT" not in text
 
 
+def test_compose_puts_parameters_after_the_netlist():
+    text = ngspice.compose(CASES / "ngspice_rc.sp", ROOT, "/h/header.spice", "/n/cells.spice",
+                           {"first_level": 0, "run_stop": 5e-9})
+    lines = text.split("\n")
+    assert lines[2] == '.include "/n/cells.spice"'
+    assert lines[3:5] == [".csparam first_level = 0", ".csparam run_stop = 5e-09"]
+    assert lines[5].startswith("* The test's header")
+
+
+@pytest.mark.parametrize("params", [{"run stop": 1}, {"run_stop": "5n"}, {"run_stop": True}, {"x": None}])
+def test_compose_refuses_a_parameter_that_is_not_a_name_and_a_number(params):
+    with pytest.raises(SpiceError, match="not a name and a number"):
+        ngspice.compose(CASES / "ngspice_rc.sp", ROOT, "h", "n", params)
+
+
 def test_compose_needs_a_title(tmp_path):
     deck = tmp_path / "untitled.sp"
     deck.write_text(".include x.sp\n.end\n")
@@ -153,3 +168,57 @@ def test_run_fails_on_a_missing_header(tmp_path):
     _, netlist = files(tmp_path)
     with pytest.raises(SpiceError):
         ngspice.run(CASES / "ngspice_rc.sp", tmp_path, ROOT, tmp_path / "none.spice", netlist, 27, ["out.dat"])
+
+
+# ----------------------------------------------------------------------------
+# run_together, with ngspice
+# ----------------------------------------------------------------------------
+
+def test_run_together_returns_each_log_in_order(tmp_path):
+    header, netlist = files(tmp_path)
+    first, second = tmp_path / "a", tmp_path / "b"
+    first.mkdir()
+    second.mkdir()
+    logs = ngspice.run_together([(CASES / "ngspice_rc.sp", first, ["out.dat"], None),
+                                 (CASES / "ngspice_rc.sp", second, ["out.dat"], {})], ROOT, header, netlist, 27)
+    assert len(logs) == 2
+    for log in logs:
+        assert t_half(log) == pytest.approx(math.log(2) * 1e-9, rel=0.02)
+    assert (first / "out.dat").is_file() and (second / "out.dat").is_file()
+
+
+@pytest.mark.parametrize("failing_first", [True, False])
+def test_run_together_fails_on_either_run_after_both_end(tmp_path, failing_first):
+    header, netlist = files(tmp_path)
+    runs = [(CASES / "ngspice_rc_missed.sp", tmp_path, [], None), (CASES / "ngspice_rc.sp", tmp_path, ["out.dat"], None)]
+    if not failing_first:
+        runs.reverse()
+    with pytest.raises(SpiceError, match="ngspice_rc_missed: ngspice: Error: measure"):
+        ngspice.run_together(runs, ROOT, header, netlist, 27)
+    assert (tmp_path / "out.dat").is_file()
+    assert "Doing analysis" in (tmp_path / "ngspice_rc.log").read_text()
+
+
+def test_run_together_waits_for_a_started_run_when_a_deck_is_missing(tmp_path):
+    header, netlist = files(tmp_path)
+    runs = [(CASES / "ngspice_rc.sp", tmp_path, ["out.dat"], None), (tmp_path / "none.sp", tmp_path, [], None)]
+    with pytest.raises(OSError):
+        ngspice.run_together(runs, ROOT, header, netlist, 27)
+    assert (tmp_path / "out.dat").is_file()
+
+
+def test_run_passes_parameters_to_the_control_section(tmp_path):
+    header, netlist = files(tmp_path)
+    log = ngspice.run(CASES / "ngspice_rc_param.sp", tmp_path, ROOT, header, netlist, 27, ["out.dat"],
+                      {"run_stop": 5e-9})
+    assert t_half(log) == pytest.approx(math.log(2) * 1e-9, rel=0.02)
+    # a stop time before the crossing leaves the measure empty
+    with pytest.raises(SpiceError):
+        ngspice.run(CASES / "ngspice_rc_param.sp", tmp_path, ROOT, header, netlist, 27, ["out.dat"],
+                    {"run_stop": 0.5e-9})
+
+
+def test_run_fails_without_the_parameter_that_the_deck_reads(tmp_path):
+    header, netlist = files(tmp_path)
+    with pytest.raises(SpiceError):
+        ngspice.run(CASES / "ngspice_rc_param.sp", tmp_path, ROOT, header, netlist, 27, ["out.dat"])
