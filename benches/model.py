@@ -11,10 +11,10 @@
 # converter from brackets around the model's prediction.
 #
 # The block runs go at once (the line, and the replica's two ranges each in
-# a folder of its own), and so do the two ranges' bisections: the bench
-# holds up to three ngspice runs of one thread at a time, and its wall time
-# is about half of one run after another. That counts where the planted
-# fault of a mis-wired flip-flop runs it at three corners on few cores.
+# a folder of its own), and so do the bisections of the four code edges,
+# each in a folder of its own: the bench holds up to four ngspice runs of
+# one thread at a time (4.3 GB at most). That counts where the planted fault
+# of a mis-wired flip-flop runs it at three corners on few cores.
 
 import os
 import resource
@@ -124,16 +124,18 @@ def transistor_edges(folder, predicted):
         width = model.lsb(predicted[(name, 1)], predicted[(name, 15)])
         widths[name] = (HALF_WIDTH * width, GUIDE * width, FINAL_SHARE * (model.TAPS - 1) * width)
     batches = 2 + max(model.halvings(half, final) for half, _, final in widths.values())
+    searches = [(name, edge) for name in model.RANGES for edge in model.EDGES]
     runs = []
-    for name in model.RANGES:
-        (folder / name).mkdir(exist_ok=True)
-        (folder / name / "model_brackets.inc").write_text(model.brackets_text(predicted, widths, batches, name))
-        runs.append((ROOT / "benches" / "model.sp", folder / name, ["model_bisect.txt"], None))
+    for name, edge in searches:
+        where = folder / f"{name}_{edge}"
+        where.mkdir(exist_ok=True)
+        (where / "model_brackets.inc").write_text(model.brackets_text(predicted, widths, batches, name, edge))
+        runs.append((ROOT / "benches" / "model.sp", where, ["model_bisect.txt"], None))
     try:
         spice_together(runs)
     except ngspice.SpiceError:
-        for name in model.RANGES:
-            path = folder / name / "model.log"
+        for name, edge in searches:
+            path = folder / f"{name}_{edge}" / "model.log"
             log = path.read_text(errors="replace") if path.is_file() else ""
             for line in log.splitlines():
                 if line.startswith("edge ") or "bisection failed" in line:
@@ -141,10 +143,10 @@ def transistor_edges(folder, predicted):
         raise
 
     brackets = {}
-    for name in model.RANGES:
-        brackets.update(model.read_bisect(folder / name / "model_bisect.txt", (name,)))
+    for name, edge in searches:
+        brackets.update(model.read_bisect(folder / f"{name}_{edge}" / "model_bisect.txt", [(name, edge)]))
     edges = {}
-    for name, edge in [(name, edge) for name in model.RANGES for edge in model.EDGES]:
+    for name, edge in searches:
         bracket = brackets[(name, edge)]
         below, above, _, spread, decided, slowest = bracket
         if spread > PLACEMENT:
@@ -152,9 +154,8 @@ def transistor_edges(folder, predicted):
         edges[(name, edge)] = model.bisected_edge(bracket)
         print(f"edge {edge} {NOMINAL[name]} (ps): bracket {below * 1e12:.2f} to {above * 1e12:.2f}, "
               f"edge {edges[(name, edge)] * 1e12:.2f}, model {predicted[(name, edge)] * 1e12:.2f}")
-        if edge == model.TAPS:
-            print(f"STOP to Q15 {NOMINAL[name]} (ps): {decided * 1e12:.1f} at the latest STOP that set it, "
-                  f"{slowest * 1e12:.1f} at the slowest probe")
+        print(f"STOP to Q{edge} {NOMINAL[name]} (ps): {decided * 1e12:.1f} at the latest STOP that set it, "
+              f"{slowest * 1e12:.1f} at the slowest probe that set it from low")
     for name in model.RANGES:
         span = edges[(name, 15)] - edges[(name, 1)]
         for edge in model.EDGES:

@@ -5,21 +5,22 @@ whole converter, first and last code edges bisected at Q1 and Q15
 * The transistor side of the model bench (benches/model.py writes
 * model_brackets.inc and runs this deck). The encoder is left out and Q1
 * and Q15 are read directly, since d_cosim runs once in an ngspice session.
-* A run of the deck searches one range (benches/model.py runs the two
-* ranges at once, each in its own folder). It is one transient with one
-* conversion every 100 ns and a pause after each batch of two to place the
-* next STOPs. The first two batches probe a guide width below and then
-* above the model's edge, and each later batch halves both brackets once,
-* until both are narrower than the final width. A bracket end that no
-* probe has moved means an edge outside the bracket, and the search fails.
+* A run of the deck searches one code edge, edge 1 or edge 15 of one range
+* (benches/model.py runs the four at once, each in its own folder). It is
+* one transient with one conversion every 100 ns and a pause after each to
+* place the next STOP. The first two conversions probe a guide width below
+* and then above the model's edge, and each later one halves the bracket,
+* until it is narrower than the final width. A bracket end that no probe
+* has moved means an edge outside the bracket, and the search fails.
 
 .include $ROOT/cells/tdc_core.sp
 .include $ROOT/cells/tdc_reference.sp
 .include $ROOT/cells/tdc_line.sp
 .include $ROOT/cells/tdc_bank.sp
 
-* predicted edges, bracket, guide and final widths, the most batches and
-* the range searched (run_side, 0 low and 1 high), as .csparam lines
+* predicted edges, bracket, guide and final widths, the most conversions,
+* and the edge searched (run_side, 0 low and 1 high; run_edge, 0 for edge 1
+* and 1 for edge 15), as .csparam lines
 .include model_brackets.inc
 
 .param range   = 0
@@ -41,10 +42,11 @@ RSTA  start_s start 50
 * STOP, 5 ns high
 * ----------------------------------------------------------------------------
 * VSCL clears the arm latch, which may settle armed at the operating point.
-* VSTO is rewritten at every pause with the next batch's two pulses and one
-* corner 0.5 ns before the batch after it: a source books its next corner
-* as a breakpoint and reads new corners only once that time is reached, so
-* every moved pulse must lie after a corner booked before the pause.
+* VSTO is rewritten at every pause with the next conversion's pulse and one
+* corner 0.5 ns before the conversion after it: a source books its next
+* corner as a breakpoint and reads new corners only once that time is
+* reached, so every moved pulse must lie after a corner booked before the
+* pause.
 VSCL  so_clr  0       PWL(0.5n 0 0.55n {vdd} 5.55n {vdd} 5.6n 0)
 VSTO  stop_s  so_clr  PWL({t_first + 0.5n} 0 {t_first + 0.6n} 0)
 RSTO  stop_s  stop 50
@@ -96,20 +98,24 @@ set num_threads=1
 save v(start) v(stop) v(q1) v(q15)
 
 * ----------------------------------------------------------------------------
-* Brackets of the range searched, one transient
+* Bracket of the edge searched, one transient
 * ----------------------------------------------------------------------------
-* side 0 is RANGE low, side 1 RANGE high; index 0 is edge 1, index 1 edge 15
+* side 0 is RANGE low, side 1 RANGE high; edge index 0 is edge 1 (Q1),
+* index 1 edge 15 (Q15)
 let level = @vdd[dc]
 let half = level / 2
 let t_first = 0.2u
 let slot = 100n
 let failed = 0
 let side = run_side
-let centre = vector(4)
-let centre[0] = low_1
-let centre[1] = low_15
-let centre[2] = high_1
-let centre[3] = high_15
+let edge = run_edge
+let k = 1 + 14 * edge
+let centres = vector(4)
+let centres[0] = low_1
+let centres[1] = low_15
+let centres[2] = high_1
+let centres[3] = high_15
+let centre = centres[2 * side + edge]
 let widths = vector(2)
 let widths[0] = half_low
 let widths[1] = half_high
@@ -119,124 +125,113 @@ let guides[1] = guide_high
 let finals = vector(2)
 let finals[0] = final_low
 let finals[1] = final_high
-let low = vector(2)
-let high = vector(2)
-let first_low = vector(2)
-let first_high = vector(2)
-let probe = vector(2)
+let final = finals[side]
+let low = centre - widths[side]
+let high = centre + widths[side]
+let first_low = low
+let first_high = high
 let decided = 0
 let decided_probe = -1
 let slowest = 0
+let placed_sum = 0
+let placed_least = 1
+let placed_most = -1
 
 alterparam range = $&side
 reset
 delete all
-let low[0] = centre[2 * side] - widths[side]
-let high[0] = centre[2 * side] + widths[side]
-let low[1] = centre[2 * side + 1] - widths[side]
-let high[1] = centre[2 * side + 1] + widths[side]
-let first_low = low
-let first_high = high
-let placed_sum = 0
-let placed_least = 1
-let placed_most = -1
-let t_end = t_first + 2 * batches * slot
+let t_end = t_first + batches * slot
 stop when time > 0.1u
 tran 1n $&t_end
 
 let b = 0
 let narrow = 0
 while narrow eq 0
-  let first = t_first + 2 * b * slot
+  let first = t_first + b * slot
 
   * the guides either side of the model's edge, then the middles; a guide
   * outside the bracket gives way to the middle
-  let j = 0
-  while j lt 2
-    let probe[j] = (low[j] + high[j]) / 2
-    let guide = centre[2 * side + j] + (2 * b - 1) * guides[side]
-    if b lt 2
-      if guide gt low[j]
-        if guide lt high[j]
-          let probe[j] = guide
-        end
+  let probe = (low + high) / 2
+  let guide = centre + (2 * b - 1) * guides[side]
+  if b lt 2
+    if guide gt low
+      if guide lt high
+        let probe = guide
       end
     end
-    let j = j + 1
   end
 
-  * pulses, then the corner that the next batch's pulses follow
-  let points = vector(24) * 0
-  let j = 0
-  while j lt 2
-    let corner = first + j * slot + 1n + probe[j]
-    let points[8 * j] = corner
-    let points[8 * j + 2] = corner + 50p
-    let points[8 * j + 3] = level
-    let points[8 * j + 4] = corner + 5.05n
-    let points[8 * j + 5] = level
-    let points[8 * j + 6] = corner + 5.1n
-    let j = j + 1
-  end
-  let next = first + 2 * slot
-  let points[16] = next + 0.5n
-  let points[18] = next + 0.6n
-  let points[20] = next + 0.7n
-  let points[22] = next + 0.8n
+  * the pulse, then the corner that the next conversion's pulse follows
+  let points = vector(16) * 0
+  let corner = first + 1n + probe
+  let points[0] = corner
+  let points[2] = corner + 50p
+  let points[3] = level
+  let points[4] = corner + 5.05n
+  let points[5] = level
+  let points[6] = corner + 5.1n
+  let next = first + slot
+  let points[8] = next + 0.5n
+  let points[10] = next + 0.6n
+  let points[12] = next + 0.7n
+  let points[14] = next + 0.8n
   alter vsto pwl = points
 
   delete all
-  let stop_at = first + slot + 90n
+  let stop_at = first + 90n
   stop when time > $&stop_at
   resume
 
-  * decisions 90 ns into each slot, Q1 in the first and Q15 in the second
-  let j = 0
-  while j lt 2
-    let slot_from = first + j * slot
-    let read_at = slot_from + 90n
-    * a measured time keeps 7 digits, so only the difference is measured
-    let interval = -1
-    meas tran interval trig v(start) val=$&half rise=1 td=$&slot_from targ v(stop) val=$&half rise=1 td=$&slot_from
-    let failed = failed + (interval eq -1)
-    let placement = interval - probe[j]
-    let placed_sum = placed_sum + placement
-    let placed_least = (placement lt placed_least) * placement + (placement ge placed_least) * placed_least
-    let placed_most = (placement gt placed_most) * placement + (placement le placed_most) * placed_most
+  * the decision 90 ns into the slot
+  let read_at = first + 90n
+  * a measured time keeps 7 digits, so only the difference is measured
+  let interval = -1
+  meas tran interval trig v(start) val=$&half rise=1 td=$&first targ v(stop) val=$&half rise=1 td=$&first
+  let failed = failed + (interval eq -1)
+  let placement = interval - probe
+  let placed_sum = placed_sum + placement
+  let placed_least = (placement lt placed_least) * placement + (placement ge placed_least) * placed_least
+  let placed_most = (placement gt placed_most) * placement + (placement le placed_most) * placed_most
 
-    let q = -1
-    if j eq 0
-      meas tran q find v(q1) at=$&read_at
-    else
-      meas tran q find v(q15) at=$&read_at
-    end
-    let failed = failed + (q eq -1)
-    let is_set = q gt half
+  * Q_k before this STOP (the last decision, held) and after it
+  let was = -1
+  let q = -1
+  let before = first + 1n
+  if edge eq 0
+    meas tran was find v(q1) at=$&before
+    meas tran q find v(q1) at=$&read_at
+  else
+    meas tran was find v(q15) at=$&before
+    meas tran q find v(q15) at=$&read_at
+  end
+  let failed = failed + (was eq -1) + (q eq -1)
+  let is_set = q gt half
 
-    * STOP to Q15, at the latest STOP that set it and at the slowest probe.
-    * Each Q15 slot follows a Q1 slot, whose STOP near edge 1 leaves Q15
-    * low, so every set Q15 rises. Q1 stays set from the Q15 slot.
-    if is_set * j
-      let delay = -1
-      meas tran delay trig v(stop) val=$&half rise=1 td=$&slot_from targ v(q15) val=$&half rise=1 td=$&slot_from
-      let failed = failed + (delay eq -1)
-      if probe[j] gt decided_probe
-        let decided = delay
-        let decided_probe = probe[j]
-      end
-      let slowest = (delay gt slowest) * delay + (delay le slowest) * slowest
-    end
-    if is_set
-      let high[j] = probe[j]
+  * STOP to Q_k, where Q_k rises: at the latest STOP that set it and at
+  * the slowest probe
+  if is_set * (was lt half)
+    let delay = -1
+    if edge eq 0
+      meas tran delay trig v(stop) val=$&half rise=1 td=$&first targ v(q1) val=$&half rise=1 td=$&first
     else
-      let low[j] = probe[j]
+      meas tran delay trig v(stop) val=$&half rise=1 td=$&first targ v(q15) val=$&half rise=1 td=$&first
     end
-    let j = j + 1
+    let failed = failed + (delay eq -1)
+    if probe gt decided_probe
+      let decided = delay
+      let decided_probe = probe
+    end
+    let slowest = (delay gt slowest) * delay + (delay le slowest) * slowest
+  end
+  if is_set
+    let high = probe
+  else
+    let low = probe
   end
 
   let b = b + 1
   if b gt 1
-    let narrow = (high[0] - low[0] lt finals[side]) * (high[1] - low[1] lt finals[side])
+    let narrow = (high - low) lt final
   end
   if failed gt 0
     let narrow = 1
@@ -248,43 +243,37 @@ end
 
 * a bracket end that no probe moved: every probe read the same, and the
 * edge may lie outside the bracket
-let j = 0
-while j lt 2
-  let k = 1 + 14 * j
-  if low[j] eq first_low[j]
-    echo "edge $&k on range $&side: Q$&k set at every probe"
-    let failed = failed + 1
-  end
-  if high[j] eq first_high[j]
-    echo "edge $&k on range $&side: Q$&k clear at every probe"
-    let failed = failed + 1
-  end
-  let j = j + 1
+if low eq first_low
+  echo "edge $&k on range $&side: Q$&k set at every probe"
+  let failed = failed + 1
+end
+if high eq first_high
+  echo "edge $&k on range $&side: Q$&k clear at every probe"
+  let failed = failed + 1
+end
+if decided le 0
+  echo "edge $&k on range $&side: Q$&k never rose from low"
+  let failed = failed + 1
 end
 
 * ----------------------------------------------------------------------------
-* Brackets for the bench script
+* Bracket for the bench script
 * ----------------------------------------------------------------------------
-* Each line: range (0 low, 1 high), edge, bracket low and high end, the
-* range's mean STOP placement error and its spread, the range's batches,
-* and its STOP to Q15 at the latest STOP that set it and at the slowest
-* probe, times in ps.
-* The bench script checks the final widths.
+* One line: range (0 low, 1 high), edge, bracket low and high end, the mean
+* STOP placement error and its spread, the conversions, and STOP to Q_k
+* where Q_k rose, at the latest STOP that set it and at the slowest probe,
+* times in ps.
+* The bench script checks the final width.
 if failed eq 0
   echo "range edge below_ps above_ps placed_ps spread_ps batches decided_ps slowest_ps" > model_bisect.txt
-  let placed_ps = placed_sum / (2 * b) * 1e12
+  let placed_ps = placed_sum / b * 1e12
   let spread_ps = (placed_most - placed_least) * 1e12
   let decided_ps = decided * 1e12
   let slowest_ps = slowest * 1e12
-  let j = 0
-  while j lt 2
-    let k = 1 + 14 * j
-    let below_ps = low[j] * 1e12
-    let above_ps = high[j] * 1e12
-    echo "$&side $&k $&below_ps $&above_ps $&placed_ps $&spread_ps $&b $&decided_ps $&slowest_ps" >> model_bisect.txt
-    let j = j + 1
-  end
-  echo "end 2" >> model_bisect.txt
+  let below_ps = low * 1e12
+  let above_ps = high * 1e12
+  echo "$&side $&k $&below_ps $&above_ps $&placed_ps $&spread_ps $&b $&decided_ps $&slowest_ps" >> model_bisect.txt
+  echo "end 1" >> model_bisect.txt
 else
   echo "model bisection failed in $&failed checks"
 end

@@ -100,11 +100,11 @@ def halvings(half_width, final_width):
     return max(0, math.floor(math.log2(2 * half_width / final_width)) + 1)
 
 
-def brackets_text(edges, widths, batches, side):
+def brackets_text(edges, widths, batches, side, edge):
     """.csparam lines for benches/model.sp: the predicted edges, and for
     each range the bracket half-width, the guide width and the final width
-    ({range: (half, guide, final)}), the most batches and the range that
-    the run searches."""
+    ({range: (half, guide, final)}), the most conversions, and the range
+    and the edge that the run searches."""
     lines = [f".csparam {name}_{edge} = {edges[(name, edge)]:.6e}" for name in RANGES for edge in EDGES]
     for name in RANGES:
         half, guide, final = widths[name]
@@ -112,24 +112,26 @@ def brackets_text(edges, widths, batches, side):
             raise ModelError(f"RANGE {name}: widths {widths[name]} out of order")
         lines += [f".csparam half_{name} = {half:.6e}", f".csparam guide_{name} = {guide:.6e}",
                   f".csparam final_{name} = {final:.6e}"]
-    if side not in RANGES:
-        raise ModelError(f"no range {side!r}")
+    if side not in RANGES or edge not in EDGES:
+        raise ModelError(f"no edge {edge!r} of range {side!r}")
     lines.append(f".csparam batches = {batches}")
     lines.append(f".csparam run_side = {RANGES.index(side)}")
+    lines.append(f".csparam run_edge = {EDGES.index(edge)}")
     return "\n".join(lines) + "\n"
 
 
-def read_bisect(path, ranges=RANGES):
+def read_bisect(path, expected=None):
     """{(range, edge): (below, above, placed, spread, decided, slowest)} in
-    seconds from a run's model_bisect.txt, which holds edges 1 and 15 of
-    each of the given ranges and, on each line, the range's batches.
-    decided and slowest are the range's STOP to Q15 at the latest STOP that
-    set it and at the slowest probe."""
+    seconds from a run's model_bisect.txt, which holds the expected edges
+    (keys (range, edge); all four by default), each line with its run's
+    conversions. decided and slowest are STOP to Q_k where Q_k rose, at the
+    latest STOP that set it and at the slowest probe."""
+    expected = set(expected) if expected is not None else {(name, edge) for name in RANGES for edge in EDGES}
     try:
         lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     except OSError as error:
         raise ModelError(f"{path}: {error}") from None
-    count = len(EDGES) * len(ranges)
+    count = len(expected)
     if not lines or lines[0][:2] != ["range", "edge"]:
         raise ModelError(f"{path}: no header line")
     if lines[-1] != ["end", str(count)]:
@@ -145,8 +147,8 @@ def read_bisect(path, ranges=RANGES):
         if len(fields) != 9 or batches < 3 or min(values[4:]) <= 0 or side not in (0, 1) or edge not in EDGES or not all(map(math.isfinite, values)):
             raise ModelError(f"{path}: unparsed line {' '.join(fields)}")
         key = (RANGES[side], edge)
-        if key[0] not in ranges:
-            raise ModelError(f"{path}: RANGE {key[0]}, which this run does not search")
+        if key not in expected:
+            raise ModelError(f"{path}: edge {edge} of RANGE {key[0]}, which this run does not search")
         if key in found:
             raise ModelError(f"{path}: edge {edge} of RANGE {key[0]} twice")
         if values[1] <= values[0]:

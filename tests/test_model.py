@@ -131,17 +131,19 @@ def test_halvings_take_the_bracket_under_the_final_width():
 def test_brackets_text():
     edges = {("low", 1): 145e-12, ("low", 15): 1475e-12, ("high", 1): 300e-12, ("high", 15): 2940e-12}
     widths = {"low": (142.5e-12, 12e-12, 6.6e-12), "high": (282e-12, 24e-12, 13e-12)}
-    text = model.brackets_text(edges, widths, 10, "high")
+    text = model.brackets_text(edges, widths, 10, "high", 1)
     assert ".csparam low_15 = 1.475000e-09" in text
     assert ".csparam half_high = 2.820000e-10" in text
     assert ".csparam guide_low = 1.200000e-11" in text
     assert ".csparam final_high = 1.300000e-11" in text
-    assert text.splitlines()[-2:] == [".csparam batches = 10", ".csparam run_side = 1"]
-    assert model.brackets_text(edges, widths, 10, "low").splitlines()[-1] == ".csparam run_side = 0"
+    assert text.splitlines()[-3:] == [".csparam batches = 10", ".csparam run_side = 1", ".csparam run_edge = 0"]
+    assert model.brackets_text(edges, widths, 10, "low", 15).splitlines()[-2:] == [
+        ".csparam run_side = 0", ".csparam run_edge = 1"]
     with pytest.raises(ModelError):
-        model.brackets_text(edges, {"low": widths["low"], "high": (24e-12, 282e-12, 13e-12)}, 10, "low")
-    with pytest.raises(ModelError):
-        model.brackets_text(edges, widths, 10, "nokit")
+        model.brackets_text(edges, {"low": widths["low"], "high": (24e-12, 282e-12, 13e-12)}, 10, "low", 1)
+    for side, edge in (("nokit", 1), ("low", 2), ("high", 0)):
+        with pytest.raises(ModelError):
+            model.brackets_text(edges, widths, 10, side, edge)
 
 
 def test_read_bisect():
@@ -152,26 +154,25 @@ def test_read_bisect():
     assert model.bisected_edge(brackets[("high", 15)]) == pytest.approx(2941.75e-12)
 
 
-def test_read_bisect_of_one_range():
-    text = (CASES / "model_bisect.txt").read_text()
-    lines = text.splitlines()
-    high = "\n".join([lines[0], lines[3], lines[4], "end 2"]) + "\n"
-    path = CASES / "model_bisect_high.txt"
-    assert path.read_text() == high
-    brackets = model.read_bisect(path, ("high",))
-    assert sorted(brackets) == [("high", 1), ("high", 15)]
-    assert brackets[("high", 1)][:2] == pytest.approx((300e-12, 304e-12))
+def test_read_bisect_of_one_edge():
+    lines = (CASES / "model_bisect.txt").read_text().splitlines()
+    one = "\n".join([lines[0], lines[4], "end 1"]) + "\n"
+    path = CASES / "model_bisect_high_15.txt"
+    assert path.read_text() == one
+    brackets = model.read_bisect(path, [("high", 15)])
+    assert list(brackets) == [("high", 15)]
+    assert brackets[("high", 15)] == pytest.approx((2940e-12, 2944e-12, -0.25e-12, 0.2e-12, 331e-12, 480e-12))
 
 
-@pytest.mark.parametrize("ranges", [("low",), ("low", "high")])
-def test_read_bisect_refuses_a_file_of_other_ranges(ranges):
+@pytest.mark.parametrize("expected", [[("high", 1)], [("low", 15)], [("high", 15), ("high", 1)]])
+def test_read_bisect_refuses_a_file_of_other_edges(expected):
     with pytest.raises(ModelError):
-        model.read_bisect(CASES / "model_bisect_high.txt", ranges)
+        model.read_bisect(CASES / "model_bisect_high_15.txt", expected)
 
 
-def test_read_bisect_refuses_both_ranges_where_one_is_searched():
+def test_read_bisect_refuses_four_edges_where_one_is_searched():
     with pytest.raises(ModelError):
-        model.read_bisect(CASES / "model_bisect.txt", ("high",))
+        model.read_bisect(CASES / "model_bisect.txt", [("high", 15)])
 
 
 @pytest.mark.parametrize("change", [
