@@ -42,6 +42,9 @@ xlineh vdd_h 0 vbn_h vbp_h arm_h
 + tap_h0 tap_h1 tap_h2 tap_h3 tap_h4 tap_h5 tap_h6 tap_h7 tap_h8 tap_h9 tap_h10 tap_h11 tap_h12 tap_h13 tap_h14 tap_h15 tap_h16
 + tdc_line
 
+* KLU solves the matrix several times faster than ngspice's default solver.
+.options klu
+
 .control
 set num_threads=1
 * Gear integration, because the trapezoidal rule rings from one sample to the
