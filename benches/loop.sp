@@ -158,11 +158,11 @@ VDRP  drainr_bp 0 0.9
 .nodeset v(xlbbn.drainn)={vdd/2} v(xlbbn.drainp)={vdd/2} v(vbnl_bn)=1.0 v(vbpl_bn)={vdd-1.1}
 .nodeset v(xlbbp.drainn)={vdd/2} v(xlbbp.drainp)={vdd/2} v(vbnl_bp)=1.0 v(vbpl_bp)={vdd-1.1}
 
-* KLU solves the matrix, ac included, several times faster than ngspice's
-* default solver. At tt and ss the operating point of the four loops fails
-* Newton's and gmin stepping and is found by source stepping; without gmin
-* stepping it gets there at once (the same figures, about a fifth of the
-* run time at ss_000C_1v70).
+* KLU solves the matrix, ac included, faster than ngspice's default solver.
+* At tt and ss the operating point of the four loops fails Newton's and gmin
+* stepping and is found by source stepping; with no gmin steps ngspice goes
+* from Newton's to source stepping. Both together gave the same figures in
+* a fifth of the run time at ss_000C_1v70 (44 s against 216 s).
 .options klu gminsteps=0
 
 .control
