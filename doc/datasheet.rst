@@ -133,7 +133,7 @@ figure are kept in Runs behind the figures, sections 6 and 9.
 ===  ========================================================================
 Run  Command and commit
 ===  ========================================================================
-W    whole ``.ci/run`` on a clean clone at commit 6fd855c (every row met)
+W    whole ``.ci/run`` on a clean clone at commit ea69157 (every row met)
 L    ``signoff run signoff/tdc_line.toml`` in the same run (SIGNOFF PASS)
 P    ``make power`` at commit 6fd855c (``signoff sim
      corners/offline.toml power``)
@@ -163,8 +163,8 @@ not drawn. A dash marks a corner that the run did not cover.
      - View
      - Run
    * - LSB, RANGE low
-     - 80.430
-     - 94.949
+     - 80.505
+     - 94.948
      - 116.291
      - ps
      - 70 to 130
@@ -172,8 +172,8 @@ not drawn. A dash marks a corner that the run did not cover.
      - W
    * - LSB, RANGE high
      - 161.783
-     - 190.865
-     - 230.115
+     - 190.868
+     - 230.117
      - ps
      - 140 to 260
      - extracted line and mirror, other blocks schematic
@@ -181,7 +181,7 @@ not drawn. A dash marks a corner that the run did not cover.
    * - LSB ratio, high over low
      - 1.9788
      - 2.0102
-     - 2.0115
+     - 2.0102
      -
      - 1.9 to 2.1
      - extracted line and mirror, other blocks schematic
@@ -196,7 +196,7 @@ not drawn. A dash marks a corner that the run did not cover.
      - W
    * - Worst DNL, RANGE high
      - \-
-     - 0.0009
+     - 0.0010
      - \-
      - LSB
      - 0.5 at typical
@@ -283,8 +283,8 @@ not drawn. A dash marks a corner that the run did not cover.
      - extracted line alone, with the tap wire estimate
      - L
    * - Model LSB, RANGE low
-     - 80.430
-     - 94.949
+     - 80.505
+     - 94.948
      - 116.291
      - ps
      -
@@ -292,15 +292,15 @@ not drawn. A dash marks a corner that the run did not cover.
      - W
    * - Model LSB, RANGE high
      - 161.783
-     - 190.865
-     - 230.115
+     - 190.868
+     - 230.117
      - ps
      -
      - model, from block runs of the line and the offset replica
      - W
    * - Model error against the bisected converter, RANGE low
-     - 0.462
-     - 0.462
+     - 0.000
+     - 0.000
      - 0.462
      - %
      - 3
@@ -325,7 +325,7 @@ not drawn. A dash marks a corner that the run did not cover.
 
 The bisection of the converter's first and last code edges resolves the
 model's error to about 0.46 %: its brackets put the transistors' LSB within
-94.949 to 95.830 ps at typical (RANGE low), and bound the error at 0.93 %
+94.508 to 95.389 ps at typical (RANGE low), and bound the error at 0.92 %
 at every corner and range (run W). The model's LSB equals the linearity
 bench's, since both take the same line and replica runs.
 
@@ -435,7 +435,7 @@ code 15 and clears it (convert bench, slots 29 to 31, run W).
 
 The LSB is untrimmed, so each die has its own. The 30 mismatch seeds at
 ss_000C_1v70 of run W (extracted line and mirror, other blocks schematic)
-spread as below, around the nominal 116.291 and 230.115 ps. Every seed's
+spread as below, around the nominal 116.291 and 230.117 ps. Every seed's
 line ran through TAP16 on both ranges, all 30 were monotonic with DNL within
 0.8 LSB, which meets the mismatch row, and all 30 had both LSBs inside their
 windows, which meets the project's row windows (29 of 30).
@@ -443,12 +443,12 @@ windows, which meets the project's row windows (29 of 30).
 ================================  =======================  ========  ==============  ===============
 Figure over 30 seeds              Range                    Mean      Sigma           Outside window
 ================================  =======================  ========  ==============  ===============
-LSB, RANGE low                    108.71 to 120.49 ps      115.2 ps  3.38 ps, 2.9 %  0 of 30
-LSB, RANGE high                   186.19 to 239.40 ps      215.7 ps  15.1 ps, 7.0 %  0 of 30
-LSB ratio                         1.713 to 2.016           1.870     0.080           20 of 30
-Worst DNL, RANGE low              0.045 to 0.149 LSB
-Worst DNL, RANGE high             0.065 to 0.370 LSB
-Flip-flop offsets within a seed   1.30 to 4.17 ps (sigma)
+LSB, RANGE low                    108.43 to 120.45 ps      115.2 ps  3.44 ps, 3.0 %  0 of 30
+LSB, RANGE high                   185.84 to 239.32 ps      215.6 ps  15.1 ps, 7.0 %  0 of 30
+LSB ratio                         1.714 to 2.015           1.870     0.080           20 of 30
+Worst DNL, RANGE low              0.046 to 0.147 LSB
+Worst DNL, RANGE high             0.089 to 0.397 LSB
+Flip-flop offsets within a seed   1.29 to 4.31 ps (sigma)
 ================================  =======================  ========  ==============  ===============
 
 Each replica of the line bias is an array of nine of the line's own
@@ -505,7 +505,7 @@ of both ranges wait for the resistor trim code, and intervals longer than 15
 LSB wait for the cyclic coarse counter. Until then an interval past the last
 code edge reads 15.
 
-The range ratio moves by 0.034 over the three corners (1.9788 to 2.0115, run W), so
+The range ratio moves by 0.031 over the three corners (1.9788 to 2.0102, run W), so
 the nominal die holds the 1.9 to 2.1 window by 0.079 or more. It leaves the
 window at the crossing of slow devices with low R and C (1.812 at
 ss_000C_1v70_rclow, run X), and under mismatch most dies' ratio lies under

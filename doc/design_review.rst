@@ -170,9 +170,13 @@ it applies to the current design.
        the LSB.
      - Built. The model's edge k is the arm delay (arm latch and element
        0) plus elements 1 to k plus offset k. Its brackets are 1.5 model
-       LSB either side of each predicted edge, both ends simulated first;
-       two guides 0.13 LSB either side and halvings take them under 0.5 %
-       of the 14-LSB span, so the error is resolved to about 0.46 %. The
+       LSB either side of each predicted edge; two guides 0.13 LSB either
+       side and halvings take them under 0.5 % of the 14-LSB span, so the
+       error is resolved to about 0.46 %. Up to commit 24ec0d5 both ends
+       were simulated first; from commit ff99892 the guides come first and
+       the bench fails where a probe has not moved each end of the bracket,
+       so the edge lies between two simulated conversions (design note on
+       the whole run over its 30 minutes). The
        planted fault ff15_wrong_tap (flip-flop 15 on element 14) reads
        7.18 / 6.79 % at tt_027C_1v80 and 7.47 / 7.12 % at ff_070C_1v90
        (doc/runs.md, section 6).
@@ -292,34 +296,35 @@ finding below is entered with the run that covers it.
 
 Every row of the specification and the project's rows are met in the whole
 .ci/run at commit 6fd855c, with replicas of nine line units, R doubled by
-equal units and the mirror's fine share, and the project's pending list is
-empty. The aims and cases below are missed or open. The runs are named in
+equal units and the mirror's fine share, and again, with the same cells and
+faster benches, at commit ea69157 in 22 min 12 s; the project's pending list
+is empty. The aims and cases below are missed or open. The runs are named in
 doc/runs.md.
 
 - lsb_ratio is met at the three corners (2.0102 / 1.9788 / 2.0115, whole
-  run at commit 6fd855c), with 0.079 of spare at ss and 0.089 at ff. It
+  run at commit 6fd855c; 2.0102 / 1.9788 / 2.0096 at commit ea69157), with
+  0.079 of spare at ss and 0.089 at ff. It
   misses at the crossing of slow devices with low R and C (1.812, ``make
   crossings`` at commit bdd4be0; 2.0768 at the other crossing), which is
   run outside CI. Under mismatch 20 of the 30 dies at ss_000C_1v70 have a
   ratio under 1.9 (R22).
-- The whole .ci/run took 43 min 38 s at commit 6fd855c with nothing beside
-  it (spec check 1650 s, faults 902 s, 13069 s of user CPU), and 40 min
-  35 s at commit 070e998 (spec check 1449 s, faults 927 s), against the
-  30-minute aim. The linearity bench's 33 runs and the model bench at three
-  corners, run again for the fault ff15_wrong_tap, make up most of it. In
-  that run a mismatch seed of the linearity bench took about 4.3 minutes,
-  eight at once: 20 to 36 s (median 29 s) for the converter's line and 201
-  to 275 s (median 231 s) for the offset replica's search, from the file
-  times of its run folders. The whole run was 28 min 0 s at commit ea70bc2,
-  before the model bench, its fault and the flow were added.
-- A linearity run under mismatch takes about 4.3 core-minutes against the
-  4 core-minute aim of finding R11. Four changes were tried and are
-  recorded in doc/runs.md, section 4: two decks in place of one, KLU,
-  device bypass (dropped: wrong operating points under mismatch) and
-  looser truncation control (8 % faster, not taken).
-- The model bench took 7.1 to 7.9 minutes a corner in the whole run at
-  commit 6fd855c (block runs 140 to 176 s, bisection 248 to 297 s), under
-  its 8 core-minute budget.
+- The whole .ci/run took 43 min 38 s at commit 6fd855c (spec check
+  1650 s, faults 902 s, 13069 s of user CPU), over the 30-minute aim.
+  From commit ff99892 the line bias hints hold the replica's operating
+  point at ss without stepping, the replica's unclocked flip-flops are
+  their input pair, the model bench runs its block runs and its four
+  bisections at once, and from commit b00581c the loop and start-up
+  benches solve with KLU (design note on the whole run over its 30
+  minutes). The whole .ci/run at commit ea69157 took 22 min 12 s with
+  nothing beside it (spec check 1036 s, faults 235 s, 8732 s of user CPU):
+  met. A mismatch seed of the linearity bench took 142 to 188 s (mean
+  158 s), eight at once, and the model bench 198 to 215 s a corner, 5.7 to
+  6.5 core-minutes, under its 8 core-minute budget (doc/runs.md, section
+  10).
+- A linearity run under mismatch takes about 2.6 core-minutes, under the
+  4 core-minute aim of finding R11. Besides the changes above, looser
+  truncation control was tried again and not taken: it moved the offsets
+  by up to 4 ps or left flip-flops without a single 0 to 1 step.
 - Start-up holds its 2 us row by 12 ns at ss_000C_1v70 (R23).
 - The recovery after STOP falls was measured at the three corners on the
   nominal die (``make recovery``, doc/runs.md, section 9). The datasheet's

@@ -39,8 +39,8 @@ the plan are kept in doc/design_review.rst.
 ## 2. Results
 
 The table gives the specification's rows at the three corners. Run W is the
-whole `.ci/run` on a clean clone of commit 6fd855c (doc/runs.md, section
-9). Its converter benches simulate the drawn line and the drawn mirror from
+whole `.ci/run` on a clean clone of commit ea69157 (doc/runs.md, section
+10), which took 22 min 12 s on 8 cores. Its converter benches simulate the drawn line and the drawn mirror from
 their extractions and the flip-flops, the arm latch and the reference from
 their schematics, with the estimated wires between the line and the bank,
 which the view column writes "line and mirror extracted". signoff's own
@@ -50,12 +50,12 @@ drawn line alone. A stretch row is printed and gates nothing.
 
 | Row | Limit | tt_027C_1v80 | ss_000C_1v70 | ff_070C_1v90 | Status, view | Run |
 |---|---|---|---|---|---|---|
-| lsb_100 | 70 to 130 ps | 94.949 ps | 116.291 ps | 80.430 ps | met, line and mirror extracted | W |
-| lsb_200 | 140 to 260 ps | 190.865 ps | 230.115 ps | 161.783 ps | met, line and mirror extracted | W |
-| lsb_ratio | 1.9 to 2.1 | 2.0102 | 1.9788 | 2.0115 | met, line and mirror extracted | W |
-| lsb_100_tight (stretch) | 85 to 115 ps | 94.949 ps | 116.291 ps | 80.430 ps | stretch, missed at ss and ff | W |
-| lsb_200_tight (stretch) | 170 to 230 ps | 190.865 ps | 230.115 ps | 161.783 ps | stretch, missed at ss and ff | W |
-| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0005 / 0.0009 LSB | | | met, line and mirror extracted | W |
+| lsb_100 | 70 to 130 ps | 94.948 ps | 116.291 ps | 80.505 ps | met, line and mirror extracted | W |
+| lsb_200 | 140 to 260 ps | 190.868 ps | 230.117 ps | 161.783 ps | met, line and mirror extracted | W |
+| lsb_ratio | 1.9 to 2.1 | 2.0102 | 1.9788 | 2.0096 | met, line and mirror extracted | W |
+| lsb_100_tight (stretch) | 85 to 115 ps | 94.948 ps | 116.291 ps | 80.505 ps | stretch, missed at ss and ff | W |
+| lsb_200_tight (stretch) | 170 to 230 ps | 190.868 ps | 230.117 ps | 161.783 ps | stretch, missed at ss and ff | W |
+| dnl_100, dnl_200 | at most 0.5 LSB, typical | 0.0005 / 0.0010 LSB | | | met, line and mirror extracted | W |
 | mismatch | 29 of 30 seeds good | | 30 of 30 | | met, line and mirror extracted | W |
 | windows (project's row) | 29 of 30 seeds with both LSBs in their windows | | 30 of 30 | | met, line and mirror extracted | W |
 | supply_100, supply_200 | at most 15 %, typical | 10.970 / 8.871 % | | | met, line and mirror extracted | W |
@@ -63,7 +63,7 @@ drawn line alone. A stretch row is printed and gates nothing.
 | bias_loop, bias_margin | at most 0.5, at least 45 deg | 0.0792 / 90.40 deg | 0.0704 / 90.06 deg | 0.0930 / 91.19 deg | met, schematic | W |
 | conversion | 0 wrong codes | 0 | 0 | 0 | met, line and mirror extracted | W |
 | conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 244.34 uW | | | met, line and mirror extracted | W |
-| model_100 | at most 3 % | 0.462 % | 0.462 % | 0.462 % | met, model against line and mirror extracted | W |
+| model_100 | at most 3 % | 0.000 % | 0.462 % | 0.462 % | met, model against line and mirror extracted | W |
 | model_200 | at most 3 % | 0.462 % | 0.000 % | 0.462 % | met, model against line and mirror extracted | W |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met, RTL in Icarus | W |
 | flow_setup, flow_hold, flow_route | at least 0 ns, 0 violations | 0.7305 ns, 5.539 ns, 0 | | | met, routed encoder at the kit's slow and fast corners | W |
@@ -71,8 +71,8 @@ drawn line alone. A stretch row is printed and gates nothing.
 | line delay, drawn line alone | 70 to 130 ps / 140 to 260 ps | 94.948 / 190.863 ps | 116.294 / 230.105 ps | 80.505 / 161.785 ps | met, extracted | L |
 
 The model's error is resolved to about 0.46 % by its bisection brackets,
-which bound it at 0.93 % at most over the corners and ranges. Over the 30
-mismatch seeds at ss_000C_1v70 the LSB spreads 2.9 % (RANGE low) and 7.0 %
+which bound it at 0.92 % at most over the corners and ranges. Over the 30
+mismatch seeds at ss_000C_1v70 the LSB spreads 3.0 % (RANGE low) and 7.0 %
 (RANGE high) between dies, untrimmed, and every seed has both LSBs inside
 their windows (datasheet, section 7). Start-up holds its row by 12 ns at
 ss_000C_1v70 (design review, R23). The run ended in SIGNOFF PASS for

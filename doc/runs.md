@@ -262,3 +262,31 @@ schematics, with the estimated tap wires.
 | 7a2d1bb + scratch cells | tails of both line bias amplifiers at a full copy (XMPT 8 units, XMNT 16 units, not committed): the scratch start-up run above, `signoff sim signoff/tdc.toml loop --schematic`, `signoff sim corners/offline.toml reference` | ss for start-up and reference; tt, ss, ff for the loop | worst settle 1.428 us (1.828 us with today's tails); linebias_margin 57.93 / 60.50 / 57.33 deg; line bias headroom -0.969 mV on RANGE low (XMNIa; XMNT1 34.9 mV), 143.8 mV on RANGE high; not taken (design review, R23) |
 | 070e998 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (the same cells and benches as 6fd855c, documents changed) | all rows | 40 min 35 s wall, 11581 s user CPU, exit 0; make test 396 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1449 s, faults 3 of 3 in 927 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; every nominal figure equal to the run at 6fd855c. Over the 30-minute aim |
 | 24ec0d5 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (in_windows checks both LSBs first, the plots and the shares bench tidied) | all rows | 42 min 59 s wall, 12285 s user CPU, exit 0; make test 396 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1542 s, faults 3 of 3 in 981 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; every nominal figure equal to the run at 6fd855c. Over the 30-minute aim |
+
+## 10. Whole run under 30 minutes
+
+The runs behind the design note on the whole run over its 30 minutes. The
+scratch runs are decks of a run folder of the whole run at commit 24ec0d5
+run again by hand with ngspice (extracted line and mirror, other blocks
+from their schematics), several at once on the 8 cores, and are not
+committed. "Extracted" means as in section 9.
+
+| Commit | Command or bench | Corner | Figures |
+|---|---|---|---|
+| 24ec0d5 | whole .ci/run of section 9, file times of its run folders | all rows | spec check 1542 s: the 33 linearity runs 0 to 1050 s (a seed 223 to 291 s), then supply, start-up, loop (192 / 184 / 54 s), convert (246 to 257 s), rate (210 s) and model (383 to 431 s a corner, block runs 126 to 148 s, bisection 258 to 283 s); faults 981 s, of which ff15_wrong_tap ran its model bench at tt and ss at once and then at ff (440 to 604 s a corner, nine batches a range) |
+| 24ec0d5 | replica deck of seed 1 (benches/linearity_replica.sp), with a date stamp at each period | ss_000C_1v70, seed 1 | 224 s; RANGE low: Newton's, gmin and source stepping failed, transient operating point, 45 s to the end of the first period, then about 10 s a period; RANGE high: 7 s to the end of the first period |
+| 24ec0d5 | operating point of the replica alone, hints of the line bias gates at 1.0 V and 1.1 V below the supply | tt, ss, ff, ss seed 1 | converged at once on both ranges at each (10 to 13 s a run for both ranges); VBNL 1.032 / 1.128 / 0.950 V and VBPL 0.666 / 0.454 / 0.907 V on RANGE low, 0.881 / 0.974 / 0.801 V and 0.879 / 0.663 / 1.134 V on RANGE high at tt / ss / ff; seed 1 within 30 uV of its transient operating point |
+| 24ec0d5 | replica deck of seed 1, new hints | ss_000C_1v70, seed 1 | 196 s (four runs at once); offsets within 1.1 ps of the run with the old hints |
+| 24ec0d5 | replica deck of seed 1, new hints, trtol 3 and trtol 7 in place of 1 | ss_000C_1v70, seed 1 | trtol 3: 188 s, offsets 0.9 to 4.2 ps below; trtol 7: 178 s, no single 0 to 1 step for a flip-flop on each range; not taken |
+| 24ec0d5 | ngspice `rusage`, four periods of the replica on RANGE low, with and without `bypass=1` | tt_027C_1v80 | 828 time points (701 accepted), 2882 iterations, 22.1 s of analysis of which 16.2 s loading the devices; with bypass 21.1 s; not taken |
+| 24ec0d5 | replica deck with the fourteen unclocked flip-flops as their input pair | tt_027C_1v80, ss seed 1 | 101 s against 135 s at tt, 154 s against 196 s for seed 1; 1.52 GB against 1.91 GB; offsets at tt -197.6 / -200.1 ps against -197.0 / -200.1 ps |
+| ff99892 | model.sp of one range from the run below, run again alone and with a 5 ns ceiling on the step | tt_027C_1v80 | 102 s and 100 s, the same brackets; not taken |
+| ff99892 | `signoff sim signoff/tdc.toml model`, block runs and the two ranges at once | tt, ss | tt: block runs 144 s, bisection 115 s, error 0.462 / 0.462 %, brackets within 0.01 ps of section 9's; ss: block runs 49 s, bisection 137 s, error 0.462 / 0.000 % |
+| ff99892 | `signoff sim signoff/tdc.toml loop`, the new hints | ss_000C_1v70 | 216 s, gmin stepping still failed; bias_margin 90.06 deg, linebias_margin 61.17 deg |
+| ff99892 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it | all rows | 28 min 32 s wall, 10967 s user CPU, exit 0; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1271 s, faults 3 of 3 in 376 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; a seed 159 to 240 s (mean 192 s); loop 334 / 347 / 62 s, convert 396 to 430 s, rate 338 s, model 237 / 251 / 170 s, the third model corner started when the first ended; signoff started the runs in the order of the rows, not of the benches as listed |
+| fea28ca | `signoff sim signoff/tdc.toml model`, the four edges at once | tt, ss (two runs at once) | tt: block runs 61 s, bisection 76 s, error 0.000 / 0.462 %; ss: block runs 58 s, bisection 78 s, error 0.462 / 0.000 %; STOP to Q15 at the slowest probe that set it from low 349.5 / 347.8 ps (tt), 439.2 / 411.7 ps (ss) |
+| fea28ca | `signoff run signoff/tdc.toml --only faults` (stopped in its clean copy's spec check) | tt, ss, ff | ff15_wrong_tap: lsb_100_error_pct 7.317 / 7.135 / 7.135, lsb_200_error_pct 6.785 / 7.487 / 6.785 at tt / ss / ff, caught; a corner 128 to 183 s (bisection 80 to 120 s, seven conversions an edge) |
+| ea69157 | `signoff sim signoff/tdc.toml loop`, KLU and no gmin steps | ss_000C_1v70 | 44 s; the post script's lines equal to the run above |
+| ea69157 | `signoff sim signoff/tdc.toml startup`, KLU | ss_000C_1v70 | 21 s and 13 s for the 1 us and 100 us ramps; settle 1.98801 us, equal |
+| ea69157 | `signoff sim signoff/tdc_line.toml line`, with and without KLU | ss_000C_1v70 | 43.8 s and 41.5 s, delays equal; not taken |
+| ea69157 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it | all rows | 22 min 12 s wall, 8732 s user CPU, exit 0; make test 423 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1036 s, faults 3 of 3 in 235 s: ff15_wrong_tap read 7.317 / 7.135 / 7.135 % and 6.785 / 7.487 / 6.785 % at tt / ss / ff, 114 to 117 s a corner with tt and ss at once), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty. Run times: a seed 142 to 188 s (mean 158 s), nominal linearity 99 to 114 s, loop 54 / 48 / 30 s, convert 355 to 383 s (the last rows' runs), model 215 / 214 / 198 s (block runs 75 to 80 s, bisection 122 to 135 s). Figures: lsb_100_ps 94.948 / 116.291 / 80.505, lsb_200_ps 190.868 / 230.117 / 161.783, lsb_ratio 2.0102 / 1.9788 / 2.0096; dnl 0.0005 / 0.0010 LSB; 30 seeds at ss: LSB_100 108.43 to 120.45 ps (mean 115.22, sigma 3.44, 2.99 %), LSB_200 185.84 to 239.32 ps (mean 215.65, sigma 15.12, 7.01 %), ratio 1.714 to 2.015 (mean 1.870, sigma 0.080, 20 under 1.9), windows and mismatch 1 (30 of 30), worst DNL 0.046 to 0.147 / 0.089 to 0.397 LSB, offset sigma within a seed 1.29 to 4.31 ps; model error 0.000 / 0.462 / 0.462 % (RANGE low) and 0.462 / 0.000 / 0.462 % (RANGE high), transistors' LSB within 94.508 to 95.389 ps at tt RANGE low, error at most 0.92 % from the brackets; STOP to Q15 at the slowest probe that set it from low 349.5 / 439.2 / 270.3 ps at most; supply, start-up, loops, conversion, rate, power, flow, linebias_margin, the line alone and mirror_copy equal to the run at 6fd855c (section 9) |
