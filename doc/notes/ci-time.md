@@ -28,7 +28,7 @@ Two things were tried on the replica and not taken:
 
 ## 4. Result
 
-The whole .ci/run at commit ff99892 took 28 min 32 s (spec check 1271 s, faults 376 s), and at commit ea69157, with the four bisections at once and the loop and start-up benches on KLU, 22 min 12 s (spec check 1036 s, faults 235 s, 8732 s of user CPU against 12285 s at commit 24ec0d5), every configuration SIGNOFF PASS. The nominal figures moved by at most 0.075 ps (lsb_100 at ff_070C_1v90, through the replica's offsets), and the seeds' figures by about as much as another draw of the replica gives (LSB sigma 2.99 / 7.01 % against 2.93 / 7.02 %). The runs are in doc/runs.md, section 10.
+The whole .ci/run at commit ff99892 took 28 min 32 s (spec check 1271 s, faults 376 s), and at commit ea69157, with the four bisections at once and the loop and start-up benches on KLU, 22 min 12 s (spec check 1036 s, faults 235 s, 8732 s of user CPU against 12285 s at commit 24ec0d5), every configuration SIGNOFF PASS; again at commit 6252a02 (documents and plots changed) in 19 min 30 s with the same figures. The nominal figures moved by at most 0.075 ps (lsb_100 at ff_070C_1v90, through the replica's offsets), and the seeds' figures by about as much as another draw of the replica gives (LSB sigma 2.99 / 7.01 % against 2.93 / 7.02 %). The runs are in doc/runs.md, section 10.
 
 Memory: .ci/run gives signoff one job for each 2.5 GB. The replica now holds 1.52 GB, and the model bench holds up to 4.1 GB in its block runs and 4.3 GB in its bisections (four runs of 1.07 GB). signoff starts the model bench after the linearity bench's runs, beside the convert, rate and flow runs of about 1 GB each, so the whole stays under the machine's 23 GB; the largest total was not measured.
 
