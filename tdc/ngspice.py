@@ -70,7 +70,11 @@ def start(deck, folder, root, header, netlist, outputs=(), params=None):
         (folder / output).unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(compose(deck, root, header, netlist, params))
     log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    try:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    except OSError:
+        log.close()
+        raise
     return folder, name, outputs, log, process
 
 
