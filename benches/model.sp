@@ -110,6 +110,11 @@ let failed = 0
 let side = run_side
 let edge = run_edge
 let k = 1 + 14 * edge
+* the output of the flip-flop searched
+set qk = q1
+if edge eq 1
+  set qk = q15
+end
 let centres = vector(4)
 let centres[0] = low_1
 let centres[1] = low_15
@@ -197,13 +202,8 @@ while narrow eq 0
   let was = -1
   let q = -1
   let before = first + 1n
-  if edge eq 0
-    meas tran was find v(q1) at=$&before
-    meas tran q find v(q1) at=$&read_at
-  else
-    meas tran was find v(q15) at=$&before
-    meas tran q find v(q15) at=$&read_at
-  end
+  meas tran was find v($qk) at=$&before
+  meas tran q find v($qk) at=$&read_at
   let failed = failed + (was eq -1) + (q eq -1)
   let is_set = q gt half
 
@@ -211,11 +211,7 @@ while narrow eq 0
   * the slowest probe
   if is_set * (was lt half)
     let delay = -1
-    if edge eq 0
-      meas tran delay trig v(stop) val=$&half rise=1 td=$&first targ v(q1) val=$&half rise=1 td=$&first
-    else
-      meas tran delay trig v(stop) val=$&half rise=1 td=$&first targ v(q15) val=$&half rise=1 td=$&first
-    end
+    meas tran delay trig v(stop) val=$&half rise=1 td=$&first targ v($qk) val=$&half rise=1 td=$&first
     let failed = failed + (delay eq -1)
     if probe gt decided_probe
       let decided = delay
