@@ -42,7 +42,8 @@ xlineh vdd_h 0 vbn_h vbp_h arm_h
 + tap_h0 tap_h1 tap_h2 tap_h3 tap_h4 tap_h5 tap_h6 tap_h7 tap_h8 tap_h9 tap_h10 tap_h11 tap_h12 tap_h13 tap_h14 tap_h15 tap_h16
 + tdc_line
 
-* KLU solves the matrix several times faster than ngspice's default solver.
+* KLU solves the matrix faster than ngspice's default solver: 21 s against
+* 27 s for the 1 us ramp at ss_000C_1v70, the same settling time.
 .options klu
 
 .control
