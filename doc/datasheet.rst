@@ -17,10 +17,10 @@ comparator's output.
 
 The rising edge of START sets an arm latch, whose output runs down a line of
 delay elements. Each element is a non-inverting pair of current-starved
-inverters. A replica line bias sets their starving currents: for each
-polarity an amplifier holds the drain of a replica at half the supply while
-it carries a mirrored copy of a threshold-referenced current,
-I_REF = V_GS(MN1)/R. Each replica is an array of nine of the line's own
+inverters. A replica line bias sets their starving currents through the
+gates VBNL and VBPL: for each polarity an amplifier holds the drain of a
+replica at half the supply while it carries a mirrored copy of a
+threshold-referenced current, I_REF = V_GS(MN1)/R. Each replica is an array of nine of the line's own
 starving units, three stacks of three in parallel, so that its threshold
 error between dies is a third of one unit's. The element delay follows R·C
 and moves little with the supply. RANGE high puts a second res_high_po unit,
@@ -36,8 +36,11 @@ at the same common mode for every element. The encoder counts the ones of
 the thermometer code, so a single bubble moves the code by one LSB at most,
 and registers the count on the falling edge of STOP. The falling edge of
 STOP also clears the arm latch, and the line resets behind it. The RUN
-output of the reference holds the arm latch cleared until the reference has
-started, so the first conversion after power-up is valid.
+output of the reference holds the arm latch cleared at power-up, so the
+line is not left armed by the supply ramp. RUN releases the latch once the
+reference has started, before the line bias has settled, so RUN does not
+blank the conversions that follow, and a code is valid only after the
+settling time of section 6.
 
 Element 0 turns the arm latch's sharp edge into a starved ramp for element 1,
 and elements 16 and 17 follow element 15, so every element sees the same
@@ -115,6 +118,8 @@ Condition                    Value
 ===========================  ==========================================
 Supply VDD                   1.7 to 1.9 V (1.8 V typical)
 Temperature                  0 to 70 C (27 C typical)
+Supply ramp at power-up      0 V to VDD in 1 us to 100 us (1 us and
+                             100 us simulated, section 6)
 RANGE                        static, 2 us settling after a change
 START, STOP, RANGE drive     50 ohm source, 50 ps edges, 0 V to VDD
 Q1..Q15 load                 2 fF each (encoder input gate)
@@ -234,7 +239,9 @@ not drawn. A dash marks a corner that the run did not cover.
      - 300 at typical
      - extracted line and mirror, other blocks schematic
      - W
-   * - Bias settling after the end of a 1 us supply ramp, worst of both ranges
+   * - Bias settling after the end of the supply ramp (I_REF, VBNL and VBPL
+       each within 1 % of its final value), worst of the 1 us and 100 us
+       ramps and both ranges
      - 1.1797
      - 1.5679
      - 1.9880
@@ -258,13 +265,14 @@ not drawn. A dash marks a corner that the run did not cover.
      - 45
      - schematic
      - W
-   * - Line bias loop phase margin, both ranges
+   * - Line bias loop phase margin, both ranges (the drawn line's VBPL loop
+       is below 45 deg, section 9)
      - 55.06
      - 58.97
      - 61.17
      - deg
      - 45
-     - line bias schematic with the line's load
+     - line bias schematic with the line's load, not the drawn line
      - W
    * - Mean element delay, RANGE low
      - 80.505
@@ -357,7 +365,7 @@ At the corner crossings (run X, extracted line and mirror, other blocks
 schematic) the LSB is 101.81 / 211.44 ps with fast devices and high R and C
 at 70 C and 1.7 V, and 104.15 / 188.72 ps with slow devices and low R and C
 at 0 C and 1.7 V. The range ratio there is 2.0768 and 1.812, the second
-outside 1.9 to 2.1 (section 9).
+outside 1.9 to 2.1. Run X covers only these two crossings (section 9).
 
 6. Timing
 =========
@@ -420,11 +428,17 @@ The timing rules below must hold for a valid code.
      - The reference and the line bias settle on the new current.
      - convert bench, first RANGE high conversion 2 us after RANGE rises,
        0 wrong codes at the three corners (run W)
-   * - Settling after power-up
+   * - Settling after the end of a 1 us to 100 us supply ramp
      - 2 us
-     - The reference starts and the bias settles; RUN holds the arm latch
-       cleared meanwhile.
-     - start-up bench, 1.988 us at most after a 1 us ramp (run W)
+     - The reference starts, and I_REF, VBNL and VBPL must settle within
+       1 % of their final values. RUN releases the arm latch before the
+       line bias has settled, so it does not blank conversions in this
+       time (section 1). A much faster ramp needs longer. The start-up bench
+       does not simulate one, and a supply switched on within nanoseconds
+       can give a wrong code on RANGE high at ss_000C_1v70 2 us after the
+       ramp.
+     - start-up bench, 1.988 us at most over the 1 us and 100 us ramps
+       (run W)
 
 A STOP that finds the line unarmed gives code 0, so a STOP before START
 reads 0. A START with no STOP leaves the line armed, and the next STOP reads
@@ -509,7 +523,17 @@ The range ratio moves by 0.031 over the three corners (1.9788 to 2.0102, run W),
 the nominal die holds the 1.9 to 2.1 window by 0.079 or more. It leaves the
 window at the crossing of slow devices with low R and C (1.812 at
 ss_000C_1v70_rclow, run X), and under mismatch most dies' ratio lies under
-1.9 (section 7).
+1.9 (section 7). It also leaves the window, above 2.1, at the crossing of
+fast devices with high R and C at 70 C and 1.9 V, which run X does not
+cover (its fast crossing is at 1.7 V). No row of the specification is
+judged at a crossing of devices and passives.
+
+The line bias loop margin of section 5 is that of the line bias schematic
+with the line's load. The loop bench does not open the loops of the drawn
+line, whose PMOS replica (VBPL) loop has less than 45 deg once its layout
+parasitics are included. Start-up and RANGE changes settle on the extracted
+line (start-up and convert benches, run W), and no row of the specification
+sets this margin.
 
 The line is sized for the estimated 15 um of wire from each tap and mid to
 its flip-flop (1.5 fF). A tap node holds only a few fF of its own, so each

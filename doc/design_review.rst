@@ -480,3 +480,10 @@ and the other blocks from their schematics.
        device XMNIa at -1.0 mV of headroom at ss_000C_1v70 on RANGE low,
        against the 50 mV asked (reference bench, schematic; scratch cells
        on commit 7a2d1bb, not committed).
+   * - R24
+     - The datasheet named no supply ramp, said RUN blanks settling, gave
+       the schematic's line bias margin for the drawn line, and named one
+       ratio crossing.
+     - low
+     - Stated in the datasheet and README.
+     - None, documents only.

@@ -59,7 +59,7 @@ drawn line alone. A stretch row is printed and gates nothing.
 | mismatch | 29 of 30 seeds good | | 30 of 30 | | met, line and mirror extracted | W |
 | windows (project's row) | 29 of 30 seeds with both LSBs in their windows | | 30 of 30 | | met, line and mirror extracted | W |
 | supply_100, supply_200 | at most 15 %, typical | 10.970 / 8.871 % | | | met, line and mirror extracted | W |
-| startup | at most 2 us | 1.5679 us | 1.9880 us | 1.1797 us | met, line and mirror extracted | W |
+| startup | at most 2 us after the end of a 1 us or 100 us supply ramp, I_REF, VBNL and VBPL within 1 % | 1.5679 us | 1.9880 us | 1.1797 us | met, line and mirror extracted | W |
 | bias_loop, bias_margin | at most 0.5, at least 45 deg | 0.0792 / 90.40 deg | 0.0704 / 90.06 deg | 0.0930 / 91.19 deg | met, schematic | W |
 | conversion | 0 wrong codes | 0 | 0 | 0 | met, line and mirror extracted | W |
 | conversion_rate, power | 0 wrong codes, at most 300 uW, typical | 0, 244.34 uW | | | met, line and mirror extracted | W |
@@ -67,7 +67,7 @@ drawn line alone. A stretch row is printed and gates nothing.
 | model_200 | at most 3 % | 0.462 % | 0.000 % | 0.462 % | met, model against line and mirror extracted | W |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met, RTL in Icarus | W |
 | flow_setup, flow_hold, flow_route | at least 0 ns, 0 violations | 0.7305 ns, 5.539 ns, 0 | | | met, routed encoder at the kit's slow and fast corners | W |
-| linebias_margin (project's row) | at least 45 deg | 58.97 deg | 61.17 deg | 55.06 deg | met, line bias schematic with the line's load | W |
+| linebias_margin (project's row) | at least 45 deg | 58.97 deg | 61.17 deg | 55.06 deg | met on the line bias schematic with the line's load only, not for the drawn line (below) | W |
 | line delay, drawn line alone | 70 to 130 ps / 140 to 260 ps | 94.948 / 190.863 ps | 116.294 / 230.105 ps | 80.505 / 161.785 ps | met, extracted | L |
 
 The model's error is resolved to about 0.46 % by its bisection brackets,
@@ -75,7 +75,10 @@ which bound it at 0.92 % at most over the corners and ranges. Over the 30
 mismatch seeds at ss_000C_1v70 the LSB spreads 3.0 % (RANGE low) and 7.0 %
 (RANGE high) between dies, untrimmed, and every seed has both LSBs inside
 their windows (datasheet, section 7). Start-up holds its row by 12 ns at
-ss_000C_1v70 (design review, R23). The run ended in SIGNOFF PASS for
+ss_000C_1v70 (design review, R23), and a much faster supply ramp can need
+longer than 2 us (datasheet, section 6). On the drawn line the PMOS replica
+(VBPL) loop of the line bias has less than 45 deg of phase margin, which the
+loop bench does not measure (datasheet, section 9). The run ended in SIGNOFF PASS for
 signoff/tdc.toml, signoff/tdc_line.toml and signoff/tdc_mirror.toml. Only a
 `signoff run` that ends in SIGNOFF PASS is signed off.
 
