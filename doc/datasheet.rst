@@ -20,15 +20,16 @@ delay elements. Each element is a non-inverting pair of current-starved
 inverters. A replica line bias sets their starving currents through the
 gates VBNL and VBPL: for each polarity an amplifier holds the drain of a
 replica at half the supply while it carries a mirrored copy of a
-threshold-referenced current, I_REF = V_GS(MN1)/R. Each replica is an array of nine of the line's own
-starving units, three stacks of three in parallel, so that its threshold
-error between dies is a third of one unit's. The element delay follows R·C
-and moves little with the supply. RANGE high puts a second res_high_po unit,
-equal to the first, in series with R, and adds 10 switched units and four
-fine units (five units in series each) to the 16-unit VBN diode of the
-mirror. The line current then falls by 3.31 (NMOS replica) and 3.37 (PMOS
-replica) at tt_027C_1v80 (reference bench on the schematic at commit
-1a62e6c, doc/runs.md section 9), and the LSB doubles.
+threshold-referenced current, I_REF = V_GS(MN1)/R. Each replica is an array
+of nine of the line's own starving units, three stacks of three in
+parallel, so that its threshold error between dies is a third of one
+unit's. The element delay follows R·C and moves little with the supply.
+RANGE high puts a second res_high_po unit, equal to the first, in series
+with R, and adds 10 switched units and four fine units (five units in
+series each) to the 16-unit VBN diode of the mirror. The line current then
+falls by 3.31 (NMOS replica) and 3.37 (PMOS replica) at tt_027C_1v80
+(reference bench on the schematic at commit 1a62e6c, doc/runs.md section
+9), and the LSB doubles.
 
 On the rising edge of STOP fifteen double-tail flip-flops each compare the
 output of element k (TAP_k) with its inner node MID_k. The two cross once,
@@ -430,13 +431,11 @@ The timing rules below must hold for a valid code.
        0 wrong codes at the three corners (run W)
    * - Settling after the end of a 1 us to 100 us supply ramp
      - 2 us
-     - The reference starts, and I_REF, VBNL and VBPL must settle within
-       1 % of their final values. RUN releases the arm latch before the
-       line bias has settled, so it does not blank conversions in this
-       time (section 1). A much faster ramp needs longer. The start-up bench
-       does not simulate one, and a supply switched on within nanoseconds
-       can give a wrong code on RANGE high at ss_000C_1v70 2 us after the
-       ramp.
+     - The reference starts and the bias settles (band in section 5).
+       RUN does not blank conversions in this time (section 1). A much
+       faster ramp needs longer. The start-up bench does not simulate one,
+       and a supply switched on within nanoseconds can give a wrong code on
+       RANGE high at ss_000C_1v70 2 us after the ramp.
      - start-up bench, 1.988 us at most over the 1 us and 100 us ramps
        (run W)
 
@@ -528,12 +527,11 @@ fast devices with high R and C at 70 C and 1.9 V, which run X does not
 cover (its fast crossing is at 1.7 V). No row of the specification is
 judged at a crossing of devices and passives.
 
-The line bias loop margin of section 5 is that of the line bias schematic
-with the line's load. The loop bench does not open the loops of the drawn
-line, whose PMOS replica (VBPL) loop has less than 45 deg once its layout
-parasitics are included. Start-up and RANGE changes settle on the extracted
-line (start-up and convert benches, run W), and no row of the specification
-sets this margin.
+The loop bench opens the line bias loops on the schematic only (section 5).
+On the drawn line the PMOS replica (VBPL) loop has less than 45 deg once
+the layout parasitics are included. Start-up and RANGE changes settle on
+the extracted line (start-up and convert benches, run W), and no row of the
+specification sets this margin.
 
 The line is sized for the estimated 15 um of wire from each tap and mid to
 its flip-flop (1.5 fF). A tap node holds only a few fF of its own, so each

@@ -78,9 +78,10 @@ their windows (datasheet, section 7). Start-up holds its row by 12 ns at
 ss_000C_1v70 (design review, R23), and a much faster supply ramp can need
 longer than 2 us (datasheet, section 6). On the drawn line the PMOS replica
 (VBPL) loop of the line bias has less than 45 deg of phase margin, which the
-loop bench does not measure (datasheet, section 9). The run ended in SIGNOFF PASS for
-signoff/tdc.toml, signoff/tdc_line.toml and signoff/tdc_mirror.toml. Only a
-`signoff run` that ends in SIGNOFF PASS is signed off.
+loop bench does not measure (datasheet, section 9). The run ended in SIGNOFF
+PASS for signoff/tdc.toml, signoff/tdc_line.toml and
+signoff/tdc_mirror.toml. Only a `signoff run` that ends in SIGNOFF PASS is
+signed off.
 
 ## 3. Use
 

@@ -292,4 +292,4 @@ committed. "Extracted" means as in section 9.
 | ea69157 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it | all rows | 22 min 12 s wall, 8732 s user CPU, exit 0; make test 423 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1036 s, faults 3 of 3 in 235 s: ff15_wrong_tap read 7.317 / 7.135 / 7.135 % and 6.785 / 7.487 / 6.785 % at tt / ss / ff, 114 to 117 s a corner with tt and ss at once), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty. Run times: a seed 142 to 188 s (mean 158 s), nominal linearity 99 to 114 s, loop 54 / 48 / 30 s, convert 355 to 383 s (the last rows' runs), model 215 / 214 / 198 s (block runs 75 to 80 s, bisection 122 to 135 s). Figures: lsb_100_ps 94.948 / 116.291 / 80.505, lsb_200_ps 190.868 / 230.117 / 161.783, lsb_ratio 2.0102 / 1.9788 / 2.0096; dnl 0.0005 / 0.0010 LSB; 30 seeds at ss: LSB_100 108.43 to 120.45 ps (mean 115.22, sigma 3.44, 2.99 %), LSB_200 185.84 to 239.32 ps (mean 215.65, sigma 15.12, 7.01 %), ratio 1.714 to 2.015 (mean 1.870, sigma 0.080, 20 under 1.9), windows and mismatch 1 (30 of 30), worst DNL 0.046 to 0.147 / 0.089 to 0.397 LSB, offset sigma within a seed 1.29 to 4.31 ps; model error 0.000 / 0.462 / 0.462 % (RANGE low) and 0.462 / 0.000 / 0.462 % (RANGE high), transistors' LSB within 94.508 to 95.389 ps at tt RANGE low, error at most 0.92 % from the brackets; STOP to Q15 at the slowest probe that set it from low 349.5 / 439.2 / 270.3 ps at most; supply, start-up, loops, conversion, rate, power, flow, linebias_margin, the line alone and mirror_copy equal to the run at 6fd855c (section 9) |
 | 6252a02 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (documents and plots changed after ea69157) | all rows | 19 min 30 s wall, 7670 s user CPU, exit 0; make test 423 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 916 s, faults 3 of 3 in 198 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; lock equal (cmp); the nominal figures and the 30 seeds' LSB ranges equal to the run at ea69157 |
 | 94f83ab | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (ngspice.start closes its log on a failed start; the model deck names the searched output once) | all rows | 20 min 18 s wall, 8056 s user CPU, exit 0; make test 423 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 934 s, faults 3 of 3 in 220 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; nominal LSB, ratio, DNL, power and model figures equal to the run at ea69157 |
-| 51ba9c4 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (documents only changed after 94f83ab) | all rows | 35 min 56 s wall, 14332 s user CPU, exit 0, over the 30-minute aim with the same benches as at 94f83ab (1.8 times its user CPU on this session's machine); make test 423 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1694 s, faults 3 of 3 in 364 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; every row's figure in report.json equal to the run at ea69157 |
+| 51ba9c4 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (documents only changed after 94f83ab) | all rows | 35 min 56 s wall, 14332 s user CPU, exit 0, over the 30-minute aim with the same benches as at 94f83ab (1.8 times its user CPU on this session's machine); make test 423 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1694 s, faults 3 of 3 in 364 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; each row's single worst-corner figure in report.json equal to the run at ea69157 |
