@@ -177,7 +177,8 @@ def rails(paint, x1, x2):
     paint.box("nwell", x1 - 0.25, NWELL[0], x2 + 0.25, NWELL[1])
     for row, implant in ((PTAP, "psdm"), (NTAP, "nsdm")):
         paint.box("tap", x1, row[0], x2, row[1])
-        paint.box(implant, x1, row[0] - IMPLANT, x2, row[1] + IMPLANT)
+        # select encloses the tap by IMPLANT on all four sides (nsd.5a, psd.5a)
+        paint.box(implant, x1 - IMPLANT, row[0] - IMPLANT, x2 + IMPLANT, row[1] + IMPLANT)
         paint.box("li", x1, row[0], x2, row[1])
         x = x1 + 0.3
         while x < x2 - 0.3:

@@ -199,7 +199,8 @@ def pair(width, length, a, b, dummy):
 
 def tap_rail(paint, x1, x2, tap, implant):
     paint.box("tap", x1, tap[0], x2, tap[1])
-    paint.box(implant, x1, tap[0] - IMPLANT, x2, tap[1] + IMPLANT)
+    # select encloses the tap by IMPLANT on all four sides (nsd.5a, psd.5a)
+    paint.box(implant, x1 - IMPLANT, tap[0] - IMPLANT, x2 + IMPLANT, tap[1] + IMPLANT)
     paint.box("li", x1, tap[0], x2, tap[1])
     x = x1 + 0.3
     while x < x2 - 0.3:
