@@ -293,3 +293,4 @@ committed. "Extracted" means as in section 9.
 | 6252a02 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (documents and plots changed after ea69157) | all rows | 19 min 30 s wall, 7670 s user CPU, exit 0; make test 423 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 916 s, faults 3 of 3 in 198 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; lock equal (cmp); the nominal figures and the 30 seeds' LSB ranges equal to the run at ea69157 |
 | 94f83ab | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (ngspice.start closes its log on a failed start; the model deck names the searched output once) | all rows | 20 min 18 s wall, 8056 s user CPU, exit 0; make test 423 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 934 s, faults 3 of 3 in 220 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; nominal LSB, ratio, DNL, power and model figures equal to the run at ea69157 |
 | 51ba9c4 | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (documents only changed after 94f83ab) | all rows | 35 min 56 s wall, 14332 s user CPU, exit 0, over the 30-minute aim with the same benches as at 94f83ab (1.8 times its user CPU on this session's machine); make test 423 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1694 s, faults 3 of 3 in 364 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS; pending list empty; each row's single worst-corner figure in report.json equal to the run at ea69157 |
+| 0987a3a | whole .ci/run on a clean clone, CI=true, empty HOME, eight signoff jobs, nothing beside it (tap rails' select boxes reach past the tap ends; extracted netlists byte-identical to those of f543881) | all rows | 33 min 17 s wall (user CPU not recorded), exit 0, over the 30-minute aim; make test 423 passed; signoff/tdc.toml SIGNOFF PASS (spec 23 of 23 in 1591 s, faults 3 of 3 in 331 s), signoff/tdc_line.toml and signoff/tdc_mirror.toml SIGNOFF PASS (drc, lvs, pex pass; areas 11534 and 1840.4 um2); pending list empty; the worst-corner lsb_100, lsb_200, lsb_ratio, dnl_100 and dnl_200 in report.json equal to the run at ea69157; a scratch KLayout enclosure check of diffusion and tap by nsdm and psdm (0.125 um), run outside the repository on this run's GDS, gives no marker in either block |
