@@ -1,5 +1,5 @@
 # ============================================================================
-# painter.py    drawing helpers shared by the mirror and line bias layouts
+# painter.py    drawing helpers shared by the layouts of the drawn blocks
 # ============================================================================
 
 import klayout.db as db
@@ -15,6 +15,7 @@ LAYERS = {
 
 GRID = 0.005
 CUT = 0.17          # licon and mcon
+IMPLANT = 0.125     # select enclosure of diffusion and tap (nsd.5a, psd.5a)
 
 # Precision resistor heads. The contact is the kit's 0.19 x 2.0 um cut, and
 # the head poly runs 2.2 um past the resistor marker so that Magic's terminal
@@ -81,6 +82,18 @@ class Painter:
         left, right = first - CUT / 2 - 0.08, first + span - CUT / 2 + 0.08
         self.box("li", left, y - 0.085, right, y + 0.085)
         return left, right
+
+    def tap_strip(self, x1, x2, tap, implant):
+        """Tap over [x1, x2] between tap = (y1, y2), li over it, licon and
+        mcon every 0.5 um; the select encloses it on all four sides."""
+        self.box("tap", x1, tap[0], x2, tap[1])
+        self.box(implant, x1 - IMPLANT, tap[0] - IMPLANT, x2 + IMPLANT, tap[1] + IMPLANT)
+        self.box("li", x1, tap[0], x2, tap[1])
+        x = x1 + 0.3
+        while x < x2 - 0.3:
+            self.cut("licon", x, sum(tap) / 2)
+            self.cut("mcon", x, sum(tap) / 2)
+            x += 0.5
 
     def li_column(self, x, y1, y2):
         self.box("li", x - 0.085, min(y1, y2), x + 0.085, max(y1, y2))

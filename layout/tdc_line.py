@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 import tdc_linebias
-from painter import CUT, Painter, snap
+from painter import CUT, IMPLANT, Painter, snap
 
 UNITS = 9           # starving units a stage, as cells/tdc_delay.sp
 ELEMENTS = 18
@@ -21,7 +21,6 @@ INNER = 0.28        # contacted region between two gates
 END = 0.29          # contacted region at a strip's end
 GAP = 0.27          # diffusion to diffusion
 ENDCAP = 0.13       # poly past diffusion
-IMPLANT = 0.125     # select enclosure of diffusion
 
 
 class LinePainter(Painter):
@@ -175,16 +174,8 @@ def rails(paint, x1, x2):
     paint.box("met2", x1, VBN_BUS[0], x2, VBN_BUS[1])
     paint.box("met2", x1, VBP_BUS[0], x2, VBP_BUS[1])
     paint.box("nwell", x1 - 0.25, NWELL[0], x2 + 0.25, NWELL[1])
-    for row, implant in ((PTAP, "psdm"), (NTAP, "nsdm")):
-        paint.box("tap", x1, row[0], x2, row[1])
-        # select encloses the tap by IMPLANT on all four sides (nsd.5a, psd.5a)
-        paint.box(implant, x1 - IMPLANT, row[0] - IMPLANT, x2 + IMPLANT, row[1] + IMPLANT)
-        paint.box("li", x1, row[0], x2, row[1])
-        x = x1 + 0.3
-        while x < x2 - 0.3:
-            paint.cut("licon", x, sum(row) / 2)
-            paint.cut("mcon", x, sum(row) / 2)
-            x += 0.5
+    paint.tap_strip(x1, x2, PTAP, "psdm")
+    paint.tap_strip(x1, x2, NTAP, "nsdm")
 
 
 def row(paint):

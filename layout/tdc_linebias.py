@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from painter import HEAD, Painter, snap
+from painter import HEAD, IMPLANT, Painter, snap
 
 # unit counts and sizes, as cells/tdc_linebias.sp (um)
 FEED_N = 36                 # VBN feed units into the PMOS replica, 2.25 I_REF
@@ -34,7 +34,6 @@ COMP_SIDE = 20.0
 # ----------------------------------------------------------------------------
 END = 0.29          # contacted region at a channel's end
 ENDCAP = 0.13       # poly past diffusion
-IMPLANT = 0.125     # select enclosure of diffusion
 PAD = 0.32          # gate contact centre from the diffusion edge
 GAP = 0.8           # diffusion to diffusion, room for one gate contact
 TRACK = 0.3         # met1 track and met2 strap width
@@ -197,18 +196,6 @@ def pair(width, length, a, b, dummy):
     return [end] + units + [end]
 
 
-def tap_rail(paint, x1, x2, tap, implant):
-    paint.box("tap", x1, tap[0], x2, tap[1])
-    # select encloses the tap by IMPLANT on all four sides (nsd.5a, psd.5a)
-    paint.box(implant, x1 - IMPLANT, tap[0] - IMPLANT, x2 + IMPLANT, tap[1] + IMPLANT)
-    paint.box("li", x1, tap[0], x2, tap[1])
-    x = x1 + 0.3
-    while x < x2 - 0.3:
-        paint.cut("licon", x, sum(tap) / 2)
-        paint.cut("mcon", x, sum(tap) / 2)
-        x += 0.5
-
-
 # ----------------------------------------------------------------------------
 # Resistors
 # ----------------------------------------------------------------------------
@@ -319,13 +306,13 @@ def draw(layout):
                (LOAD_N_W, LOAD_N_L, ("loadn", "VBNL", "VSS")),
                (REPLICA_N_W, REPLICA_N_L, ("gaten", "drainn", "VSS"), True)]
     _, n_right = group(paint, x + 1.2 + PAD + 0.135, N_ROW, devices, n_reach, "nsdm")
-    tap_rail(paint, X_DEVICES - 0.5, n_right + 0.5, PTAP, "psdm")
+    paint.tap_strip(X_DEVICES - 0.5, n_right + 0.5, PTAP, "psdm")
 
     # VBNL amplifier input pair in its own well, tied to the tail
     devices = pair(PAIR_P_W, PAIR_P_L, ("drainn", "loadn", "tailn"), ("half", "VBNL", "tailn"), "tailn")
     well_left = n_right + 2.5
     left, right = group(paint, well_left + 0.5 + PAD + 0.135, N_ROW, devices, n_reach, "psdm", lvt=True)
-    tap_rail(paint, left, right, TAILN_TAP, "nsdm")
+    paint.tap_strip(left, right, TAILN_TAP, "nsdm")
     paint.box("nwell", well_left, TAILN_TAP[0] - 0.4, right + 0.5, N_ROW + 2 * END + PAIR_P_L + 0.4)
 
     # PMOS feed and tail units, one row, then the VBPL amplifier loads and the PMOS replica
@@ -338,7 +325,7 @@ def draw(layout):
                (LOAD_P_W, LOAD_P_L, ("loadp", "VBPL", "VDD")),
                (REPLICA_P_W, REPLICA_P_L, ("gatep", "drainp", "VDD"), True)]
     _, p_right = group(paint, x + 1.2 + PAD + 0.135, P_ROW, devices, p_reach, "psdm")
-    tap_rail(paint, X_DEVICES - 0.5, p_right + 0.5, NTAP, "nsdm")
+    paint.tap_strip(X_DEVICES - 0.5, p_right + 0.5, NTAP, "nsdm")
     paint.box("nwell", X_DEVICES - 1.0, NWELL[0], p_right + 1.0, NWELL[1])
 
     # Divider of two equal chains with half at the top link between them,

@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from painter import CUT, HEAD, Painter, snap
+from painter import CUT, HEAD, IMPLANT, Painter, snap
 
 # unit counts and sizes, as cells/tdc_mirror.sp (um)
 FIXED = 16          # VBN diode units to VSS
@@ -26,7 +26,6 @@ RES_L = 10.0
 # ----------------------------------------------------------------------------
 END = 0.29          # contacted region at a channel's end
 ENDCAP = 0.13       # poly past diffusion
-IMPLANT = 0.125     # select enclosure of diffusion
 PAD = 0.32          # gate contact centre from the diffusion edge
 GAP = 0.8           # diffusion to diffusion, room for one gate contact
 POLY_SPACE = 0.21   # gate to gate over bare diffusion
@@ -154,15 +153,7 @@ def gate_tracks(y0, height):
 
 def tap_rail(paint, x1, x2, rail, tap, implant):
     paint.box("met1", x1, rail[0], x2, rail[1])
-    paint.box("tap", x1, tap[0], x2, tap[1])
-    # select encloses the tap by IMPLANT on all four sides (nsd.5a, psd.5a)
-    paint.box(implant, x1 - IMPLANT, tap[0] - IMPLANT, x2 + IMPLANT, tap[1] + IMPLANT)
-    paint.box("li", x1, tap[0], x2, tap[1])
-    x = x1 + 0.3
-    while x < x2 - 0.3:
-        paint.cut("licon", x, sum(tap) / 2)
-        paint.cut("mcon", x, sum(tap) / 2)
-        x += 0.5
+    paint.tap_strip(x1, x2, tap, implant)
 
 
 def strap(paint, x, points):

@@ -10,17 +10,16 @@ markers a rail.
 ## 2. Cause and fix
 
 The drawn blocks run each tap strip the whole length of its supply rail:
-the line's VSS and VDD rails (`rails` in layout/tdc_line.py), the line
-bias's two supply rails and the tap of the VBNL input pair's well
-(`tap_rail` in layout/tdc_linebias.py), and the mirror's three VSS rails
-and its VDD rail (`tap_rail` in layout/tdc_mirror.py). A select box of the
-tap's own length encloses it only above and below. Each of the three
-functions draws the select IMPLANT (0.125 um) past the tap on all four
-sides. With that, nsdm and psdm do not overlap, each keeps its 0.38 um
-space and width, and the n-well still encloses the n-taps. The cells'
-outlines do not change, and signoff's extraction of both blocks gives the
-same netlists as with select boxes of the tap's length (`signoff run ...
---only pex`, compared file by file), so no simulated figure moves.
+the line's VSS and VDD rails, the line bias's two supply rails and the tap
+of the VBNL input pair's well, and the mirror's three VSS rails and its VDD
+rail. A select box of the tap's own length encloses it only above and
+below. All of these strips are drawn by one method, `tap_strip` in
+layout/painter.py, which draws the select IMPLANT (0.125 um) past the tap
+on all four sides. With that, nsdm and psdm do not overlap, each keeps its
+0.38 um space and width, and the n-well still encloses the n-taps. The
+cells' outlines do not change, and signoff's extraction of both blocks
+gives the same netlists as with select boxes of the tap's length (`signoff
+run ... --only pex`, compared file by file), so no simulated figure moves.
 
 ## 3. What checks it
 
